@@ -1,0 +1,41 @@
+# Blocks and ports
+
+The leaf blocks are xschem schematics in `xschem/`, netlisted by `make` into `build/xschem/NAME.spice`. The levels above them are hand-written SPICE in `spice/`. Port order is the order of the pin instances in each schematic, and the SPICE levels rely on it.
+
+## Operating point
+
+The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's benches print the values reached.
+
+| Node | Target | Set by |
+|---|---|---|
+| VBP | AVDD - 1.2 V | bias loop, so that one unit source carries 2 uA |
+| source drain | AVDD - 0.6 V or lower at AVDD 3.0 V, so the source keeps 0.1 V beyond Vdsat | VBC |
+| SRC, switches' common node | at most AVDD - 0.9 V | VLO plus the ON switch's source-gate voltage |
+| VLO | about 0.9 V at slow_cold, rising with AVDD | low_rail, from VLOB |
+| buffer source | between IOUT + 0.4 V and SRC - 0.4 V | VBUF |
+| IOUTP, IOUTN | 0 to 0.56 V | 250 ohm rppd load |
+
+## Devices shared by blocks
+
+| Device | Size | Reason |
+|---|---|---|
+| unit source | sg13_hv_pmos w=1.5u l=3u | 2 uA at a source-gate voltage near 1.2 V (Vov about 0.4 V); 4.5 um^2 keeps sigma(I)/I near 1.3 % |
+| unary quarter | sg13_hv_pmos w=12u l=3u ng=8 | eight unit fingers, 16 uA |
+| binary source b | sg13_hv_pmos w=1.5u*2^b l=3u ng=2^b | 2^b unit fingers |
+| unary cascode | sg13_hv_pmos w=8u l=0.5u ng=2 | 64 uA at a source-gate voltage near 1.12 V |
+| binary cascode b | the unary cascode scaled in w and ng by 2^b/32, at least w=0.5u | same current density as the unary cascode |
+
+## Ports
+
+| Block | Ports, in order | Notes |
+|---|---|---|
+| unary_array | AVDD VBP VBC OUT0 ... OUT30 | OUTk is cascode k's drain |
+| binary_array | AVDD VBP VBC OUT0 ... OUT4 | OUTb carries 2^b LSB |
+| bias_gen | IREF VBP VBC VBUF VKA VLOB AVDD AVSS | IREF is sunk by the bench, 20 uA |
+| low_rail | VLOB VLO AVDD AVSS | VLO is decoupled inside the block |
+| level_shifter | IN VDD VSS OUT OUTB AVDD AVSS | OUT follows IN, 0 to AVDD |
+| cell_latch | D DB CLKA CLKAB Q QB AVDD VLO | transparent while CLKA is low |
+| cell_driver | D DB T TB GP GN AVDD VLO | D high pulls GP to VLO, so the cell steers to OUTP; T toggles on every update and drives the dummy load when D holds |
+| cell_switch | SRC GP GN OUTP OUTN VBUF VKA AVDD | SRC comes from one array output |
+| clock_shifter | CLK VDD VSS OUT OUTB AVDD AVSS | CLK at 1.2 V, OUT 0 to AVDD |
+| clock_tree | IN INB CLKA CLKAB T TB AVDD VLO AVSS | CLKA, CLKAB and the toggle pair T, TB for the 36 cells |
