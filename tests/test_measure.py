@@ -1,0 +1,220 @@
+"""DAC measurement tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import idac_measure as m  # noqa: E402
+
+LSB = 1e-3
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+# Spectrum
+
+def test_sfdr_of_one_known_spur():
+    n = np.arange(128)
+    signal = np.sin(2 * np.pi * 13 * n / 128) + 1e-3 * np.sin(2 * np.pi * 39 * n / 128)
+    assert m.sfdr_dbc(signal, 13) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sfdr_catches_a_doubled_spur():
+    n = np.arange(128)
+    signal = np.sin(2 * np.pi * 13 * n / 128) + 2e-3 * np.sin(2 * np.pi * 39 * n / 128)
+    assert m.sfdr_dbc(signal, 13) == pytest.approx(60.0 - 20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("low,high", [(20, 40), (40, 20)])
+def test_sfdr_takes_the_largest_spur_in_either_order(low, high):
+    n = np.arange(128)
+    signal = (np.sin(2 * np.pi * 13 * n / 128) + 3e-3 * np.sin(2 * np.pi * low * n / 128)
+              + 1e-3 * np.sin(2 * np.pi * high * n / 128))
+    assert m.sfdr_dbc(signal, 13) == pytest.approx(-20 * math.log10(3e-3), abs=0.01)
+
+
+def test_sfdr_of_ideal_ten_bit_sine_is_seventy_dbc():
+    # Design review R9: rounding the 13-in-128 sine to 10 bits leaves -70.0 dBc
+    assert m.sfdr_dbc(m.sine_codes(), 13) == pytest.approx(70.0, abs=0.1)
+
+
+def test_sfdr_refuses_a_wrong_signal_bin():
+    n = np.arange(128)
+    with pytest.raises(m.MeasureError):
+        m.sfdr_dbc(np.sin(2 * np.pi * 13 * n / 128), 14)
+
+
+# Waveforms
+
+def test_period_average_of_a_ramp():
+    time = np.linspace(0, 100e-9, 1001)
+    samples = m.period_average(time, time * 1e9, 10e-9, 10e-9, 3)
+    assert samples == pytest.approx([15, 25, 35], abs=1e-9)
+
+
+def test_period_average_refuses_a_window_past_the_record():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(m.MeasureError):
+        m.period_average(time, time, 10e-9, 10e-9, 10)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_an_exponential(sign):
+    tau, start = 0.5e-9, 3e-9
+    time = np.linspace(0, 30e-9, 30001)
+    value = sign * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0)
+    begin, settle = m.settle_time(time, value, 1e-9, 1e-3)
+    assert begin == pytest.approx(start, abs=2e-12)
+    assert settle == pytest.approx(tau * math.log(1e3), rel=2e-3)
+
+
+def test_settling_counts_from_the_transition_not_the_search_start():
+    tau = 0.5e-9
+    time = np.linspace(0, 30e-9, 30001)
+    late = np.where(time > 5e-9, 1 - np.exp(-(time - 5e-9) / tau), 0)
+    assert m.settle_time(time, late, 1e-9, 1e-3)[1] == pytest.approx(tau * math.log(1e3), rel=2e-3)
+
+
+def test_settling_refuses_an_unsettled_record():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time > 3e-9, 1 - np.exp(-(time - 3e-9) / 5e-9), 0)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(time, value, 1e-9, 1e-3)
+
+
+@pytest.mark.parametrize("height", [1e-3, -1e-3, 2e-3])
+def test_glitch_area_of_a_triangle(height):
+    time = np.linspace(0, 20e-9, 20001)
+    step = 10e-9
+    value = np.where(time < step, 0.0, 1.0)
+    triangle = np.clip(1 - np.abs(time - (step + 1e-9)) / 0.5e-9, 0, None)
+    value = value + height * triangle
+    area = m.glitch_area(time, value, 5e-9, 15e-9, 0.0, 1.0, step)
+    assert area == pytest.approx(abs(height) * 0.5e-9, rel=0.01)
+
+
+def test_first_crossing_directions():
+    time = np.linspace(0, 10, 11)
+    value = np.array([0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 4], dtype=float)
+    assert m.first_crossing(time, value, 1.5, 0, True) == pytest.approx(1.5)
+    assert m.first_crossing(time, value, 1.5, 0, False) == pytest.approx(4.5)
+    with pytest.raises(m.MeasureError):
+        m.first_crossing(time, value, 5, 0, True)
+
+
+# Static linearity
+
+def ideal_values(cells=None):
+    cells = np.array([32.0] * 31 + [1, 2, 4, 8, 16]) if cells is None else cells
+    return np.array([cells[np.array(m.enabled_cells(code))].sum() * LSB for code in range(1024)])
+
+
+def test_enabled_cells_of_code_33():
+    cells = m.enabled_cells(33)
+    assert cells[0] and not any(cells[1:31])
+    assert cells[31] and not any(cells[32:])
+
+
+def test_ideal_carries_have_no_dnl():
+    carries = m.major_carry_dnl(range(1024), ideal_values())
+    assert max(abs(value) for value in carries.values()) < 1e-9
+
+
+@pytest.mark.parametrize("first,second", [(0.3, -0.4), (-0.4, 0.3)])
+def test_carry_dnl_finds_the_worst_in_either_order(first, second):
+    cells = np.array([32.0] * 31 + [1, 2, 4, 8, 16])
+    cells[4] += first
+    cells[20] += second
+    value, where = m.worst(m.major_carry_dnl(range(1024), ideal_values(cells)))
+    worst_cell = 4 if abs(first) > abs(second) else 20
+    assert where == 32 * (worst_cell + 1)
+    assert value == pytest.approx(-0.4, abs=0.02)
+
+
+def test_carry_dnl_of_a_half_lsb_binary_error():
+    cells = np.array([32.0] * 31 + [1, 2, 4, 8, 16])
+    cells[35] -= 0.5
+    carries = m.major_carry_dnl(range(1024), ideal_values(cells))
+    assert carries[32] == pytest.approx(0.5, abs=0.02)
+
+
+def test_carry_dnl_refuses_missing_codes():
+    with pytest.raises(m.MeasureError):
+        m.major_carry_dnl([0, 31, 1023], [0, 31, 1023])
+
+
+def test_prediction_of_a_linear_dac_is_exact():
+    cells = np.array([32.0] * 31 + [1, 2, 4, 8, 16]) + np.linspace(-0.3, 0.3, 36)
+    ramp = ideal_values(cells)
+    readings = [0.0] + list(cells * LSB)
+    value, _ = m.prediction_error(readings, ramp)
+    assert abs(value) < 1e-9
+
+
+@pytest.mark.parametrize("code", [100, 900])
+def test_prediction_sees_a_code_dependent_error(code):
+    cells = np.array([32.0] * 31 + [1, 2, 4, 8, 16])
+    ramp = ideal_values(cells)
+    ramp[code] += 0.5 * LSB
+    value, where = m.prediction_error([0.0] + list(cells * LSB), ramp)
+    assert where == code
+    assert value == pytest.approx(-0.5, abs=0.01)
+
+
+def test_prediction_refuses_a_short_sequence():
+    with pytest.raises(m.MeasureError):
+        m.reconstruct([0.0] * 36)
+
+
+# Tables and the command
+
+def test_table_round_trip(tmp_path):
+    write_table(tmp_path / "t.txt", ["time", "vdiff"], [[0, 1e-9], [0.5, 0.25]])
+    table = m.read_table(tmp_path / "t.txt")
+    assert table["vdiff"] == pytest.approx([0.5, 0.25])
+
+
+def test_missing_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["dnl"]) == 1
+    assert "carry_max_lsb" not in capsys.readouterr().out
+
+
+def test_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "dnl.txt").write_text("code vdiff\n0 0.0\n1 nan-ish\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["dnl"]) == 1
+    assert "carry_max_lsb" not in capsys.readouterr().out
+
+
+def test_dnl_command_prints_the_worst_carry(tmp_path, monkeypatch, capsys):
+    cells = np.array([32.0] * 31 + [1, 2, 4, 8, 16])
+    cells[9] += 0.25
+    values = ideal_values(cells)
+    codes = [0, 1023] + [32 * k + s for k in range(1, 32) for s in (-1, 0)]
+    write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, [values[c] for c in codes]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["dnl"]) == 0
+    out = capsys.readouterr().out
+    assert "carry_worst_code = 320" in out
+    figure = float(out.split("carry_max_lsb = ")[1].split()[0])
+    assert figure == pytest.approx(0.25, abs=0.01)
+
+
+def test_sine_command_on_an_ideal_record(tmp_path, monkeypatch, capsys):
+    codes = m.sine_codes()
+    time = np.arange(0, 140 * 10e-9, 0.1e-9)
+    index = ((np.round(time / 0.1e-9).astype(int) - 800) // 100) % 128
+    value = (2 * codes[index] - 1023) * LSB
+    write_table(tmp_path / "sine.txt", ["time", "vdiff"], [time, value])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["sine", "--first", "80e-9"]) == 0
+    figure = float(capsys.readouterr().out.split("sfdr_dbc = ")[1].split()[0])
+    assert figure == pytest.approx(70.0, abs=0.2)

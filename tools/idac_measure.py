@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""DAC measurements
+
+Reads the tables that the benches write with wrdata and prints figures as
+"name = value". Every function raises MeasureError on an input it cannot
+use, and the command exits non-zero without printing the figure.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODES = 1024
+UNARY = 31
+BINARY = 5
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Tables
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: the first line holds no column names")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a value is not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name.lower() not in table:
+        raise MeasureError(f"no column {name} among {', '.join(table)}")
+    return table[name.lower()]
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+# Waveforms
+
+def check_time(time):
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("the time column is not increasing")
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a piecewise-linear waveform between two instants."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(knots, time, value)
+    return np.trapezoid(levels, knots) / (stop - start)
+
+
+def period_average(time, value, first, period, count):
+    """One sample per clock period: the waveform's mean over each period."""
+    check_time(time)
+    if period <= 0 or count < 1:
+        raise MeasureError("a period average needs a positive period and count")
+    return np.array([window_mean(time, value, first + index * period, first + (index + 1) * period)
+                     for index in range(count)])
+
+
+def settle_time(time, value, start, band, tail=0.5e-9):
+    """Settling time of a step that follows instant start.
+
+    The transition starts when the output leaves the band about its value at
+    start, and ends when it enters the band about its final value (the mean of
+    the last tail seconds) for good.
+    """
+    check_time(time)
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    after = time >= start
+    if np.count_nonzero(after) < 3:
+        raise MeasureError("no record after the step")
+    time, value = time[after], value[after]
+    initial = value[0]
+    final = window_mean(time, value, time[-1] - tail, time[-1])
+    if abs(final - initial) <= 2 * band:
+        raise MeasureError("the output does not step")
+    left = np.nonzero(np.abs(value - initial) > band)[0]
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if outside[-1] == len(value) - 1:
+        raise MeasureError("the output has not settled by the end of the record")
+    begin = _crossing(time, value, left[0], initial, band)
+    end = _crossing(time, value, outside[-1] + 1, final, band)
+    return begin, end - begin
+
+
+def _crossing(time, value, index, centre, band):
+    """Instant before sample index where |value - centre| crosses band."""
+    if index == 0:
+        return time[0]
+    a, b = abs(value[index - 1] - centre) - band, abs(value[index] - centre) - band
+    if a == b:
+        return time[index]
+    return time[index - 1] + (time[index] - time[index - 1]) * a / (a - b)
+
+
+def first_crossing(time, value, level, after, rising):
+    """First instant after which value crosses level in the given direction."""
+    check_time(time)
+    for index in np.nonzero(time > after)[0]:
+        a, b = value[index - 1], value[index]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return time[index - 1] + (time[index] - time[index - 1]) * (level - a) / (b - a)
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+
+
+def abs_area(time, value, start, stop, level):
+    """Integral of |value - level| from start to stop, exact for a piecewise-linear waveform."""
+    if not time[0] <= start <= stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate(([start], time[inside], [stop]))
+    error = np.interp(knots, time, value) - level
+    area = 0.0
+    for t0, t1, e0, e1 in zip(knots[:-1], knots[1:], error[:-1], error[1:]):
+        if e0 * e1 >= 0:
+            area += (t1 - t0) * (abs(e0) + abs(e1)) / 2
+        else:
+            # Split the segment where it crosses the level
+            share = abs(e0) / (abs(e0) + abs(e1))
+            area += (t1 - t0) * (share * abs(e0) + (1 - share) * abs(e1)) / 2
+    return area
+
+
+def glitch_area(time, value, start, stop, before, after, step_time):
+    """Area between the output and the ideal step at step_time, both signs counted, in V*s."""
+    check_time(time)
+    if not start < step_time < stop:
+        raise MeasureError("the step instant lies outside the window")
+    return abs_area(time, value, start, step_time, before) + abs_area(time, value, step_time, stop, after)
+
+
+# Spectrum
+
+def sfdr_dbc(samples, signal_bin):
+    """Spurious-free dynamic range of a coherent record, in dBc."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 8 or not 0 < signal_bin < count // 2:
+        raise MeasureError("SFDR needs at least 8 samples and a signal bin below Nyquist")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    signal = spectrum[signal_bin]
+    spurs = np.delete(spectrum[1:], signal_bin - 1)
+    if signal <= 0 or spurs.max() >= signal:
+        raise MeasureError(f"bin {signal_bin} is not the largest tone")
+    return 20 * math.log10(signal / max(spurs.max(), signal * 1e-15))
+
+
+def sine_codes(count=128, cycles=13):
+    return np.round(511.5 + 511.5 * np.sin(2 * np.pi * cycles * np.arange(count) / count)).astype(int)
+
+
+# Static linearity
+
+def endpoint_errors(codes, values):
+    """Errors against the line through codes 0 and 1023, in LSB of that line."""
+    table = dict(zip((int(code) for code in codes), values))
+    if 0 not in table or CODES - 1 not in table:
+        raise MeasureError("the endpoint line needs codes 0 and 1023")
+    lsb = (table[CODES - 1] - table[0]) / (CODES - 1)
+    if lsb == 0:
+        raise MeasureError("codes 0 and 1023 give the same output")
+    return {code: (value - table[0] - code * lsb) / lsb for code, value in table.items()}, lsb
+
+
+def worst(errors):
+    """Largest magnitude, with its sign, and where it is."""
+    key = max(errors, key=lambda item: abs(errors[item]))
+    return errors[key], key
+
+
+def major_carry_dnl(codes, values):
+    """DNL at the 31 carries of the upper five bits, in LSB."""
+    errors, _ = endpoint_errors(codes, values)
+    missing = [32 * k + shift for k in range(1, 32) for shift in (-1, 0) if 32 * k + shift not in errors]
+    if missing:
+        raise MeasureError(f"codes {missing[:4]} of the major carries are missing")
+    return {32 * k: errors[32 * k] - errors[32 * k - 1] for k in range(1, 32)}
+
+
+def ramp_inl(values):
+    """INL of a full ramp of 1024 values, endpoint line, in LSB."""
+    values = np.asarray(values, dtype=float)
+    if len(values) != CODES:
+        raise MeasureError(f"a ramp needs {CODES} values, not {len(values)}")
+    errors, _ = endpoint_errors(range(CODES), values)
+    return np.array([errors[code] for code in range(CODES)])
+
+
+def enabled_cells(code):
+    """Which of the 36 cells a code steers to IOUTP: unary 0 to 30, then binary 0 to 4."""
+    upper, lower = code >> 5, code & 31
+    return [k < upper for k in range(UNARY)] + [bool(lower >> b & 1) for b in range(BINARY)]
+
+
+def reconstruct(readings):
+    """Transfer curve from the 37 single-cell readings: reading 0 has every cell on IOUTN."""
+    readings = np.asarray(readings, dtype=float)
+    if len(readings) != UNARY + BINARY + 1:
+        raise MeasureError(f"the test sequence gives {UNARY + BINARY + 1} readings, not {len(readings)}")
+    steps = readings[1:] - readings[0]
+    return np.array([readings[0] + steps[np.array(enabled_cells(code))].sum() for code in range(CODES)])
+
+
+def prediction_error(readings, ramp):
+    """Worst gap between the INL reconstructed from the readings and the ramp's INL, in LSB."""
+    gap = ramp_inl(reconstruct(readings)) - ramp_inl(ramp)
+    index = int(np.argmax(np.abs(gap)))
+    return float(gap[index]), index
+
+
+# Bench post-processing
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return Path(folder)
+
+
+def print_figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def main_sine(args):
+    table = read_table(_folder() / args.table)
+    time = column(table, "time")
+    diff = column(table, "vdiff")
+    samples = period_average(time, diff, args.first, args.period, args.count)
+    print_figure("sfdr_dbc", sfdr_dbc(samples, args.bin))
+
+
+def main_step(args):
+    table = read_table(_folder() / args.table)
+    time = column(table, "time")
+    begin, settle = settle_time(time, column(table, "vdiff"), args.start, args.band)
+    print_figure("transition_start_ns", begin * 1e9)
+    print_figure("settle_ns", settle * 1e9)
+
+
+def main_glitch(args):
+    table = read_table(_folder() / args.table)
+    time, value = column(table, "time"), column(table, "vdiff")
+    before = window_mean(time, value, args.start - 1e-9, args.start)
+    after = window_mean(time, value, args.stop - 1e-9, args.stop)
+    step_time = first_crossing(time, value, (before + after) / 2, args.start, after > before)
+    area = glitch_area(time, value, args.start, args.stop - 1e-9, before, after, step_time)
+    print_figure("impulse_pvs", area * 1e12)
+
+
+def main_dnl(args):
+    table = read_table(_folder() / args.table)
+    codes, values = column(table, "code"), column(table, "vdiff")
+    carries = major_carry_dnl(np.round(codes), values)
+    value, where = worst(carries)
+    print_figure("carry_max_lsb", abs(value))
+    print_figure("carry_worst_code", where)
+
+
+def main_predict(args):
+    states = read_table(_folder() / args.states)
+    ramp = read_table(_folder() / args.ramp)
+    codes = np.round(column(ramp, "code"))
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise MeasureError("the ramp does not hold codes 0 to 1023 in order")
+    value, where = prediction_error(column(states, "vdiff"), column(ramp, "vdiff"))
+    print_figure("error_lsb", abs(value))
+    print_figure("error_code", where)
+    print_figure("ramp_inl_max_lsb", float(np.max(np.abs(ramp_inl(column(ramp, "vdiff"))))))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DAC measurements on bench tables")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sine = commands.add_parser("sine")
+    sine.add_argument("--table", default="sine.txt")
+    sine.add_argument("--first", type=float, required=True)
+    sine.add_argument("--period", type=float, default=10e-9)
+    sine.add_argument("--count", type=int, default=128)
+    sine.add_argument("--bin", type=int, default=13)
+    step = commands.add_parser("step")
+    step.add_argument("--table", default="step.txt")
+    step.add_argument("--start", type=float, required=True)
+    step.add_argument("--band", type=float, required=True)
+    glitch = commands.add_parser("glitch")
+    glitch.add_argument("--table", default="glitch.txt")
+    glitch.add_argument("--start", type=float, required=True)
+    glitch.add_argument("--stop", type=float, required=True)
+    dnl = commands.add_parser("dnl")
+    dnl.add_argument("--table", default="dnl.txt")
+    predict = commands.add_parser("predict")
+    predict.add_argument("--states", default="states.txt")
+    predict.add_argument("--ramp", default="ramp.txt")
+    args = parser.parse_args(argv)
+    try:
+        {"sine": main_sine, "step": main_step, "glitch": main_glitch, "dnl": main_dnl, "predict": main_predict}[args.command](args)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
