@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import idac_measure as m  # noqa: E402
+import idac_stimulus as stimulus  # noqa: E402
 
 LSB = 1e-3
 
@@ -208,13 +209,83 @@ def test_dnl_command_prints_the_worst_carry(tmp_path, monkeypatch, capsys):
     assert figure == pytest.approx(0.25, abs=0.01)
 
 
-def test_sine_command_on_an_ideal_record(tmp_path, monkeypatch, capsys):
-    codes = m.sine_codes()
-    time = np.arange(0, 140 * 10e-9, 0.1e-9)
-    index = ((np.round(time / 0.1e-9).astype(int) - 800) // 100) % 128
-    value = (2 * codes[index] - 1023) * LSB
-    write_table(tmp_path / "sine.txt", ["time", "vdiff"], [time, value])
+def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0):
+    """A whole-DAC record as the benches write it: CLKA trails CLK by 0.8 ns."""
+    time = np.round(np.arange(0, stimulus.stop_ns(bench), 0.05), 6)
+    clk_phase = (time - stimulus.FIRST_EDGE_NS - 0.8) % stimulus.PERIOD_NS
+    clka = np.where((time > stimulus.FIRST_EDGE_NS + 0.8) & (clk_phase < 5), 3.3, 1.0)
+    codes = stimulus.sequences()[bench]
+    vdiff = np.full_like(time, (2 * codes[0] - 1023) * LSB)
+    sp0 = np.zeros_like(time)
+    for index, code in enumerate(codes):
+        opening = stimulus.opening_edge_ns(index)
+        level = values[code] if values else (2 * code - 1023) * LSB
+        vdiff[time >= opening + 0.8] = level
+        sp0[time >= opening - 5 + enable_delay] = 3.3 if code >= 32 else 0.0
+    vbp = np.linspace(1.2, vbp_end, len(time))
+    ones = np.ones_like(time)
+    names = ["time", "vdiff", "clka", "vlo", "vbp", "itot", "psupply", "sp0", "sp15", "sp31", "avdd"]
+    write_table(path, names, [time * 1e-9, vdiff, clka, ones, vbp, 2.2e-3 * ones, 15e-3 * ones,
+                              sp0, sp0, sp0, 3.3 * ones])
+
+
+def test_function_command_on_an_ideal_record(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "function.txt", "function")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert m.main(["sine", "--first", "80e-9"]) == 0
-    figure = float(capsys.readouterr().out.split("sfdr_dbc = ")[1].split()[0])
-    assert figure == pytest.approx(70.0, abs=0.2)
+    assert m.main(["function"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("code_error_lsb = ")[1].split()[0]) < 1e-6
+    assert float(out.split("hold_margin_ns = ")[1].split()[0]) == pytest.approx(1.2, abs=0.02)
+    assert float(out.split("setup_margin_ns = ")[1].split()[0]) == pytest.approx(3.8, abs=0.02)
+
+
+def test_function_command_sees_one_wrong_code(tmp_path, monkeypatch, capsys):
+    values = {code: (2 * code - 1023) * LSB for code in range(1024)}
+    values[512] += 2 * 0.7 * LSB
+    whole_record(tmp_path / "function.txt", "function", values)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("code_error_lsb = ")[1].split()[0]) == pytest.approx(0.7, abs=0.01)
+    assert "code_error_worst = 512" in out
+
+
+def test_function_command_sees_a_late_enable(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "function.txt", "function", enable_delay=4.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function", "--logic-extra-ns", "0.5"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("hold_margin_ns = ")[1].split()[0]) == pytest.approx(3.7, abs=0.02)
+    assert float(out.split("setup_margin_ns = ")[1].split()[0]) == pytest.approx(0.8, abs=0.02)
+
+
+def test_unsettled_bias_fails_the_record(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "function.txt", "function", vbp_end=1.21)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function"]) == 1
+    assert "code_error_lsb" not in capsys.readouterr().out
+
+
+def test_step_command_on_a_first_order_step(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "step.txt", "step")
+    table = m.read_table(tmp_path / "step.txt")
+    time = table["time"]
+    opening = stimulus.opening_edge_ns(4) * 1e-9 + 0.8e-9
+    step = np.where(time > opening, 1 - np.exp(-(time - opening) / 0.5e-9), 0)
+    table["vdiff"] = -1023 * LSB + 2046 * LSB * step
+    write_table(tmp_path / "step.txt", list(table), list(table.values()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["step"]) == 0
+    out = capsys.readouterr().out
+    # From leaving the 0.5 LSB band to entering it for good: tau ln(2046)
+    assert float(out.split("settle_ns = ")[1].split()[0]) == pytest.approx(0.5 * math.log(2046), rel=0.01)
+    assert float(out.split("latency_ns = ")[1].split()[0]) == pytest.approx(0.8 + 0.5 * math.log(2), abs=0.02)
+
+
+def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "sine.txt", "sine")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["sine"]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert not any(line.startswith("power_mw") for line in out)
+    assert any(line.startswith("sfdr_dbc = 70") for line in out)

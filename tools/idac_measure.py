@@ -14,6 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import idac_stimulus as stimulus  # noqa: E402
+
 CODES = 1024
 UNARY = 31
 BINARY = 5
@@ -180,7 +183,7 @@ def sfdr_dbc(samples, signal_bin):
 
 
 def sine_codes(count=128, cycles=13):
-    return np.round(511.5 + 511.5 * np.sin(2 * np.pi * cycles * np.arange(count) / count)).astype(int)
+    return np.array(stimulus.sine_codes(count, cycles))
 
 
 # Static linearity
@@ -244,9 +247,14 @@ def prediction_error(readings, ramp):
 
 # Bench post-processing
 
+NS = 1e-9
+# Bias settled at t = 0: VBP and the total output current against the record's end
+VBP_DRIFT_MAX_MV = 1.0
+CURRENT_DRIFT_MAX_PCT = 0.1
+
+
 def _folder():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    return Path(folder)
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
 def print_figure(name, value):
@@ -255,34 +263,144 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main_sine(args):
-    table = read_table(_folder() / args.table)
+def load_whole(name):
+    """A whole-DAC record, with its bias checked settled at t = 0."""
+    table = read_table(_folder() / f"{name}.txt")
     time = column(table, "time")
-    diff = column(table, "vdiff")
-    samples = period_average(time, diff, args.first, args.period, args.count)
-    print_figure("sfdr_dbc", sfdr_dbc(samples, args.bin))
+    check_time(time)
+    vbp, total = column(table, "vbp"), column(table, "itot")
+    vbp_drift = abs(vbp[-1] - vbp[0]) * 1e3
+    current_drift = abs(total[-1] - total[0]) / abs(total[-1]) * 100
+    print_figure("vbp_drift_mv", vbp_drift)
+    print_figure("current_drift_pct", current_drift)
+    if vbp_drift > VBP_DRIFT_MAX_MV or current_drift > CURRENT_DRIFT_MAX_PCT:
+        raise MeasureError("the bias at t = 0 is not the settled one, so the operating point did not converge")
+    return table, time
+
+
+def update_times(time, clka, bench):
+    """When CLKA opens the latches for each code of the bench's sequence."""
+    level = (clka.max() + clka.min()) / 2
+    return np.array([first_crossing(time, clka, level, (stimulus.launch_ns(index) + 14) * NS, False)
+                     for index in range(len(stimulus.sequences()[bench]))])
+
+
+def settled(time, value, update):
+    """The output 8 to 9.5 ns after an update."""
+    return window_mean(time, value, update + 8 * NS, update + 9.5 * NS)
+
+
+def edges(time, value, level):
+    """Instants of every crossing of level, either way."""
+    above = value > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        a, b = value[index], value[index + 1]
+        found.append(time[index] + (time[index + 1] - time[index]) * (level - a) / (b - a))
+    return np.array(found)
+
+
+def latch_margins(time, clka, inputs, level):
+    """Hold and setup of the latch inputs against CLKA: changes must fall while CLKA is high."""
+    middle = (clka.max() + clka.min()) / 2
+    rises = [t for t in edges(time, clka, middle) if np.interp(t + 1e-12, time, clka) > middle]
+    falls = [t for t in edges(time, clka, middle) if np.interp(t + 1e-12, time, clka) < middle]
+    hold, setup = math.inf, math.inf
+    changes = 0
+    for value in inputs:
+        for instant in edges(time, value, level):
+            before = [t for t in rises if t < instant]
+            after = [t for t in falls if t > instant]
+            if not before or not after:
+                continue
+            hold = min(hold, instant - before[-1])
+            setup = min(setup, after[0] - instant)
+            changes += 1
+    if not changes:
+        raise MeasureError("no latch input changed between CLKA edges")
+    return hold, setup, changes
+
+
+def main_function(args):
+    table, time = load_whole("function")
+    vdiff, clka = column(table, "vdiff"), column(table, "clka")
+    codes = stimulus.sequences()["function"]
+    updates = update_times(time, clka, "function")
+    values = {}
+    for code, update in zip(codes, updates):
+        values.setdefault(code, []).append(settled(time, vdiff, update))
+    means = {code: float(np.mean(found)) for code, found in values.items()}
+    errors, _ = endpoint_errors(list(means), list(means.values()))
+    # Repeated codes must agree too
+    spread = max(max(found) - min(found) for found in values.values()) / abs(means[1023] - means[0]) * 1023
+    value, where = worst(errors)
+    print_figure("code_error_lsb", max(abs(value), spread))
+    print_figure("code_error_worst", where)
+    level = float(np.median(column(table, "avdd"))) / 2
+    hold, setup, changes = latch_margins(time, clka, [column(table, name) for name in ("sp0", "sp15", "sp31")], level)
+    print_figure("latch_input_changes", changes)
+    print_figure("hold_margin_ns", hold / NS)
+    print_figure("setup_margin_ns", (setup - args.logic_extra_ns * NS) / NS)
+
+
+def main_sine(args):
+    table, time = load_whole("sine")
+    vdiff, clka = column(table, "vdiff"), column(table, "clka")
+    first = update_times(time, clka, "sine")[8]
+    samples = period_average(time, vdiff, first, stimulus.PERIOD_NS * NS, 128)
+    print_figure("sfdr_dbc", sfdr_dbc(samples, 13))
+    analog = window_mean(time, column(table, "psupply"), first, first + 128 * stimulus.PERIOD_NS * NS) * 1e3
+    print_figure("analog_power_mw", analog)
+    logic = logic_power(first, first + 128 * stimulus.PERIOD_NS * NS)
+    print_figure("logic_power_mw", logic)
+    print_figure("power_mw", analog + logic)
+
+
+def logic_power(start, stop):
+    """The logic's estimate from its own toggle count over the window."""
+    import subprocess
+    command = [sys.executable, str(Path(__file__).resolve().parent / "logic_power.py"),
+               "--vcd", str(_folder() / "logic.vcd"), "--from-ns", f"{start / NS:.3f}", "--to-ns", f"{stop / NS:.3f}"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise MeasureError(f"logic power estimate failed: {done.stderr.strip()}")
+    for line in done.stdout.splitlines():
+        if line.startswith("logic_power_mw = "):
+            return float(line.split("=")[1])
+    raise MeasureError("logic power estimate printed no figure")
+
+
+def step_record(name, index):
+    table, time = load_whole(name)
+    vdiff, clka = column(table, "vdiff"), column(table, "clka")
+    update = update_times(time, clka, name)[index]
+    before = window_mean(time, vdiff, update - 2 * NS, update - 0.5 * NS)
+    after = window_mean(time, vdiff, time[-1] - 0.5 * NS, time[-1])
+    return table, time, vdiff, update, before, after
 
 
 def main_step(args):
-    table = read_table(_folder() / args.table)
-    time = column(table, "time")
-    begin, settle = settle_time(time, column(table, "vdiff"), args.start, args.band)
-    print_figure("transition_start_ns", begin * 1e9)
-    print_figure("settle_ns", settle * 1e9)
+    table, time, vdiff, update, before, after = step_record("step", 4)
+    band = 0.5 * abs(after - before) / 1023
+    begin, settle = settle_time(time, vdiff, update - 1 * NS, band)
+    print_figure("settle_ns", settle / NS)
+    middle = first_crossing(time, vdiff, (before + after) / 2, update - 1 * NS, after > before)
+    print_figure("latency_ns", middle / NS - stimulus.opening_edge_ns(4))
+    vlo = column(table, "vlo")
+    quiet = window_mean(time, vlo, update - 2 * NS, update - 0.5 * NS)
+    inside = (time > update) & (time < update + 10 * NS)
+    print_figure("vlo_kick_mv", float(np.max(np.abs(vlo[inside] - quiet))) * 1e3)
 
 
 def main_glitch(args):
-    table = read_table(_folder() / args.table)
-    time, value = column(table, "time"), column(table, "vdiff")
-    before = window_mean(time, value, args.start - 1e-9, args.start)
-    after = window_mean(time, value, args.stop - 1e-9, args.stop)
-    step_time = first_crossing(time, value, (before + after) / 2, args.start, after > before)
-    area = glitch_area(time, value, args.start, args.stop - 1e-9, before, after, step_time)
+    table, time, vdiff, update, before, after = step_record("glitch", 4)
+    step_time = first_crossing(time, vdiff, (before + after) / 2, update - 1 * NS, after > before)
+    area = glitch_area(time, vdiff, update - 1 * NS, update + 9 * NS, before, after, step_time)
     print_figure("impulse_pvs", area * 1e12)
 
 
 def main_dnl(args):
-    table = read_table(_folder() / args.table)
+    table = read_table(_folder() / "dnl.txt")
     codes, values = column(table, "code"), column(table, "vdiff")
     carries = major_carry_dnl(np.round(codes), values)
     value, where = worst(carries)
@@ -291,11 +409,13 @@ def main_dnl(args):
 
 
 def main_predict(args):
-    states = read_table(_folder() / args.states)
-    ramp = read_table(_folder() / args.ramp)
+    states = read_table(_folder() / "states.txt")
+    ramp = read_table(_folder() / "ramp.txt")
     codes = np.round(column(ramp, "code"))
     if not np.array_equal(codes, np.arange(CODES)):
         raise MeasureError("the ramp does not hold codes 0 to 1023 in order")
+    if not np.array_equal(np.round(column(states, "state")), np.arange(UNARY + BINARY + 1)):
+        raise MeasureError("the states do not run from 0 to 36 in order")
     value, where = prediction_error(column(states, "vdiff"), column(ramp, "vdiff"))
     print_figure("error_lsb", abs(value))
     print_figure("error_code", where)
@@ -305,28 +425,16 @@ def main_predict(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DAC measurements on bench tables")
     commands = parser.add_subparsers(dest="command", required=True)
-    sine = commands.add_parser("sine")
-    sine.add_argument("--table", default="sine.txt")
-    sine.add_argument("--first", type=float, required=True)
-    sine.add_argument("--period", type=float, default=10e-9)
-    sine.add_argument("--count", type=int, default=128)
-    sine.add_argument("--bin", type=int, default=13)
-    step = commands.add_parser("step")
-    step.add_argument("--table", default="step.txt")
-    step.add_argument("--start", type=float, required=True)
-    step.add_argument("--band", type=float, required=True)
-    glitch = commands.add_parser("glitch")
-    glitch.add_argument("--table", default="glitch.txt")
-    glitch.add_argument("--start", type=float, required=True)
-    glitch.add_argument("--stop", type=float, required=True)
-    dnl = commands.add_parser("dnl")
-    dnl.add_argument("--table", default="dnl.txt")
-    predict = commands.add_parser("predict")
-    predict.add_argument("--states", default="states.txt")
-    predict.add_argument("--ramp", default="ramp.txt")
+    function = commands.add_parser("function")
+    function.add_argument("--logic-extra-ns", type=float, default=0.0,
+                          help="logic delay beyond the bridge's, at this corner")
+    for name in ("sine", "step", "glitch", "dnl", "predict"):
+        commands.add_parser(name)
     args = parser.parse_args(argv)
+    runs = {"function": main_function, "sine": main_sine, "step": main_step, "glitch": main_glitch,
+            "dnl": main_dnl, "predict": main_predict}
     try:
-        {"sine": main_sine, "step": main_step, "glitch": main_glitch, "dnl": main_dnl, "predict": main_predict}[args.command](args)
+        runs[args.command](args)
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1

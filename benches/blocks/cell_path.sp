@@ -1,0 +1,407 @@
+Cell path transient bench
+
+* supplies
+vavdd avdd 0 {vdd}
+vvdd vddl 0 {vdd_logic}
+
+* VBP, one unit source carries 2 uA
+ibp vbp_ref 0 2u
+xbp vbp_ref vbp_ref avdd avdd sg13_hv_pmos w=1.5u l=3u ng=1
+rbp vbp_ref vbp 2k
+xcbp vbp avdd cap_cmim w=60u l=60u
+
+* VBC, array source drain at AVDD - 0.6 V
+vcsd avdd csd_ref 0.6
+ibc vbc_ref 0 64u
+xbc vbc_ref vbc_ref csd_ref avdd sg13_hv_pmos w=8u l=0.5u ng=2
+rbc vbc_ref vbc 5k
+xcbc vbc avdd cap_cmim w=40u l=40u
+
+* VKA, its own line from one unit diode
+ika vka 0 2u
+xka vka vka avdd avdd sg13_hv_pmos w=1.5u l=3u ng=1
+xcka vka avdd cap_cmim w=40u l=40u
+
+* VBUF, low impedance
+vbuf vbuf_src 0 0.3
+rbuf vbuf_src vbuf 200
+xcbuf vbuf 0 cap_cmim w=40u l=40u
+
+* VLO, a switch replica sets SRC at AVDD - 1.0 V; the rail has the follower's
+* output resistance and the low_rail decoupling
+vlos avdd lo_ref_s 1.0
+ilos lo_ref 0 64u
+xlos lo_ref lo_ref lo_ref_s lo_ref_s sg13_hv_pmos w=4u l=0.45u ng=1
+elo vlo_src 0 lo_ref 0 1
+rlo vlo_src vlo 300
+xclo vlo 0 cap_cmim w=160u l=160u
+
+* clock, 100 MHz, through the clock buffer
+vclk clk_src 0 pulse(0 {vdd_logic} 0.5n 100p 100p 4.9n 10n)
+rclk clk_src clk_drv 200
+xclkbuf clk clk_drv vddl 0 sg13g2_buf_1
+xcs clk vddl 0 clk_ls clk_lsb avdd 0 clock_shifter
+vsclk vlo vlo_tree 0
+xtree clk_ls clk_lsb clka clkab t tb avdd vlo_tree 0 clock_tree
+
+* clock and toggle wire, 10 fF for each of the 36 cells
+xwa clka 0 cap_cmim w=15.4u l=15.4u
+xwab clkab 0 cap_cmim w=15.4u l=15.4u
+xwt t 0 cap_cmim w=15.4u l=15.4u
+xwtb tb 0 cap_cmim w=15.4u l=15.4u
+
+* enable, launched 1 ns after the rising clock edge
+ven en_src 0 pwl(0 0 11.5n 0 11.6n {vdd_logic} 31.5n {vdd_logic} 31.6n 0)
+ren en_src en_drv 200
+xenbuf en en_drv vddl 0 sg13g2_buf_1
+
+* cell under test, VLO sensed at the latch and the driver
+xls en vddl 0 d db avdd 0 level_shifter
+vslat vlo vlo_lat 0
+xlat d db clka clkab q qb avdd vlo_lat cell_latch
+vsdrv vlo vlo_drv 0
+xdrv q qb t tb gp gn avdd vlo_drv cell_driver
+xwgp gp 0 cap_cmim w=2.5u l=2.5u
+xwgn gn 0 cap_cmim w=2.5u l=2.5u
+xsw src gp gn outp_cell outn_cell vbuf vka avdd cell_switch
+
+* unary source, four quarters and the cascode
+xq1 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
+xq2 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
+xq3 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
+xq4 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
+xcas src vbc sd avdd sg13_hv_pmos w=8u l=0.5u ng=2
+xwsrc src 0 cap_cmim w=2.5u l=2.5u
+
+* outputs, rppd 250 ohm and 1 pF each; the other 35 cells sit at full scale
+vsp outp_cell outp 0
+vsn outn_cell outn 0
+xrp outp 0 0 rppd w=4u l=3.58u
+xrn outn 0 0 rppd w=4u l=3.58u
+xcp outp 0 cap_cmim w=25.7u l=25.7u
+xcn outn 0 cap_cmim w=25.7u l=25.7u
+irest avdd outp 1.982m
+ikeep avdd outn 70u
+
+* the other 35 cells: latch clock inputs and driver toggle inputs
+xlat0 avdd 0 clka clkab lq0 lqb0 avdd vlo cell_latch
+xdrv0 lq0 lqb0 t tb lgp0 lgn0 avdd vlo cell_driver
+xlat1 avdd 0 clka clkab lq1 lqb1 avdd vlo cell_latch
+xdrv1 lq1 lqb1 t tb lgp1 lgn1 avdd vlo cell_driver
+xlat2 avdd 0 clka clkab lq2 lqb2 avdd vlo cell_latch
+xdrv2 lq2 lqb2 t tb lgp2 lgn2 avdd vlo cell_driver
+xlat3 avdd 0 clka clkab lq3 lqb3 avdd vlo cell_latch
+xdrv3 lq3 lqb3 t tb lgp3 lgn3 avdd vlo cell_driver
+xlat4 avdd 0 clka clkab lq4 lqb4 avdd vlo cell_latch
+xdrv4 lq4 lqb4 t tb lgp4 lgn4 avdd vlo cell_driver
+xlat5 avdd 0 clka clkab lq5 lqb5 avdd vlo cell_latch
+xdrv5 lq5 lqb5 t tb lgp5 lgn5 avdd vlo cell_driver
+xlat6 avdd 0 clka clkab lq6 lqb6 avdd vlo cell_latch
+xdrv6 lq6 lqb6 t tb lgp6 lgn6 avdd vlo cell_driver
+xlat7 avdd 0 clka clkab lq7 lqb7 avdd vlo cell_latch
+xdrv7 lq7 lqb7 t tb lgp7 lgn7 avdd vlo cell_driver
+xlat8 avdd 0 clka clkab lq8 lqb8 avdd vlo cell_latch
+xdrv8 lq8 lqb8 t tb lgp8 lgn8 avdd vlo cell_driver
+xlat9 avdd 0 clka clkab lq9 lqb9 avdd vlo cell_latch
+xdrv9 lq9 lqb9 t tb lgp9 lgn9 avdd vlo cell_driver
+xlat10 avdd 0 clka clkab lq10 lqb10 avdd vlo cell_latch
+xdrv10 lq10 lqb10 t tb lgp10 lgn10 avdd vlo cell_driver
+xlat11 avdd 0 clka clkab lq11 lqb11 avdd vlo cell_latch
+xdrv11 lq11 lqb11 t tb lgp11 lgn11 avdd vlo cell_driver
+xlat12 avdd 0 clka clkab lq12 lqb12 avdd vlo cell_latch
+xdrv12 lq12 lqb12 t tb lgp12 lgn12 avdd vlo cell_driver
+xlat13 avdd 0 clka clkab lq13 lqb13 avdd vlo cell_latch
+xdrv13 lq13 lqb13 t tb lgp13 lgn13 avdd vlo cell_driver
+xlat14 avdd 0 clka clkab lq14 lqb14 avdd vlo cell_latch
+xdrv14 lq14 lqb14 t tb lgp14 lgn14 avdd vlo cell_driver
+xlat15 avdd 0 clka clkab lq15 lqb15 avdd vlo cell_latch
+xdrv15 lq15 lqb15 t tb lgp15 lgn15 avdd vlo cell_driver
+xlat16 avdd 0 clka clkab lq16 lqb16 avdd vlo cell_latch
+xdrv16 lq16 lqb16 t tb lgp16 lgn16 avdd vlo cell_driver
+xlat17 avdd 0 clka clkab lq17 lqb17 avdd vlo cell_latch
+xdrv17 lq17 lqb17 t tb lgp17 lgn17 avdd vlo cell_driver
+xlat18 avdd 0 clka clkab lq18 lqb18 avdd vlo cell_latch
+xdrv18 lq18 lqb18 t tb lgp18 lgn18 avdd vlo cell_driver
+xlat19 avdd 0 clka clkab lq19 lqb19 avdd vlo cell_latch
+xdrv19 lq19 lqb19 t tb lgp19 lgn19 avdd vlo cell_driver
+xlat20 avdd 0 clka clkab lq20 lqb20 avdd vlo cell_latch
+xdrv20 lq20 lqb20 t tb lgp20 lgn20 avdd vlo cell_driver
+xlat21 avdd 0 clka clkab lq21 lqb21 avdd vlo cell_latch
+xdrv21 lq21 lqb21 t tb lgp21 lgn21 avdd vlo cell_driver
+xlat22 avdd 0 clka clkab lq22 lqb22 avdd vlo cell_latch
+xdrv22 lq22 lqb22 t tb lgp22 lgn22 avdd vlo cell_driver
+xlat23 avdd 0 clka clkab lq23 lqb23 avdd vlo cell_latch
+xdrv23 lq23 lqb23 t tb lgp23 lgn23 avdd vlo cell_driver
+xlat24 avdd 0 clka clkab lq24 lqb24 avdd vlo cell_latch
+xdrv24 lq24 lqb24 t tb lgp24 lgn24 avdd vlo cell_driver
+xlat25 avdd 0 clka clkab lq25 lqb25 avdd vlo cell_latch
+xdrv25 lq25 lqb25 t tb lgp25 lgn25 avdd vlo cell_driver
+xlat26 avdd 0 clka clkab lq26 lqb26 avdd vlo cell_latch
+xdrv26 lq26 lqb26 t tb lgp26 lgn26 avdd vlo cell_driver
+xlat27 avdd 0 clka clkab lq27 lqb27 avdd vlo cell_latch
+xdrv27 lq27 lqb27 t tb lgp27 lgn27 avdd vlo cell_driver
+xlat28 avdd 0 clka clkab lq28 lqb28 avdd vlo cell_latch
+xdrv28 lq28 lqb28 t tb lgp28 lgn28 avdd vlo cell_driver
+xlat29 avdd 0 clka clkab lq29 lqb29 avdd vlo cell_latch
+xdrv29 lq29 lqb29 t tb lgp29 lgn29 avdd vlo cell_driver
+xlat30 avdd 0 clka clkab lq30 lqb30 avdd vlo cell_latch
+xdrv30 lq30 lqb30 t tb lgp30 lgn30 avdd vlo cell_driver
+xlat31 avdd 0 clka clkab lq31 lqb31 avdd vlo cell_latch
+xdrv31 lq31 lqb31 t tb lgp31 lgn31 avdd vlo cell_driver
+xlat32 avdd 0 clka clkab lq32 lqb32 avdd vlo cell_latch
+xdrv32 lq32 lqb32 t tb lgp32 lgn32 avdd vlo cell_driver
+xlat33 avdd 0 clka clkab lq33 lqb33 avdd vlo cell_latch
+xdrv33 lq33 lqb33 t tb lgp33 lgn33 avdd vlo cell_driver
+xlat34 avdd 0 clka clkab lq34 lqb34 avdd vlo cell_latch
+xdrv34 lq34 lqb34 t tb lgp34 lgn34 avdd vlo cell_driver
+
+* start states
+.ic v(q)={vdd-2.3} v(qb)={vdd} v(d)=0 v(db)={vdd} v(xls.a)={vdd} v(xls.b)=0
+.ic v(t)={vdd-2.3} v(tb)={vdd} v(xtree.m)={vdd-2.3} v(xtree.mb)={vdd}
+.ic v(gp)={vdd} v(gn)={vdd-2.3}
+.ic v(lq0)={vdd} v(lqb0)={vdd-2.3}
+.ic v(lq1)={vdd} v(lqb1)={vdd-2.3}
+.ic v(lq2)={vdd} v(lqb2)={vdd-2.3}
+.ic v(lq3)={vdd} v(lqb3)={vdd-2.3}
+.ic v(lq4)={vdd} v(lqb4)={vdd-2.3}
+.ic v(lq5)={vdd} v(lqb5)={vdd-2.3}
+.ic v(lq6)={vdd} v(lqb6)={vdd-2.3}
+.ic v(lq7)={vdd} v(lqb7)={vdd-2.3}
+.ic v(lq8)={vdd} v(lqb8)={vdd-2.3}
+.ic v(lq9)={vdd} v(lqb9)={vdd-2.3}
+.ic v(lq10)={vdd} v(lqb10)={vdd-2.3}
+.ic v(lq11)={vdd} v(lqb11)={vdd-2.3}
+.ic v(lq12)={vdd} v(lqb12)={vdd-2.3}
+.ic v(lq13)={vdd} v(lqb13)={vdd-2.3}
+.ic v(lq14)={vdd} v(lqb14)={vdd-2.3}
+.ic v(lq15)={vdd} v(lqb15)={vdd-2.3}
+.ic v(lq16)={vdd} v(lqb16)={vdd-2.3}
+.ic v(lq17)={vdd} v(lqb17)={vdd-2.3}
+.ic v(lq18)={vdd} v(lqb18)={vdd-2.3}
+.ic v(lq19)={vdd} v(lqb19)={vdd-2.3}
+.ic v(lq20)={vdd} v(lqb20)={vdd-2.3}
+.ic v(lq21)={vdd} v(lqb21)={vdd-2.3}
+.ic v(lq22)={vdd} v(lqb22)={vdd-2.3}
+.ic v(lq23)={vdd} v(lqb23)={vdd-2.3}
+.ic v(lq24)={vdd} v(lqb24)={vdd-2.3}
+.ic v(lq25)={vdd} v(lqb25)={vdd-2.3}
+.ic v(lq26)={vdd} v(lqb26)={vdd-2.3}
+.ic v(lq27)={vdd} v(lqb27)={vdd-2.3}
+.ic v(lq28)={vdd} v(lqb28)={vdd-2.3}
+.ic v(lq29)={vdd} v(lqb29)={vdd-2.3}
+.ic v(lq30)={vdd} v(lqb30)={vdd-2.3}
+.ic v(lq31)={vdd} v(lqb31)={vdd-2.3}
+.ic v(lq32)={vdd} v(lqb32)={vdd-2.3}
+.ic v(lq33)={vdd} v(lqb33)={vdd-2.3}
+.ic v(lq34)={vdd} v(lqb34)={vdd-2.3}
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(avdd) v(vddl) v(vlo) v(vlo_drv) v(en) v(d) v(db) v(clk) v(clka) v(clkab) v(t) v(q)
+save v(gp) v(gn) v(src) v(sd) v(xsw.np) v(xsw.nn) v(outp)
+save i(vsp) i(vsn) i(vslat) i(vsdrv)
+save @n.xsw.xmsp.nsg13_hv_pmos[vdss] @n.xcas.nsg13_hv_pmos[vdss] @n.xq1.nsg13_hv_pmos[vdss]
+tran 5p 52n
+
+* a missed measure keeps the sentinel, and the run stops
+define missed(x) (x < -1e20)
+define larger(a, b) ((a > b) * a + (a <= b) * b)
+define smaller(a, b) ((a < b) * a + (a >= b) * b)
+
+let half_logic = v(vddl)[0] / 2
+let half_avdd = v(avdd)[0] / 2
+let half_clka = (v(avdd)[0] + v(vlo)[0]) / 2
+
+* shifter, IN to OUT and OUTB at both edges
+let in_rise = -1e30
+let in_fall = -1e30
+let d_rise = -1e30
+let d_fall = -1e30
+let db_rise = -1e30
+let db_fall = -1e30
+meas tran in_rise when v(en)=half_logic rise=1 > /dev/null
+meas tran in_fall when v(en)=half_logic fall=1 > /dev/null
+meas tran d_rise when v(d)=half_avdd rise=1 > /dev/null
+meas tran d_fall when v(d)=half_avdd fall=1 > /dev/null
+meas tran db_rise when v(db)=half_avdd rise=1 > /dev/null
+meas tran db_fall when v(db)=half_avdd fall=1 > /dev/null
+if missed(in_rise) | missed(in_fall) | missed(d_rise) | missed(d_fall) | missed(db_rise) | missed(db_fall)
+  echo "ERROR: shifter edge missing"
+  quit 1
+end
+let shifter_delay = larger(larger(d_rise - in_rise, db_fall - in_rise), larger(d_fall - in_fall, db_rise - in_fall))
+let shifter_delay_ns = shifter_delay * 1e9
+echo "shifter_delay_ns = $&shifter_delay_ns"
+
+* clock path, CLK to CLKA at both edges of the two switching cycles
+let clk_rise = -1e30
+let clk_fall1 = -1e30
+let clk_fall3 = -1e30
+let clka_rise = -1e30
+let clka_fall1 = -1e30
+let clka_fall3 = -1e30
+meas tran clk_rise when v(clk)=half_logic rise=2 > /dev/null
+meas tran clk_fall1 when v(clk)=half_logic fall=2 > /dev/null
+meas tran clk_fall3 when v(clk)=half_logic fall=4 > /dev/null
+meas tran clka_rise when v(clka)=half_clka rise=2 > /dev/null
+meas tran clka_fall1 when v(clka)=half_clka fall=2 > /dev/null
+meas tran clka_fall3 when v(clka)=half_clka fall=4 > /dev/null
+if missed(clk_rise) | missed(clk_fall1) | missed(clk_fall3) | missed(clka_rise) | missed(clka_fall1) | missed(clka_fall3)
+  echo "ERROR: clock edge missing"
+  quit 1
+end
+let clk_delay = larger(clka_rise - clk_rise, larger(clka_fall1 - clk_fall1, clka_fall3 - clk_fall3))
+let clk_to_clka_ns = clk_delay * 1e9
+echo "clk_to_clka_ns = $&clk_to_clka_ns"
+
+* latch and driver, CLKA falling to the crossing of GP and GN
+let cross1 = -1e30
+let cross3 = -1e30
+let t1 = clka_fall1
+let t3 = clka_fall3
+let t1_end = t1 + 4n
+let t3_end = t3 + 4n
+meas tran cross1 when v(gp)=v(gn) from=t1 to=t1_end > /dev/null
+meas tran cross3 when v(gp)=v(gn) from=t3 to=t3_end > /dev/null
+if missed(cross1) | missed(cross3)
+  echo "ERROR: gate crossing missing"
+  quit 1
+end
+let latch_driver_delay_ns = larger(cross1 - t1, cross3 - t3) * 1e9
+echo "latch_driver_delay_ns = $&latch_driver_delay_ns"
+
+* crossing level above the local VLO
+let gate1 = -1e30
+let gate3 = -1e30
+let lo1 = -1e30
+let lo3 = -1e30
+meas tran gate1 find v(gp) at=cross1 > /dev/null
+meas tran gate3 find v(gp) at=cross3 > /dev/null
+meas tran lo1 find v(vlo_drv) at=cross1 > /dev/null
+meas tran lo3 find v(vlo_drv) at=cross3 > /dev/null
+if missed(gate1) | missed(gate3) | missed(lo1) | missed(lo3)
+  echo "ERROR: crossing level missing"
+  quit 1
+end
+let crossing_above_vlo_v = larger(gate1 - lo1, gate3 - lo3)
+echo "crossing_above_vlo_v = $&crossing_above_vlo_v"
+
+* toggle pair against the latch output at the first switching update
+let t_q = -1e30
+let t_t = -1e30
+meas tran t_q when v(q)=half_clka rise=1 from=t1 > /dev/null
+meas tran t_t when v(t)=half_clka cross=1 from=t1 > /dev/null
+if missed(t_q) | missed(t_t)
+  echo "ERROR: toggle or latch edge missing"
+  quit 1
+end
+let toggle_skew_ps = (t_t - t_q) * 1e12
+echo "toggle_skew_ps = $&toggle_skew_ps"
+
+* settling of the differential cell current, to 1 % of 64 uA
+let idiff = i(vsp) - i(vsn)
+let band = 0.64u
+let settle = 0
+let update = 1
+while update <= 2
+  if update = 1
+    let tk = t1
+  else
+    let tk = t3
+  end
+  let before_from = tk - 1n
+  let after_from = tk + 8.5n
+  let after_to = tk + 9.5n
+  let initial = -1e30
+  let final = -1e30
+  meas tran initial avg idiff from=before_from to=tk > /dev/null
+  meas tran final avg idiff from=after_from to=after_to > /dev/null
+  if missed(initial) | missed(final)
+    echo "ERROR: settling levels missing"
+    quit 1
+  end
+  let depart = abs(idiff - initial)
+  let arrive = abs(idiff - final)
+  let t_start = -1e30
+  let t_settled = -1e30
+  meas tran t_start when depart=band cross=1 from=tk > /dev/null
+  meas tran t_settled when arrive=band cross=last from=tk to=after_to > /dev/null
+  if missed(t_start) | missed(t_settled)
+    echo "ERROR: settling edge missing"
+    quit 1
+  end
+  let step_ua = abs(final - initial) * 1e6
+  if step_ua < 100
+    echo "ERROR: the cell did not switch, step $&step_ua uA"
+    quit 1
+  end
+  let settle = larger(settle, t_settled - t_start)
+  let update = update + 1
+end
+let settle_ns = settle * 1e9
+echo "settle_ns = $&settle_ns"
+echo "step_ua = $&step_ua"
+
+* headroom at full-scale output, cell steered to OUTP
+let t_fs = t1 + 9n
+let v_src = -1e30
+let v_np = -1e30
+let v_sd = -1e30
+let sat_sw = -1e30
+let sat_cas = -1e30
+let v_outp = -1e30
+meas tran v_src find v(src) at=t_fs > /dev/null
+meas tran v_np find v(xsw.np) at=t_fs > /dev/null
+meas tran v_sd find v(sd) at=t_fs > /dev/null
+meas tran v_outp find v(outp) at=t_fs > /dev/null
+meas tran sat_sw find @n.xsw.xmsp.nsg13_hv_pmos[vdss] at=t_fs > /dev/null
+meas tran sat_cas find @n.xcas.nsg13_hv_pmos[vdss] at=t_fs > /dev/null
+if missed(v_src) | missed(v_np) | missed(v_sd) | missed(sat_sw) | missed(sat_cas) | missed(v_outp)
+  echo "ERROR: headroom point missing"
+  quit 1
+end
+let margin_sw = v_src - v_np - abs(sat_sw)
+let margin_cas = v_sd - v_src - abs(sat_cas)
+let src_margin_v = smaller(margin_sw, margin_cas)
+let avdd_minus_src_v = v(avdd)[0] - v_src
+echo "src_margin_v = $&src_margin_v"
+echo "switch_margin_v = $&margin_sw"
+echo "cascode_margin_v = $&margin_cas"
+echo "avdd_minus_src_v = $&avdd_minus_src_v"
+echo "outp_full_scale_v = $&v_outp"
+
+* charge drawn from VLO by latch and driver, transparent half period of each update
+let ivlo = i(vslat) + i(vsdrv)
+let q_switch = 0
+let q_hold = 0
+let update = 1
+while update <= 4
+  let fall_no = update + 1
+  let tk = -1e30
+  meas tran tk when v(clka)=half_clka fall=fall_no > /dev/null
+  if missed(tk)
+    echo "ERROR: update edge missing"
+    quit 1
+  end
+  let w_from = tk - 0.5n
+  let w_to = tk + 4.5n
+  let charge = -1e30
+  meas tran charge integ ivlo from=w_from to=w_to > /dev/null
+  if missed(charge)
+    echo "ERROR: VLO charge missing"
+    quit 1
+  end
+  if update = 1 | update = 3
+    let q_switch = q_switch + charge / 2
+  else
+    let q_hold = q_hold + charge / 2
+  end
+  let update = update + 1
+end
+let vlo_charge_switch_fc = q_switch * 1e15
+let vlo_charge_hold_fc = q_hold * 1e15
+echo "vlo_charge_switch_fc = $&vlo_charge_switch_fc"
+echo "vlo_charge_hold_fc = $&vlo_charge_hold_fc"
+.endc
+.end

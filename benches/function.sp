@@ -1,0 +1,27 @@
+* function: settled codes, major carries and walking ones at 100 MS/s, whole DAC
+
+.include $ROOT/spice/idac_top.sp
+.include $ROOT/build/benches/stim_function.sp
+.include $ROOT/benches/include/whole.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.vbp) v(avdds) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd) v(xdut.xcore.xslice0.sp) v(xdut.xcore.xslice15.sp) v(xdut.xcore.xslice31.sp) v(xdut.xcore.clkab)
+
+* Run and keep what the measurement reads
+tran 20p $&tstop
+let vdiff = v(ioutp) - v(ioutn)
+let clka = v(xdut.xcore.clka)
+let vlo = v(xdut.xcore.vlo)
+let vbp = v(xdut.xcore.xanalog.vbp)
+let itot = i(vsensep) + i(vsensen)
+let psupply = -v(avdds) * i(vavdd) - v(vdds) * i(vvdd)
+let sp0 = v(xdut.xcore.xslice0.sp)
+let sp15 = v(xdut.xcore.xslice15.sp)
+let sp31 = v(xdut.xcore.xslice31.sp)
+let avdd = v(avdds)
+wrdata function.txt vdiff clka vlo vbp itot psupply sp0 sp15 sp31 avdd
+.endc
+.end

@@ -1,0 +1,23 @@
+* glitch: mid-scale glitch impulse, code 511 to 512, whole DAC
+
+.include $ROOT/spice/idac_top.sp
+.include $ROOT/build/benches/stim_glitch.sp
+.include $ROOT/benches/include/whole.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.vbp) v(avdds) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
+
+* Run and keep what the measurement reads
+tran 20p $&tstop
+let vdiff = v(ioutp) - v(ioutn)
+let clka = v(xdut.xcore.clka)
+let vlo = v(xdut.xcore.vlo)
+let vbp = v(xdut.xcore.xanalog.vbp)
+let itot = i(vsensep) + i(vsensen)
+let psupply = -v(avdds) * i(vavdd) - v(vdds) * i(vvdd)
+wrdata glitch.txt vdiff clka vlo vbp itot psupply
+.endc
+.end

@@ -1,0 +1,23 @@
+* sine: full-scale sine, 13 cycles in 128 samples at 100 MS/s, whole DAC
+
+.include $ROOT/spice/idac_top.sp
+.include $ROOT/build/benches/stim_sine.sp
+.include $ROOT/benches/include/whole.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.vbp) v(avdds) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
+
+* Run and keep what the measurement reads
+tran 20p $&tstop
+let vdiff = v(ioutp) - v(ioutn)
+let clka = v(xdut.xcore.clka)
+let vlo = v(xdut.xcore.vlo)
+let vbp = v(xdut.xcore.xanalog.vbp)
+let itot = i(vsensep) + i(vsensen)
+let psupply = -v(avdds) * i(vavdd) - v(vdds) * i(vvdd)
+wrdata sine.txt vdiff clka vlo vbp itot psupply
+.endc
+.end
