@@ -288,4 +288,5 @@ def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, caps
     assert m.main(["sine"]) == 1
     out = capsys.readouterr().out.splitlines()
     assert not any(line.startswith("power_mw") for line in out)
-    assert any(line.startswith("sfdr_dbc = 70") for line in out)
+    sfdr = [float(line.split("=")[1]) for line in out if line.startswith("sfdr_dbc")]
+    assert sfdr and sfdr[0] == pytest.approx(70.0, abs=0.2)
