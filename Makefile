@@ -7,9 +7,34 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists clean
+.PHONY: all netlists stimulus arrays clean test check
 
-all: netlists
+all: netlists logic stimulus
+
+include mk/logic.mk
+
+STIMULUS := $(foreach bench,function sine step glitch,$(BUILD)/benches/stim_$(bench).sp)
+
+stimulus: $(STIMULUS)
+
+# Write the whole-DAC bench sources
+$(STIMULUS) &: tools/idac_stimulus.py
+	python3 tools/idac_stimulus.py --out $(BUILD)/benches
+
+# Regenerate the array schematics after a change to their generator
+arrays:
+	python3 tools/gen_arrays.py
+
+test: all
+	python3 -m pytest -q tests
+
+# Every configuration in signoff/, whole
+check: test
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 netlists: $(NETLISTS)
 

@@ -11,7 +11,9 @@ vavss AVSS 0 0
 iref IREF AVSS 20u
 rref IREF AVSS 100meg
 
-vcode CODE 0 0
+* Step through codes 0, 31, 32, 63, 64, ... 991, 992, 1023
+vstep STEP 0 0
+bcode CODE 0 V = 32 * floor((v(STEP) + 1.5) / 2) - (v(STEP) - 2 * floor(v(STEP) / 2 + 0.25))
 vmode MODE 0 0
 vstate STATE 0 0
 
@@ -24,19 +26,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* Sweep every code once
-dc vcode 0 1023 1
+* Sweep the carry pairs and the end points
+dc vstep 0 63 1
 let code = v(code)
 let vdiff = v(ioutp) - v(ioutn)
 let ip = i(vsensep)
 wrdata dnl.txt code vdiff
 
 * Report the full-scale current and the stack at code 1023
-let full_scale_ma = (ip[1023] - ip[0]) * 1e3
+let full_scale_ma = (ip[63] - ip[0]) * 1e3
 echo "full_scale_ma = $&full_scale_ma"
-let vlo_v = v(vlo)[1023]
+let vlo_v = v(vlo)[63]
 echo "vlo_v = $&vlo_v"
-let src_headroom_v = v(avdd)[1023] - v(xdut.src0)[1023]
+let src_headroom_v = v(avdd)[63] - v(xdut.src0)[63]
 echo "src_headroom_v = $&src_headroom_v"
 .endc
 .end

@@ -17,26 +17,24 @@ vout out avss {vdd-1.0}
 
 .control
 op
-let cell_ua = -i(vout)*1e6
+let cell_ua = i(vout)*1e6
 let err = abs(cell_ua/64 - 1)*100
-print cell_ua err
-print v(vbp) v(vbc) v(vbuf) v(vka) v(vlob) v(iref) v(ns)
-print v(xbias.y) v(xbias.nb) v(xbias.pb) v(xbias.nk) v(xbias.sc) v(xbias.t) v(xbias.vlor) v(xbias.nr)
-print -i(vavdd)*1e6
+let avdd_v = v(avdd)
+let src_margin = @n.xq0.nsg13_hv_pmos[vds] - @n.xq0.nsg13_hv_pmos[vdss]
+let cas_vdss = @n.xc0.nsg13_hv_pmos[vdss]
+let cas_margin = @n.xc0.nsg13_hv_pmos[vds] - cas_vdss
+let t_margin = v(ns) - v(xbias.t) - cas_vdss
+let t_below = avdd_v - v(xbias.t)
+let power_uw = (-i(vavdd)*1e6 - cell_ua)*avdd_v
+print cell_ua err src_margin cas_margin t_margin t_below power_uw
+print v(vbp) v(vbc) v(vbuf) v(vka) v(vlob) v(iref) v(ns) v(xbias.t) v(xbias.tx) v(xbias.vlor)
 let imd = @n.xbias.xmd.nsg13_hv_nmos[ids]*1e6
 let impc = @n.xbias.xmpc.nsg13_hv_pmos[ids]*1e6
 let imr = @n.xbias.xmr1.nsg13_hv_pmos[ids]*1e6
 let im2 = @n.xbias.xm2.nsg13_hv_nmos[ids]*1e6
-let imn3 = @n.xbias.xmn3.nsg13_hv_nmos[ids]*1e6
 let imx = @n.xbias.xmx.nsg13_hv_pmos[ids]*1e6
 let imsw = @n.xbias.xmsw.nsg13_hv_pmos[ids]*1e6
-let imnb = @n.xbias.xmnb.nsg13_hv_nmos[ids]*1e6
-let imk = @n.xbias.xmk.nsg13_hv_pmos[ids]*1e6
-print imd impc imr im2 imn3 imx imsw imnb imk
-let src_margin = @n.xq0.nsg13_hv_pmos[vds] - @n.xq0.nsg13_hv_pmos[vdss]
-let cas_margin = @n.xc0.nsg13_hv_pmos[vds] - @n.xc0.nsg13_hv_pmos[vdss]
-let cas_vdss = @n.xc0.nsg13_hv_pmos[vdss]
-print src_margin cas_margin cas_vdss
-print v(xbias.xu) v(xbias.yc)
+let imq = @n.xbias.xmq.nsg13_hv_pmos[ids]*1e6
+print imd impc imr im2 imx imsw imq
 .endc
 .end

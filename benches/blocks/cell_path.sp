@@ -22,18 +22,22 @@ ika vka 0 2u
 xka vka vka avdd avdd sg13_hv_pmos w=1.5u l=3u ng=1
 xcka vka avdd cap_cmim w=40u l=40u
 
+
 * VBUF, low impedance
 vbuf vbuf_src 0 0.3
 rbuf vbuf_src vbuf 200
 xcbuf vbuf 0 cap_cmim w=40u l=40u
 
-* VLO, a switch replica sets SRC at AVDD - 1.0 V; the rail has the follower's
-* output resistance and the low_rail decoupling
-vlos avdd lo_ref_s 1.0
-ilos lo_ref 0 64u
-xlos lo_ref lo_ref lo_ref_s lo_ref_s sg13_hv_pmos w=4u l=0.45u ng=1
-elo vlo_src 0 lo_ref 0 1
-rlo vlo_src vlo 300
+* VLO, set by a switch and buffer replica that holds SRC at AVDD - 1.0 V with 64 uA;
+* the rail has the follower's output resistance and the low_rail decoupling
+vlos avdd lo_s 1.0
+xlos lo_n lo_g lo_s lo_s sg13_hv_pmos w=4u l=0.45u ng=1
+xlob lo_d vbuf lo_n lo_n sg13_hv_pmos w=8u l=0.45u ng=1
+ilod lo_d 0 64u
+xclod lo_d 0 cap_cmim w=25.7u l=25.7u
+elog lo_g 0 lo_d 0 5
+elo vlo_src 0 lo_g 0 1
+rlo vlo_src vlo 150
 xclo vlo 0 cap_cmim w=160u l=160u
 
 * clock, 100 MHz, through the clock buffer
@@ -83,81 +87,57 @@ xcn outn 0 cap_cmim w=25.7u l=25.7u
 irest avdd outp 1.982m
 ikeep avdd outn 70u
 
-* the other 35 cells: latch clock inputs and driver toggle inputs
+* toggle inputs of the other 35 drivers, lumped by channel level
+xltp1 avdd t avdd avdd sg13_hv_pmos w=17.5u l=0.4u ng=7
+xltp2 vlo t vlo avdd sg13_hv_pmos w=17.5u l=0.4u ng=7
+xltn1 vlo t vlo vlo sg13_hv_nmos w=17.5u l=0.45u ng=7
+xltn2 avdd t avdd vlo sg13_hv_nmos w=17.5u l=0.45u ng=7
+xltbp1 avdd tb avdd avdd sg13_hv_pmos w=17.5u l=0.4u ng=7
+xltbp2 vlo tb vlo avdd sg13_hv_pmos w=17.5u l=0.4u ng=7
+xltbn1 vlo tb vlo vlo sg13_hv_nmos w=17.5u l=0.45u ng=7
+xltbn2 avdd tb avdd vlo sg13_hv_nmos w=17.5u l=0.45u ng=7
+
+* clock inputs of the other 35 latches, held
 xlat0 avdd 0 clka clkab lq0 lqb0 avdd vlo cell_latch
-xdrv0 lq0 lqb0 t tb lgp0 lgn0 avdd vlo cell_driver
 xlat1 avdd 0 clka clkab lq1 lqb1 avdd vlo cell_latch
-xdrv1 lq1 lqb1 t tb lgp1 lgn1 avdd vlo cell_driver
 xlat2 avdd 0 clka clkab lq2 lqb2 avdd vlo cell_latch
-xdrv2 lq2 lqb2 t tb lgp2 lgn2 avdd vlo cell_driver
 xlat3 avdd 0 clka clkab lq3 lqb3 avdd vlo cell_latch
-xdrv3 lq3 lqb3 t tb lgp3 lgn3 avdd vlo cell_driver
 xlat4 avdd 0 clka clkab lq4 lqb4 avdd vlo cell_latch
-xdrv4 lq4 lqb4 t tb lgp4 lgn4 avdd vlo cell_driver
 xlat5 avdd 0 clka clkab lq5 lqb5 avdd vlo cell_latch
-xdrv5 lq5 lqb5 t tb lgp5 lgn5 avdd vlo cell_driver
 xlat6 avdd 0 clka clkab lq6 lqb6 avdd vlo cell_latch
-xdrv6 lq6 lqb6 t tb lgp6 lgn6 avdd vlo cell_driver
 xlat7 avdd 0 clka clkab lq7 lqb7 avdd vlo cell_latch
-xdrv7 lq7 lqb7 t tb lgp7 lgn7 avdd vlo cell_driver
 xlat8 avdd 0 clka clkab lq8 lqb8 avdd vlo cell_latch
-xdrv8 lq8 lqb8 t tb lgp8 lgn8 avdd vlo cell_driver
 xlat9 avdd 0 clka clkab lq9 lqb9 avdd vlo cell_latch
-xdrv9 lq9 lqb9 t tb lgp9 lgn9 avdd vlo cell_driver
 xlat10 avdd 0 clka clkab lq10 lqb10 avdd vlo cell_latch
-xdrv10 lq10 lqb10 t tb lgp10 lgn10 avdd vlo cell_driver
 xlat11 avdd 0 clka clkab lq11 lqb11 avdd vlo cell_latch
-xdrv11 lq11 lqb11 t tb lgp11 lgn11 avdd vlo cell_driver
 xlat12 avdd 0 clka clkab lq12 lqb12 avdd vlo cell_latch
-xdrv12 lq12 lqb12 t tb lgp12 lgn12 avdd vlo cell_driver
 xlat13 avdd 0 clka clkab lq13 lqb13 avdd vlo cell_latch
-xdrv13 lq13 lqb13 t tb lgp13 lgn13 avdd vlo cell_driver
 xlat14 avdd 0 clka clkab lq14 lqb14 avdd vlo cell_latch
-xdrv14 lq14 lqb14 t tb lgp14 lgn14 avdd vlo cell_driver
 xlat15 avdd 0 clka clkab lq15 lqb15 avdd vlo cell_latch
-xdrv15 lq15 lqb15 t tb lgp15 lgn15 avdd vlo cell_driver
 xlat16 avdd 0 clka clkab lq16 lqb16 avdd vlo cell_latch
-xdrv16 lq16 lqb16 t tb lgp16 lgn16 avdd vlo cell_driver
 xlat17 avdd 0 clka clkab lq17 lqb17 avdd vlo cell_latch
-xdrv17 lq17 lqb17 t tb lgp17 lgn17 avdd vlo cell_driver
 xlat18 avdd 0 clka clkab lq18 lqb18 avdd vlo cell_latch
-xdrv18 lq18 lqb18 t tb lgp18 lgn18 avdd vlo cell_driver
 xlat19 avdd 0 clka clkab lq19 lqb19 avdd vlo cell_latch
-xdrv19 lq19 lqb19 t tb lgp19 lgn19 avdd vlo cell_driver
 xlat20 avdd 0 clka clkab lq20 lqb20 avdd vlo cell_latch
-xdrv20 lq20 lqb20 t tb lgp20 lgn20 avdd vlo cell_driver
 xlat21 avdd 0 clka clkab lq21 lqb21 avdd vlo cell_latch
-xdrv21 lq21 lqb21 t tb lgp21 lgn21 avdd vlo cell_driver
 xlat22 avdd 0 clka clkab lq22 lqb22 avdd vlo cell_latch
-xdrv22 lq22 lqb22 t tb lgp22 lgn22 avdd vlo cell_driver
 xlat23 avdd 0 clka clkab lq23 lqb23 avdd vlo cell_latch
-xdrv23 lq23 lqb23 t tb lgp23 lgn23 avdd vlo cell_driver
 xlat24 avdd 0 clka clkab lq24 lqb24 avdd vlo cell_latch
-xdrv24 lq24 lqb24 t tb lgp24 lgn24 avdd vlo cell_driver
 xlat25 avdd 0 clka clkab lq25 lqb25 avdd vlo cell_latch
-xdrv25 lq25 lqb25 t tb lgp25 lgn25 avdd vlo cell_driver
 xlat26 avdd 0 clka clkab lq26 lqb26 avdd vlo cell_latch
-xdrv26 lq26 lqb26 t tb lgp26 lgn26 avdd vlo cell_driver
 xlat27 avdd 0 clka clkab lq27 lqb27 avdd vlo cell_latch
-xdrv27 lq27 lqb27 t tb lgp27 lgn27 avdd vlo cell_driver
 xlat28 avdd 0 clka clkab lq28 lqb28 avdd vlo cell_latch
-xdrv28 lq28 lqb28 t tb lgp28 lgn28 avdd vlo cell_driver
 xlat29 avdd 0 clka clkab lq29 lqb29 avdd vlo cell_latch
-xdrv29 lq29 lqb29 t tb lgp29 lgn29 avdd vlo cell_driver
 xlat30 avdd 0 clka clkab lq30 lqb30 avdd vlo cell_latch
-xdrv30 lq30 lqb30 t tb lgp30 lgn30 avdd vlo cell_driver
 xlat31 avdd 0 clka clkab lq31 lqb31 avdd vlo cell_latch
-xdrv31 lq31 lqb31 t tb lgp31 lgn31 avdd vlo cell_driver
 xlat32 avdd 0 clka clkab lq32 lqb32 avdd vlo cell_latch
-xdrv32 lq32 lqb32 t tb lgp32 lgn32 avdd vlo cell_driver
 xlat33 avdd 0 clka clkab lq33 lqb33 avdd vlo cell_latch
-xdrv33 lq33 lqb33 t tb lgp33 lgn33 avdd vlo cell_driver
 xlat34 avdd 0 clka clkab lq34 lqb34 avdd vlo cell_latch
-xdrv34 lq34 lqb34 t tb lgp34 lgn34 avdd vlo cell_driver
 
 * start states
 .ic v(q)={vdd-2.3} v(qb)={vdd} v(d)=0 v(db)={vdd} v(xls.a)={vdd} v(xls.b)=0
-.ic v(t)={vdd-2.3} v(tb)={vdd} v(xtree.m)={vdd-2.3} v(xtree.mb)={vdd}
+.ic v(t)={vdd-2.3} v(tb)={vdd} v(xtree.s)={vdd} v(xtree.sb)={vdd-2.3}
+.ic v(xtree.m)={vdd} v(xtree.mb)={vdd-2.3}
 .ic v(gp)={vdd} v(gn)={vdd-2.3}
 .ic v(lq0)={vdd} v(lqb0)={vdd-2.3}
 .ic v(lq1)={vdd} v(lqb1)={vdd-2.3}
@@ -202,7 +182,7 @@ save v(avdd) v(vddl) v(vlo) v(vlo_drv) v(en) v(d) v(db) v(clk) v(clka) v(clkab) 
 save v(gp) v(gn) v(src) v(sd) v(xsw.np) v(xsw.nn) v(outp)
 save i(vsp) i(vsn) i(vslat) i(vsdrv)
 save @n.xsw.xmsp.nsg13_hv_pmos[vdss] @n.xcas.nsg13_hv_pmos[vdss] @n.xq1.nsg13_hv_pmos[vdss]
-tran 5p 52n
+tran 20p 52n
 
 * a missed measure keeps the sentinel, and the run stops
 define missed(x) (x < -1e20)

@@ -3,8 +3,22 @@ Clock path transient bench
 * supplies and VLO
 vavdd avdd 0 {vdd}
 vvdd vddl 0 {vdd_logic}
-vlo vlo_src 0 {vdd-2.3}
-rlo vlo_src vlo 300
+
+* VBUF, low impedance
+vbuf vbuf_src 0 0.3
+rbuf vbuf_src vbuf 200
+xcbuf vbuf 0 cap_cmim w=40u l=40u
+
+* VLO, set by a switch and buffer replica that holds SRC at AVDD - 1.0 V with 64 uA;
+* the rail has the follower's output resistance and the low_rail decoupling
+vlos avdd lo_s 1.0
+xlos lo_n lo_g lo_s lo_s sg13_hv_pmos w=4u l=0.45u ng=1
+xlob lo_d vbuf lo_n lo_n sg13_hv_pmos w=8u l=0.45u ng=1
+ilod lo_d 0 64u
+xclod lo_d 0 cap_cmim w=25.7u l=25.7u
+elog lo_g 0 lo_d 0 5
+elo vlo_src 0 lo_g 0 1
+rlo vlo_src vlo 150
 xclo vlo 0 cap_cmim w=160u l=160u
 
 * clock, 100 MHz, through the clock buffer
@@ -81,7 +95,8 @@ xlat34 avdd 0 clka clkab lq34 lqb34 avdd vlo cell_latch
 
 * start states
 .ic v(q)={vdd-2.3} v(qb)={vdd} v(d)=0 v(db)={vdd} v(xls.a)={vdd} v(xls.b)=0
-.ic v(t)={vdd-2.3} v(tb)={vdd} v(xtree.m)={vdd-2.3} v(xtree.mb)={vdd}
+.ic v(t)={vdd-2.3} v(tb)={vdd} v(xtree.s)={vdd} v(xtree.sb)={vdd-2.3}
+.ic v(xtree.m)={vdd} v(xtree.mb)={vdd-2.3}
 .ic v(gp)={vdd} v(gn)={vdd-2.3}
 .ic v(lq0)={vdd} v(lqb0)={vdd-2.3}
 .ic v(lq1)={vdd} v(lqb1)={vdd-2.3}

@@ -1,0 +1,22 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {low_rail} 0 -200 0 0 0.6 0.6 {}
+C {iopin.sym} -400 0 0 1 {name=p1 lab=VLOB}
+C {iopin.sym} -400 40 0 1 {name=p2 lab=VLO}
+C {iopin.sym} -400 80 0 1 {name=p3 lab=AVDD}
+C {iopin.sym} -400 120 0 1 {name=p4 lab=AVSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MF l=0.15u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l_MF_D sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -20 0 0 1 {name=l_MF_G sig_type=std_logic lab=VLOB}
+C {lab_pin.sym} 20 -30 0 0 {name=l_MF_S sig_type=std_logic lab=VLO}
+C {lab_pin.sym} 20 0 0 0 {name=l_MF_B sig_type=std_logic lab=VLO}
+C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=RBIAS w=2u l=117u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -30 0 1 {name=l_RBIAS_P sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 240 30 0 1 {name=l_RBIAS_M sig_type=std_logic lab=VLO}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CDEC model=cap_cmim w=30u l=30u m=30 spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 1 {name=l_CDEC_P sig_type=std_logic lab=VLO}
+C {lab_pin.sym} 480 30 0 1 {name=l_CDEC_M sig_type=std_logic lab=AVSS}

@@ -10,8 +10,10 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 |---|---|---|
 | VBP | AVDD - 1.2 V | bias loop, so that one unit source carries 2 uA |
 | source drain | AVDD - 0.6 V or lower at AVDD 3.0 V, so the source keeps 0.1 V beyond Vdsat | VBC |
-| SRC, switches' common node | at most AVDD - 0.9 V | VLO plus the ON switch's source-gate voltage |
-| VLO | about 0.9 V at slow_cold, rising with AVDD | low_rail, from VLOB |
+| SRC, switches' common node | AVDD - 1.0 V, never above AVDD - 0.9 V | VLO plus the ON switch's source-gate voltage |
+| VLO | about 1.0 V at tt, tracking AVDD and the switch threshold | low_rail, from VLOB |
+| VBUF | 0.3 V, low impedance | bias_gen |
+| VKA | the gate voltage at which one unit source carries 2 uA, on a line of its own | bias_gen |
 | buffer source | between IOUT + 0.4 V and SRC - 0.4 V | VBUF |
 | IOUTP, IOUTN | 0 to 0.56 V | 250 ohm rppd load |
 
@@ -23,6 +25,9 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | unary quarter | sg13_hv_pmos w=12u l=3u ng=8 | eight unit fingers, 16 uA |
 | binary source b | sg13_hv_pmos w=1.5u*2^b l=3u ng=2^b | 2^b unit fingers |
 | unary cascode | sg13_hv_pmos w=8u l=0.5u ng=2 | 64 uA at a source-gate voltage near 1.12 V |
+| switch | sg13_hv_pmos w=4u l=0.45u, n-well tied to SRC | 64 uA at a source-gate voltage near 1.27 V; one size for all 36 cells, so binary and unary gates load their drivers alike |
+| buffer | sg13_hv_pmos w=8u l=0.45u | first estimate, set by the cell_switch design |
+| keep-alive | one unit source, gate at VKA | 2 uA into each side's buffer node |
 | binary cascode b | the unary cascode scaled in w and ng by 2^b/32, at least w=0.5u | same current density as the unary cascode |
 
 ## Ports
@@ -36,6 +41,10 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | level_shifter | IN VDD VSS OUT OUTB AVDD AVSS | OUT follows IN, 0 to AVDD |
 | cell_latch | D DB CLKA CLKAB Q QB AVDD VLO | transparent while CLKA is low |
 | cell_driver | D DB T TB GP GN AVDD VLO | D high pulls GP to VLO, so the cell steers to OUTP; T toggles on every update and drives the dummy load when D holds |
-| cell_switch | SRC GP GN OUTP OUTN VBUF VKA AVDD | SRC comes from one array output |
+| cell_switch | SRC GP GN OUTP OUTN VBUF VKA AVDD | SRC comes from one array output; the same block serves all 36 cells |
 | clock_shifter | CLK VDD VSS OUT OUTB AVDD AVSS | CLK at 1.2 V, OUT 0 to AVDD |
 | clock_tree | IN INB CLKA CLKAB T TB AVDD VLO AVSS | CLKA, CLKAB and the toggle pair T, TB for the 36 cells |
+
+## Enables
+
+The logic drives 36 enables. EN0 to EN30 are the thermometer code of CODE[9:5] (ENk is high when CODE[9:5] > k) and select unary cells 0 to 30. EN31 to EN35 are CODE[0] to CODE[4] and select binary cells 0 to 4. An enable that is high steers its cell to IOUTP.
