@@ -7,7 +7,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus arrays clean test check
+.PHONY: all netlists stimulus arrays clean test check demo
 
 all: netlists logic stimulus
 
@@ -46,3 +46,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf $(BUILD)
+
+# Whole DAC converting the full-scale sine at typical
+demo: all
+	signoff sim signoff/idac.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
+	python3 tools/plot_sine.py $(BUILD)/demo/spec/sine/tt --png $(BUILD)/demo/sine_tt.png

@@ -24,7 +24,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=D}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VLO}
-T {fast fall, turns the switch on} 240 50 0 0 0.2 0.2 {}
+T {pull-down: 10x the pull-up stack, GP falls in 0.11 ns} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=MPPU1
 l=0.4u
 w=1u
@@ -37,7 +37,7 @@ C {lab_pin.sym} 640 30 0 1 {name=l5 sig_type=std_logic lab=mp_pu}
 C {lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=D}
 C {lab_pin.sym} 640 -30 0 1 {name=l7 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=AVDD}
-T {slow rise, enabled only once the other gate is low} 660 50 0 0 0.2 0.2 {}
+T {pull-up stack: 1/10 of the pull-down, rises in 0.63 ns} 660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MPPU2
 l=0.4u
 w=1u
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1480 30 0 1 {name=l13 sig_type=std_logic lab=mp_sense}
 C {lab_pin.sym} 1440 0 0 0 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1480 -30 0 1 {name=l15 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=AVDD}
-T {low-threshold sense of the other gate} 1500 50 0 0 0.2 0.2 {}
+T {sense P: half the N, trips 0.88 V above VLO} 1500 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MPS1N
 l=0.45u
 w=1u
@@ -75,6 +75,7 @@ C {lab_pin.sym} 220 230 0 1 {name=l17 sig_type=std_logic lab=mp_sense}
 C {lab_pin.sym} 180 260 0 0 {name=l18 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 220 290 0 1 {name=l19 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 220 260 0 1 {name=l20 sig_type=std_logic lab=VLO}
+T {sense N: 2x the P, pulls the trip toward VLO} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 260 0 0 {name=MPS2P
 l=0.4u
 w=1u
@@ -87,6 +88,7 @@ C {lab_pin.sym} 640 290 0 1 {name=l21 sig_type=std_logic lab=mp_en}
 C {lab_pin.sym} 600 260 0 0 {name=l22 sig_type=std_logic lab=mp_sense}
 C {lab_pin.sym} 640 230 0 1 {name=l23 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 260 0 1 {name=l24 sig_type=std_logic lab=AVDD}
+T {enable P: 2x the N, trips 1.04 V above VLO} 660 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 260 0 0 {name=MPS2N
 l=0.45u
 w=0.5u
@@ -99,6 +101,7 @@ C {lab_pin.sym} 1060 230 0 1 {name=l25 sig_type=std_logic lab=mp_en}
 C {lab_pin.sym} 1020 260 0 0 {name=l26 sig_type=std_logic lab=mp_sense}
 C {lab_pin.sym} 1060 290 0 1 {name=l27 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1060 260 0 1 {name=l28 sig_type=std_logic lab=VLO}
+T {enable N: 0.5u, loads only the pull-up gate} 1080 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 260 0 0 {name=MNPD
 l=0.45u
 w=2u
@@ -111,6 +114,7 @@ C {lab_pin.sym} 1480 230 0 1 {name=l29 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1440 260 0 0 {name=l30 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1480 290 0 1 {name=l31 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1480 260 0 1 {name=l32 sig_type=std_logic lab=VLO}
+T {GN half: same sizes as the GP half} 1500 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 520 0 0 {name=MNPU1
 l=0.4u
 w=1u
@@ -195,7 +199,7 @@ C {lab_pin.sym} 1060 750 0 1 {name=l57 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1020 780 0 0 {name=l58 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1060 810 0 1 {name=l59 sig_type=std_logic lab=D}
 C {lab_pin.sym} 1060 780 0 1 {name=l60 sig_type=std_logic lab=VLO}
-T {transmission-gate xor, X = D while T is low} 1080 830 0 0 0.2 0.2 {}
+T {xor (X = D while T is low): 0.5u, loads dummy inputs only} 1080 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 780 0 0 {name=MX1P
 l=0.4u
 w=0.5u
@@ -292,7 +296,7 @@ C {lab_pin.sym} 1060 1270 0 1 {name=l89 sig_type=std_logic lab=dgp}
 C {lab_pin.sym} 1020 1300 0 0 {name=l90 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1060 1330 0 1 {name=l91 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1060 1300 0 1 {name=l92 sig_type=std_logic lab=VLO}
-T {fast fall, turns the switch on} 1080 1350 0 0 0.2 0.2 {}
+T {dummy pull-down: copy of MPPD for equal VLO charge} 1080 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 1300 0 0 {name=MDPPU1
 l=0.4u
 w=1u
@@ -305,7 +309,7 @@ C {lab_pin.sym} 1480 1330 0 1 {name=l93 sig_type=std_logic lab=mdp_pu}
 C {lab_pin.sym} 1440 1300 0 0 {name=l94 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1480 1270 0 1 {name=l95 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1480 1300 0 1 {name=l96 sig_type=std_logic lab=AVDD}
-T {slow rise, enabled only once the other gate is low} 1500 1350 0 0 0.2 0.2 {}
+T {dummy pull-up stack: copy of MPPU1 and MPPU2} 1500 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1560 0 0 {name=MDPPU2
 l=0.4u
 w=1u
@@ -330,7 +334,7 @@ C {lab_pin.sym} 640 1590 0 1 {name=l101 sig_type=std_logic lab=mdp_sense}
 C {lab_pin.sym} 600 1560 0 0 {name=l102 sig_type=std_logic lab=dgn}
 C {lab_pin.sym} 640 1530 0 1 {name=l103 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 1560 0 1 {name=l104 sig_type=std_logic lab=AVDD}
-T {low-threshold sense of the other gate} 660 1610 0 0 0.2 0.2 {}
+T {dummy sense and enable: copies of MPS1P to MPS2N} 660 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1560 0 0 {name=MDPS1N
 l=0.45u
 w=1u
@@ -379,6 +383,7 @@ C {lab_pin.sym} 640 1790 0 1 {name=l117 sig_type=std_logic lab=dgn}
 C {lab_pin.sym} 600 1820 0 0 {name=l118 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 640 1850 0 1 {name=l119 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 640 1820 0 1 {name=l120 sig_type=std_logic lab=VLO}
+T {dummy GN half: same sizes as the dummy GP half} 660 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1820 0 0 {name=MDNPU1
 l=0.4u
 w=1u
@@ -485,4 +490,4 @@ spiceprefix=X
 C {lab_pin.sym} 1040 2280 0 1 {name=l153 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1040 2340 0 1 {name=l154 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1040 2400 0 1 {name=l155 sig_type=std_logic lab=sub!}
-T {isolated p-well for the NMOS, body on VLO} 1080 2390 0 0 0.2 0.2 {}
+T {isolated p-well on VLO, sized to hold the block NMOS} 1080 2390 0 0 0.2 0.2 {}

@@ -24,7 +24,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=MA_dp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-T {write path, drives the driver and dummy inputs} 240 50 0 0 0.2 0.2 {}
+T {write P stack: 2x the N width for even edges} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=MADP2
 l=0.4u
 w=2u
@@ -49,6 +49,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=CLKAB}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=MA_dn}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=VLO}
+T {write N stack: latch and driver 0.68 ns at slow_cold} 1080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=MADN1
 l=0.45u
 w=1u
@@ -73,7 +74,7 @@ C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=MA_kp}
 C {lab_pin.sym} 180 260 0 0 {name=l18 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 260 0 1 {name=l20 sig_type=std_logic lab=AVDD}
-T {keeper, on while CLKA is high} 240 310 0 0 0.2 0.2 {}
+T {keeper P and N: 0.5u, clocked off while writing} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 260 0 0 {name=MAKP2
 l=0.4u
 w=0.5u
@@ -122,6 +123,7 @@ C {lab_pin.sym} 220 550 0 1 {name=l33 sig_type=std_logic lab=MB_dp}
 C {lab_pin.sym} 180 520 0 0 {name=l34 sig_type=std_logic lab=D}
 C {lab_pin.sym} 220 490 0 1 {name=l35 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 520 0 1 {name=l36 sig_type=std_logic lab=AVDD}
+T {QB half: same sizes as the Q half} 240 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 520 0 0 {name=MBDP2
 l=0.4u
 w=2u
@@ -215,4 +217,4 @@ spiceprefix=X
 C {lab_pin.sym} 200 980 0 1 {name=l65 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 200 1040 0 1 {name=l66 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 200 1100 0 1 {name=l67 sig_type=std_logic lab=sub!}
-T {isolated p-well for the NMOS, body on VLO} 240 1090 0 0 0.2 0.2 {}
+T {isolated p-well on VLO, sized to hold the block NMOS} 240 1090 0 0 0.2 0.2 {}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=clka_pre}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-T {first clock stage} 240 50 0 0 0.2 0.2 {}
+T {first stage P: 2x the N, fanout 4 into the driver} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=MA1N
 l=0.45u
 w=6u
@@ -38,6 +38,7 @@ C {lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=clka_pre}
 C {lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 640 30 0 1 {name=l7 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VLO}
+T {first stage N: a quarter of the driver N} 660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MA2P
 l=0.4u
 w=48u
@@ -50,7 +51,7 @@ C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=CLKA}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=clka_pre}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=AVDD}
-T {clock driver, 36 latch inputs and wire} 1080 50 0 0 0.2 0.2 {}
+T {driver P: CLKA rises in 0.24 ns into 36 latches} 1080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=MA2N
 l=0.45u
 w=24u
@@ -63,6 +64,7 @@ C {lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=CLKA}
 C {lab_pin.sym} 1440 0 0 0 {name=l14 sig_type=std_logic lab=clka_pre}
 C {lab_pin.sym} 1480 30 0 1 {name=l15 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=VLO}
+T {driver N: CLKA falls in 0.17 ns into 36 latches} 1500 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 260 0 0 {name=MB1P
 l=0.4u
 w=12u
@@ -75,6 +77,7 @@ C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=clkab_pre}
 C {lab_pin.sym} 180 260 0 0 {name=l18 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 260 0 1 {name=l20 sig_type=std_logic lab=AVDD}
+T {CLKAB side: same sizes as the CLKA side} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 260 0 0 {name=MB1N
 l=0.45u
 w=6u
@@ -123,7 +126,7 @@ C {lab_pin.sym} 220 550 0 1 {name=l33 sig_type=std_logic lab=MMA_dp}
 C {lab_pin.sym} 180 520 0 0 {name=l34 sig_type=std_logic lab=s}
 C {lab_pin.sym} 220 490 0 1 {name=l35 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 520 0 1 {name=l36 sig_type=std_logic lab=AVDD}
-T {toggle master} 240 570 0 0 0.2 0.2 {}
+T {toggle master: write 2u/1u as cell_latch} 240 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 520 0 0 {name=MMADP2
 l=0.4u
 w=2u
@@ -172,6 +175,7 @@ C {lab_pin.sym} 220 810 0 1 {name=l49 sig_type=std_logic lab=MMA_kp}
 C {lab_pin.sym} 180 780 0 0 {name=l50 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 220 750 0 1 {name=l51 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 780 0 1 {name=l52 sig_type=std_logic lab=AVDD}
+T {keeper P and N: 0.5u, clocked off while writing} 240 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 780 0 0 {name=MMAKP2
 l=0.4u
 w=0.5u
@@ -220,6 +224,7 @@ C {lab_pin.sym} 220 1070 0 1 {name=l65 sig_type=std_logic lab=MMB_dp}
 C {lab_pin.sym} 180 1040 0 0 {name=l66 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 220 1010 0 1 {name=l67 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 1040 0 1 {name=l68 sig_type=std_logic lab=AVDD}
+T {second master half: same sizes as the first} 240 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 1040 0 0 {name=MMBDP2
 l=0.4u
 w=2u
@@ -316,7 +321,7 @@ C {lab_pin.sym} 220 1590 0 1 {name=l97 sig_type=std_logic lab=MSA_dp}
 C {lab_pin.sym} 180 1560 0 0 {name=l98 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 220 1530 0 1 {name=l99 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 1560 0 1 {name=l100 sig_type=std_logic lab=AVDD}
-T {toggle slave, latch then two stages, as CLKA is two stages then a latch} 240 1610 0 0 0.2 0.2 {}
+T {toggle slave: master sizes, path depth as CLKA} 240 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 1560 0 0 {name=MSADP2
 l=0.4u
 w=2u
@@ -509,7 +514,7 @@ C {lab_pin.sym} 220 2630 0 1 {name=l161 sig_type=std_logic lab=t_pre}
 C {lab_pin.sym} 180 2600 0 0 {name=l162 sig_type=std_logic lab=s}
 C {lab_pin.sym} 220 2570 0 1 {name=l163 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 2600 0 1 {name=l164 sig_type=std_logic lab=AVDD}
-T {toggle buffer} 240 2650 0 0 0.2 0.2 {}
+T {toggle first stage: the CLKA first stage sizes} 240 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 2600 0 0 {name=MT1N
 l=0.45u
 w=6u
@@ -534,6 +539,7 @@ C {lab_pin.sym} 1060 2630 0 1 {name=l169 sig_type=std_logic lab=TB}
 C {lab_pin.sym} 1020 2600 0 0 {name=l170 sig_type=std_logic lab=t_pre}
 C {lab_pin.sym} 1060 2570 0 1 {name=l171 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1060 2600 0 1 {name=l172 sig_type=std_logic lab=AVDD}
+T {toggle driver: CLKA driver size, four xor gates a cell} 1080 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 2600 0 0 {name=MT2N
 l=0.45u
 w=24u
@@ -558,6 +564,7 @@ C {lab_pin.sym} 220 2890 0 1 {name=l177 sig_type=std_logic lab=tb_pre}
 C {lab_pin.sym} 180 2860 0 0 {name=l178 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 220 2830 0 1 {name=l179 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 2860 0 1 {name=l180 sig_type=std_logic lab=AVDD}
+T {T side: same sizes as the TB side} 240 2910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 2860 0 0 {name=MU1N
 l=0.45u
 w=6u
@@ -603,4 +610,4 @@ spiceprefix=X
 C {lab_pin.sym} 200 3060 0 1 {name=l193 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 200 3120 0 1 {name=l194 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 200 3180 0 1 {name=l195 sig_type=std_logic lab=AVSS}
-T {isolated p-well for the NMOS, body on VLO} 240 3170 0 0 0.2 0.2 {}
+T {isolated p-well on VLO, sized to hold the block NMOS} 240 3170 0 0 0.2 0.2 {}

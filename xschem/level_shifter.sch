@@ -23,7 +23,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {input inverter on VDD, drives the second pull-down} 240 50 0 0 0.2 0.2 {}
+T {input inverter P: 2x the N for even edges} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MIN
 l=0.13u
 w=0.5u
@@ -36,6 +36,7 @@ C {lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 640 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {input inverter N: drives one pull-down gate} 660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MN1
 l=0.45u
 w=10u
@@ -48,7 +49,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=AVSS}
-T {pull-down, VGS 1.08 V at slow_cold, 6x the keeper} 1080 50 0 0 0.2 0.2 {}
+T {pull-down: 0.37 V overdrive at slow_cold, 3x the keeper} 1080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=MN2
 l=0.45u
 w=10u
@@ -73,7 +74,7 @@ C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 260 0 0 {name=l18 sig_type=std_logic lab=b}
 C {lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 260 0 1 {name=l20 sig_type=std_logic lab=AVDD}
-T {cross-coupled keeper, weak so the pull-down wins} 240 310 0 0 0.2 0.2 {}
+T {keeper: 0.5u so the pull-down wins at slow_cold} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 260 0 0 {name=MP2
 l=0.4u
 w=0.5u
@@ -98,7 +99,7 @@ C {lab_pin.sym} 1060 290 0 1 {name=l25 sig_type=std_logic lab=a_assist}
 C {lab_pin.sym} 1020 260 0 0 {name=l26 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1060 230 0 1 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1060 260 0 1 {name=l28 sig_type=std_logic lab=AVDD}
-T {pull-up assist, cut off two gate delays after its node rises} 1080 310 0 0 0.2 0.2 {}
+T {assist stack: 2x keeper current, off two gates later} 1080 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 260 0 0 {name=MA2
 l=0.4u
 w=2u
@@ -147,7 +148,7 @@ C {lab_pin.sym} 1060 550 0 1 {name=l41 sig_type=std_logic lab=a_late}
 C {lab_pin.sym} 1020 520 0 0 {name=l42 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1060 490 0 1 {name=l43 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1060 520 0 1 {name=l44 sig_type=std_logic lab=AVDD}
-T {assist timing} 1080 570 0 0 0.2 0.2 {}
+T {assist delay P: 2x the N, light load on OUT} 1080 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 520 0 0 {name=MDAN
 l=0.45u
 w=0.5u
@@ -160,6 +161,7 @@ C {lab_pin.sym} 1480 490 0 1 {name=l45 sig_type=std_logic lab=a_late}
 C {lab_pin.sym} 1440 520 0 0 {name=l46 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 550 0 1 {name=l47 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1480 520 0 1 {name=l48 sig_type=std_logic lab=AVSS}
+T {assist delay N: 0.5u, drives one assist gate} 1500 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 780 0 0 {name=MDBP
 l=0.4u
 w=1u
@@ -196,7 +198,7 @@ C {lab_pin.sym} 1060 810 0 1 {name=l57 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 780 0 0 {name=l58 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1060 750 0 1 {name=l59 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1060 780 0 1 {name=l60 sig_type=std_logic lab=AVDD}
-T {output buffer, drives the latch gate inputs} 1080 830 0 0 0.2 0.2 {}
+T {output P: 2x the N, D rises in 90 ps at slow_cold} 1080 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 780 0 0 {name=MO1N
 l=0.45u
 w=2u
@@ -209,6 +211,7 @@ C {lab_pin.sym} 1480 750 0 1 {name=l61 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1440 780 0 0 {name=l62 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1480 810 0 1 {name=l63 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1480 780 0 1 {name=l64 sig_type=std_logic lab=AVSS}
+T {output N: shifter delay 0.71 ns at slow_cold} 1500 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1040 0 0 {name=MO2P
 l=0.4u
 w=4u

@@ -14,9 +14,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l_MF_D sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -20 0 0 1 {name=l_MF_G sig_type=std_logic lab=VLOB}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MF_S sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 20 0 0 0 {name=l_MF_B sig_type=std_logic lab=VLO}
+T {lv follower: VLOB 0.13 V at slow_cold} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=RBIAS w=2u l=117u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -30 0 1 {name=l_RBIAS_P sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 240 30 0 1 {name=l_RBIAS_M sig_type=std_logic lab=VLO}
+T {follower bias: 150 uA at tt} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CDEC model=cap_cmim w=30u l=30u m=30 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l_CDEC_P sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 480 30 0 1 {name=l_CDEC_M sig_type=std_logic lab=AVSS}
+T {40.6 pF: 5.4 pC update, 0.12 V kick} 520 50 0 0 0.2 0.2 {}
