@@ -49,5 +49,5 @@ clean:
 
 # Whole DAC converting the full-scale sine at typical
 demo: all
-	signoff sim signoff/idac.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
+	signoff sim benches/long.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
 	python3 tools/plot_sine.py $(BUILD)/demo/spec/sine/tt --png $(BUILD)/demo/sine_tt.png

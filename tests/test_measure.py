@@ -259,11 +259,85 @@ def test_function_command_sees_a_late_enable(tmp_path, monkeypatch, capsys):
     assert float(out.split("setup_margin_ns = ")[1].split()[0]) == pytest.approx(0.8, abs=0.02)
 
 
+@pytest.mark.parametrize("delay", [0.7, 1.9])
+def test_edge_delay_of_a_shifted_clock(delay):
+    time = np.arange(0, 100, 0.01)
+    clk = np.where((time % 10) < 5, 1.2, 0.0)
+    clkd = np.where(((time - delay) % 10) < 5, 1.2, 0.0)
+    mean, low, high = m.edge_delay(time * 1e-9, clk, clkd, 0.6)
+    assert mean == pytest.approx(delay * 1e-9, abs=0.02e-9)
+    # Swapped clocks give the rest of the period, not the delay
+    swapped, _, _ = m.edge_delay(time * 1e-9, clkd, clk, 0.6)
+    assert swapped == pytest.approx((10 - delay) * 1e-9, abs=0.02e-9)
+
+
+def test_edge_delay_refuses_a_dead_clock():
+    time = np.arange(0, 100, 0.01) * 1e-9
+    clk = np.where((time * 1e9 % 10) < 5, 1.2, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.edge_delay(time, clk, np.zeros_like(time), 0.6)
+
+
+def test_liberty_delay_of_the_slow_corner_is_later():
+    rise, fall = m.liberty_clock_to_q(m.corner_liberty("1.08"))
+    assert rise == pytest.approx(0.3879, abs=1e-4)
+    assert fall == pytest.approx(0.374872, abs=1e-4)
+    later, earlier = m.logic_delay_shift(rise, fall)
+    assert later == pytest.approx(0.3879 - m.BRIDGE_RISE_NS, abs=1e-4)
+    assert earlier == 0
+
+
+def test_liberty_delay_of_the_fast_corner_is_earlier():
+    later, earlier = m.logic_delay_shift(*m.liberty_clock_to_q(m.corner_liberty("1.32")))
+    assert later == 0
+    assert earlier == pytest.approx(m.BRIDGE_RISE_NS - 0.177468, abs=1e-4)
+
+
+def test_typical_liberty_matches_the_bridge():
+    assert m.logic_delay_shift(*m.liberty_clock_to_q(m.corner_liberty("1.2"))) == pytest.approx((0, 0), abs=1e-6)
+
+
+def test_unknown_logic_supply_fails():
+    with pytest.raises(m.MeasureError):
+        m.corner_liberty("0.9")
+    with pytest.raises(m.MeasureError):
+        m.corner_liberty("")
+
+
+def test_garbled_liberty_fails(tmp_path):
+    path = tmp_path / "broken.lib"
+    path.write_text("library (broken) { cell (sg13g2_dfrbpq_1) { pin (Q) { ")
+    with pytest.raises(m.MeasureError):
+        m.liberty_clock_to_q(path)
+
+
 def test_unsettled_bias_fails_the_record(tmp_path, monkeypatch, capsys):
     whole_record(tmp_path / "function.txt", "function", vbp_end=1.21)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["function"]) == 1
     assert "code_error_lsb" not in capsys.readouterr().out
+
+
+def test_unsettled_current_fails_the_record(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "function.txt", "function")
+    table = m.read_table(tmp_path / "function.txt")
+    table["itot"] = np.linspace(2.2e-3, 2.21e-3, len(table["time"]))
+    write_table(tmp_path / "function.txt", list(table), list(table.values()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function"]) == 1
+    assert "code_error_lsb" not in capsys.readouterr().out
+
+
+def test_supply_drop_alone_is_not_an_unsettled_bias(tmp_path, monkeypatch, capsys):
+    # AVDD and VBP move together by 5 mV, as with more current through the feed
+    whole_record(tmp_path / "function.txt", "function")
+    table = m.read_table(tmp_path / "function.txt")
+    table["avdd"] = table["avdd"] - np.linspace(0, 5e-3, len(table["time"]))
+    table["vbp"] = table["vbp"] - np.linspace(0, 5e-3, len(table["time"]))
+    write_table(tmp_path / "function.txt", list(table), list(table.values()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function"]) == 0
+    assert float(capsys.readouterr().out.split("vbp_drift_mv = ")[1].split()[0]) < 1e-6
 
 
 def test_step_command_on_a_first_order_step(tmp_path, monkeypatch, capsys):

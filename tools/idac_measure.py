@@ -264,13 +264,21 @@ def print_figure(name, value):
 
 
 def load_whole(name):
-    """A whole-DAC record, with its bias checked settled at t = 0."""
+    """A whole-DAC record, with its bias checked settled at t = 0.
+
+    The sources' gate drive (AVDD - VBP) and the total output current at t = 0
+    are held against their means over the record's last clock period, because
+    a single sample at the end can fall inside an update.
+    """
     table = read_table(_folder() / f"{name}.txt")
     time = column(table, "time")
     check_time(time)
-    vbp, total = column(table, "vbp"), column(table, "itot")
-    vbp_drift = abs(vbp[-1] - vbp[0]) * 1e3
-    current_drift = abs(total[-1] - total[0]) / abs(total[-1]) * 100
+    drive = column(table, "avdd") - column(table, "vbp")
+    total = column(table, "itot")
+    last = (time[-1] - stimulus.PERIOD_NS * NS, time[-1])
+    drive_end, total_end = window_mean(time, drive, *last), window_mean(time, total, *last)
+    vbp_drift = abs(drive_end - drive[0]) * 1e3
+    current_drift = abs(total_end - total[0]) / abs(total_end) * 100
     print_figure("vbp_drift_mv", vbp_drift)
     print_figure("current_drift_pct", current_drift)
     if vbp_drift > VBP_DRIFT_MAX_MV or current_drift > CURRENT_DRIFT_MAX_PCT:
@@ -321,6 +329,64 @@ def latch_margins(time, clka, inputs, level):
     return hold, setup, changes
 
 
+def edge_delay(time, reference, delayed, level):
+    """Mean delay from each falling edge of reference to the next falling edge of delayed."""
+    falls = [t for t in edges(time, reference, level) if np.interp(t + 1e-12, time, reference) < level]
+    late = [t for t in edges(time, delayed, level) if np.interp(t + 1e-12, time, delayed) < level]
+    delays = []
+    for instant in falls:
+        after = [t for t in late if t > instant]
+        if after:
+            delays.append(after[0] - instant)
+    if not delays:
+        raise MeasureError("no falling edge of the delayed clock follows the reference")
+    return float(np.mean(delays)), float(np.min(delays)), float(np.max(delays))
+
+
+# Enable register's CLK to Q in the d_cosim bridge, from the typical Liberty
+BRIDGE_RISE_NS = 0.259633
+BRIDGE_FALL_NS = 0.24679
+LIBERTY_BY_SUPPLY = {"1.08": "slow_1p08V_125C", "1.2": "typ_1p20V_25C", "1.32": "fast_1p32V_m40C"}
+
+
+def liberty_clock_to_q(path, cell="sg13g2_dfrbpq_1", slew_ns=0.0966, load_pf=0.0234):
+    """CLK to Q rise and fall of the enable register, at the bridge's grid point."""
+    import logic_power
+    try:
+        library = logic_power.Library(logic_power.parse_liberty(logic_power.read_text(path, "Liberty")))
+        pin = library.pin(library.cell(cell), "Q")
+        found = {}
+        for timing in pin.children("timing"):
+            if timing.attributes.get("related_pin", "").strip('"') != "CLK":
+                continue
+            for group in timing.groups:
+                if group.kind in ("cell_rise", "cell_fall"):
+                    found[group.kind] = library.table(group).at(slew_ns, load_pf) * library.time_unit / NS
+    except logic_power.PowerError as error:
+        raise MeasureError(str(error)) from None
+    if set(found) != {"cell_rise", "cell_fall"}:
+        raise MeasureError(f"{path}: no CLK to Q rise and fall for {cell}")
+    return found["cell_rise"], found["cell_fall"]
+
+
+def logic_delay_shift(rise_ns, fall_ns):
+    """Later enables for setup, and earlier ones for hold, than the bridge gives."""
+    later = max(rise_ns - BRIDGE_RISE_NS, fall_ns - BRIDGE_FALL_NS, 0.0)
+    earlier = max(BRIDGE_RISE_NS - rise_ns, BRIDGE_FALL_NS - fall_ns, 0.0)
+    return later, earlier
+
+
+def corner_liberty(supply):
+    try:
+        key = f"{float(supply):g}"
+    except ValueError:
+        raise MeasureError(f"the logic supply '{supply}' is not a number") from None
+    if key not in LIBERTY_BY_SUPPLY:
+        raise MeasureError(f"no stdcell Liberty for a logic supply of {supply} V")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    return root / f"sg13g2_stdcell_{LIBERTY_BY_SUPPLY[key]}.lib"
+
+
 def main_function(args):
     table, time = load_whole("function")
     vdiff, clka = column(table, "vdiff"), column(table, "clka")
@@ -339,8 +405,17 @@ def main_function(args):
     level = float(np.median(column(table, "avdd"))) / 2
     hold, setup, changes = latch_margins(time, clka, [column(table, name) for name in ("sp0", "sp15", "sp31")], level)
     print_figure("latch_input_changes", changes)
-    print_figure("hold_margin_ns", hold / NS)
-    print_figure("setup_margin_ns", (setup - args.logic_extra_ns * NS) / NS)
+    later, earlier = args.logic_extra_ns, 0.0
+    if args.logic_supply is not None:
+        later, earlier = logic_delay_shift(*liberty_clock_to_q(corner_liberty(args.logic_supply)))
+        print_figure("logic_later_ns", later)
+        print_figure("logic_earlier_ns", earlier)
+    print_figure("hold_margin_ns", hold / NS - earlier)
+    if "clkd" in table:
+        logic_level = float(np.max(column(table, "clk"))) / 2
+        mean, _, _ = edge_delay(time, column(table, "clk"), column(table, "clkd"), logic_level)
+        print_figure("clk_to_clkd_ns", mean / NS)
+    print_figure("setup_margin_ns", setup / NS - later)
 
 
 def main_sine(args):
@@ -428,6 +503,8 @@ def main(argv=None):
     function = commands.add_parser("function")
     function.add_argument("--logic-extra-ns", type=float, default=0.0,
                           help="logic delay beyond the bridge's, at this corner")
+    function.add_argument("--logic-supply",
+                          help="logic supply in V, which picks the stdcell Liberty of the corner")
     for name in ("sine", "step", "glitch", "dnl", "predict"):
         commands.add_parser(name)
     args = parser.parse_args(argv)

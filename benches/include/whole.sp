@@ -1,3 +1,9 @@
+* Transient tolerance
+* A relative tolerance of 1e-3 keeps a whole-DAC record under 4 s of CPU a
+* nanosecond. The settled levels are read as 1.5 ns means, and the repeated
+* codes of the function bench show any spread that this tolerance leaves.
+.option reltol=1e-3
+
 * Whole DAC on its supplies
 * Supplies through their package and wiring resistance, reference sink with
 * 100 Meg of output resistance, and the output load.
