@@ -15,7 +15,7 @@ WIRE = "sg13g2_pr/cap_cpara.sym"
 UNIT_W = 1.5
 UNIT_L = 3
 QUARTER_FINGERS = 8
-CASCODE = {"w": 8.0, "l": 0.5, "ng": 2}
+CASCODE = {"w": 16.0, "l": 0.5, "ng": 4}
 
 # Wire estimates until the array is drawn
 OUT_WIRE_FF = 10
@@ -80,7 +80,7 @@ def unary(path):
                        UNIT_W * QUARTER_FINGERS, UNIT_L, QUARTER_FINGERS,
                        "quarter: 8 unit fingers, 16 uA" if quarter == 0 else "quarter")
         sheet.pmos(x0 + 300, y0 + 150, f"MC{cell}", f"OUT{cell}", "VBC", middle, "AVDD",
-                   CASCODE["w"], CASCODE["l"], CASCODE["ng"], "cascode: 64 uA, Vov near 0.3 V")
+                   CASCODE["w"], CASCODE["l"], CASCODE["ng"], "cascode: 64 uA, Vdsat near 0.3 V, 0.12 V margin at fast_hot")
         sheet.wire(x0 + 700, y0 + 150, f"CW{cell}", f"OUT{cell}", "AVDD", OUT_WIRE_FF, "wire to switch, estimate")
 
     sheet.wire(-200, 300, "CWP", "VBP", "AVDD", GATE_LINE_FF, "VBP gate line over the array, estimate")
@@ -103,8 +103,9 @@ def binary(path):
         sheet.pmos(x0, 0, f"MS{cell}", middle, "VBP", "AVDD", "AVDD", UNIT_W * fingers, UNIT_L, fingers,
                    f"{fingers} unit fingers, {2 * fingers} uA")
         width = max(0.5, CASCODE["w"] * fingers / 32)
-        sheet.pmos(x0, 150, f"MC{cell}", f"OUT{cell}", "VBC", middle, "AVDD", width, CASCODE["l"], 1,
-                   "unary cascode scaled by weight, 0.5u at least")
+        cascode_fingers = max(1, CASCODE["ng"] * fingers // 32)
+        sheet.pmos(x0, 150, f"MC{cell}", f"OUT{cell}", "VBC", middle, "AVDD", width, CASCODE["l"], cascode_fingers,
+                   "unary cascode scaled by weight, same current density")
         sheet.wire(x0 + 300, 150, f"CW{cell}", f"OUT{cell}", "AVDD", OUT_WIRE_FF, "wire to switch, estimate")
 
     sheet.wire(-200, 300, "CWP", "VBP", "AVDD", 20, "VBP gate line, estimate")

@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 1 {name=l_MR1_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MR1_S sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 0 0 0 {name=l_MR1_B sig_type=std_logic lab=AVDD}
 T {replica: 10 unit fingers, 20 uA} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 0 0 0 {name=MR2 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 0 0 0 {name=MR2 l=0.5u w=5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 30 0 0 {name=l_MR2_D sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 260 0 0 1 {name=l_MR2_G sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 300 -30 0 0 {name=l_MR2_S sig_type=std_logic lab=NR}
@@ -123,7 +123,7 @@ C {sg13g2_pr/rppd.sym} 560 500 0 0 {name=RSC w=0.5u l=90u model=rppd body=AVSS s
 C {lab_pin.sym} 560 470 0 1 {name=l_RSC_P sig_type=std_logic lab=SQ}
 C {lab_pin.sym} 560 530 0 1 {name=l_RSC_M sig_type=std_logic lab=SC}
 T {0.39 V at 8.5 uA, offsets Vov over corners} 600 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 500 0 0 {name=MCC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 500 0 0 {name=MCC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 530 0 0 {name=l_MCC_D sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 820 500 0 1 {name=l_MCC_G sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 860 470 0 0 {name=l_MCC_S sig_type=std_logic lab=SC}
@@ -187,10 +187,10 @@ C {lab_pin.sym} 1380 750 0 1 {name=l_MX_G sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1420 720 0 0 {name=l_MX_S sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1420 750 0 0 {name=l_MX_B sig_type=std_logic lab=TX}
 T {TX near the cell source drain} 1440 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 750 0 0 {name=RT w=1u l=49u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 750 0 0 {name=RT w=1u l=55u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 720 0 1 {name=l_RT_P sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1680 780 0 1 {name=l_RT_M sig_type=std_logic lab=T}
-T {13 kohm: cascode headroom} 1720 790 0 0 0.2 0.2 {}
+T {14.6 kohm: centres SRC between cascode and switch margins at slow_cold} 1720 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 750 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 780 0 0 {name=l_MSW_D sig_type=std_logic lab=VLOR}
 C {lab_pin.sym} 1940 750 0 1 {name=l_MSW_G sig_type=std_logic lab=VLOR}

@@ -491,3 +491,11 @@ C {lab_pin.sym} 1040 2280 0 1 {name=l153 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1040 2340 0 1 {name=l154 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1040 2400 0 1 {name=l155 sig_type=std_logic lab=sub!}
 T {isolated p-well on VLO, sized to hold the block NMOS} 1080 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 2340 0 0 {name=CDGP model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 2310 0 1 {name=l156 sig_type=std_logic lab=dgp}
+C {lab_pin.sym} 1460 2370 0 1 {name=l157 sig_type=std_logic lab=AVDD}
+T {dummy GP wire: the 10 fF that the real GP carries} 1500 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 2340 0 0 {name=CDGN model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1880 2310 0 1 {name=l158 sig_type=std_logic lab=dgn}
+C {lab_pin.sym} 1880 2370 0 1 {name=l159 sig_type=std_logic lab=AVDD}
+T {dummy GN wire, as CDGP} 1920 2390 0 0 0.2 0.2 {}

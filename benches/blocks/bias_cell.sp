@@ -14,7 +14,7 @@ xq0 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq1 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq2 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq3 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
-xc0 out vbc ns avdd sg13_hv_pmos w=8u l=0.5u ng=2
+xc0 out vbc ns avdd sg13_hv_pmos w=16u l=0.5u ng=4
 vout out avss {vdd-1.0}
 
 .control

@@ -4,41 +4,16 @@ Cell path transient bench
 vavdd avdd 0 {vdd}
 vvdd vddl 0 {vdd_logic}
 
-* VBP, one unit source carries 2 uA
-ibp vbp_ref 0 2u
-xbp vbp_ref vbp_ref avdd avdd sg13_hv_pmos w=1.5u l=3u ng=1
-rbp vbp_ref vbp 2k
-xcbp vbp avdd cap_cmim w=60u l=60u
+* bias and low rail as built, IREF from the bench
+iref iref 0 20u
+xcpin iref 0 cparasitic c=1p
+xbias iref vbp vbc vbuf vka vlob avdd 0 bias_gen
+vslow avdd avdd_low 0
+xlow vlob vlo avdd_low 0 low_rail
 
-* VBC, array source drain at AVDD - 0.6 V
-vcsd avdd csd_ref 0.6
-ibc vbc_ref 0 64u
-xbc vbc_ref vbc_ref csd_ref avdd sg13_hv_pmos w=8u l=0.5u ng=2
-rbc vbc_ref vbc 5k
-xcbc vbc avdd cap_cmim w=40u l=40u
-
-* VKA, its own line from one unit diode
-ika vka 0 2u
-xka vka vka avdd avdd sg13_hv_pmos w=1.5u l=3u ng=1
-xcka vka avdd cap_cmim w=40u l=40u
-
-
-* VBUF, low impedance
-vbuf vbuf_src 0 0.3
-rbuf vbuf_src vbuf 200
-xcbuf vbuf 0 cap_cmim w=40u l=40u
-
-* VLO, set by a switch and buffer replica that holds SRC at AVDD - 1.0 V with 64 uA;
-* the rail has the follower's output resistance and the low_rail decoupling
-vlos avdd lo_s 1.0
-xlos lo_n lo_g lo_s lo_s sg13_hv_pmos w=4u l=0.45u ng=1
-xlob lo_d vbuf lo_n lo_n sg13_hv_pmos w=8u l=0.45u ng=1
-ilod lo_d 0 64u
-xclod lo_d 0 cap_cmim w=25.7u l=25.7u
-elog lo_g 0 lo_d 0 5
-elo vlo_src 0 lo_g 0 1
-rlo vlo_src vlo 150
-xclo vlo 0 cap_cmim w=160u l=160u
+* gate lines of the other 35 cells, 0.33 pF of gate and wire each
+xgvbp vbp avdd cap_cmim w=88u l=88u
+xgvbc vbc avdd cap_cmim w=20u l=20u
 
 * clock, 100 MHz, through the clock buffer
 vclk clk_src 0 pulse(0 {vdd_logic} 0.5n 100p 100p 4.9n 10n)
@@ -74,7 +49,7 @@ xq1 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq2 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq3 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq4 sd vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
-xcas src vbc sd avdd sg13_hv_pmos w=8u l=0.5u ng=2
+xcas src vbc sd avdd sg13_hv_pmos w=16u l=0.5u ng=4
 xwsrc src 0 cap_cmim w=2.5u l=2.5u
 
 * outputs, rppd 250 ohm and 1 pF each; the other 35 cells sit at full scale
@@ -180,8 +155,9 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(avdd) v(vddl) v(vlo) v(vlo_drv) v(en) v(d) v(db) v(clk) v(clka) v(clkab) v(t) v(q)
 save v(gp) v(gn) v(src) v(sd) v(xsw.np) v(xsw.nn) v(outp)
-save i(vsp) i(vsn) i(vslat) i(vsdrv)
+save i(vsp) i(vsn) i(vslat) i(vsdrv) i(vsclk) i(vslow)
 save @n.xsw.xmsp.nsg13_hv_pmos[vdss] @n.xcas.nsg13_hv_pmos[vdss] @n.xq1.nsg13_hv_pmos[vdss]
+save @n.xq1.nsg13_hv_pmos[vds]
 tran 20p 52n
 
 * a missed measure keeps the sentinel, and the run stops
@@ -341,6 +317,18 @@ if missed(v_src) | missed(v_np) | missed(v_sd) | missed(sat_sw) | missed(sat_cas
   echo "ERROR: headroom point missing"
   quit 1
 end
+let src_vds = -1e30
+let sat_src = -1e30
+meas tran src_vds find @n.xq1.nsg13_hv_pmos[vds] at=t_fs > /dev/null
+meas tran sat_src find @n.xq1.nsg13_hv_pmos[vdss] at=t_fs > /dev/null
+if missed(src_vds) | missed(sat_src)
+  echo "ERROR: source operating point missing"
+  quit 1
+end
+let src_vds_v = abs(src_vds)
+let source_margin_v = src_vds_v - abs(sat_src)
+echo "src_vds_v = $&src_vds_v"
+echo "source_margin_v = $&source_margin_v"
 let margin_sw = v_src - v_np - abs(sat_sw)
 let margin_cas = v_sd - v_src - abs(sat_cas)
 let src_margin_v = smaller(margin_sw, margin_cas)
@@ -352,9 +340,10 @@ echo "avdd_minus_src_v = $&avdd_minus_src_v"
 echo "outp_full_scale_v = $&v_outp"
 
 * charge drawn from VLO by latch and driver, transparent half period of each update
-let ivlo = i(vslat) + i(vsdrv)
 let q_switch = 0
 let q_hold = 0
+let q_latch_switch = 0
+let q_latch_hold = 0
 let update = 1
 while update <= 4
   let fall_no = update + 1
@@ -367,21 +356,62 @@ while update <= 4
   let w_from = tk - 0.5n
   let w_to = tk + 4.5n
   let charge = -1e30
-  meas tran charge integ ivlo from=w_from to=w_to > /dev/null
-  if missed(charge)
+  let charge_latch = -1e30
+  meas tran charge integ i(vsdrv) from=w_from to=w_to > /dev/null
+  meas tran charge_latch integ i(vslat) from=w_from to=w_to > /dev/null
+  if missed(charge) | missed(charge_latch)
     echo "ERROR: VLO charge missing"
     quit 1
   end
   if update = 1 | update = 3
     let q_switch = q_switch + charge / 2
+    let q_latch_switch = q_latch_switch + charge_latch / 2
   else
     let q_hold = q_hold + charge / 2
+    let q_latch_hold = q_latch_hold + charge_latch / 2
   end
   let update = update + 1
 end
-let vlo_charge_switch_fc = q_switch * 1e15
-let vlo_charge_hold_fc = q_hold * 1e15
+let driver_charge_switch_fc = q_switch * 1e15
+let driver_charge_hold_fc = q_hold * 1e15
+let latch_charge_switch_fc = q_latch_switch * 1e15
+let latch_charge_hold_fc = q_latch_hold * 1e15
+let vlo_charge_switch_fc = driver_charge_switch_fc + latch_charge_switch_fc
+let vlo_charge_hold_fc = driver_charge_hold_fc + latch_charge_hold_fc
+let driver_charge_mismatch_pct = abs(q_switch / q_hold - 1) * 100
+echo "driver_charge_switch_fc = $&driver_charge_switch_fc"
+echo "driver_charge_hold_fc = $&driver_charge_hold_fc"
+echo "driver_charge_mismatch_pct = $&driver_charge_mismatch_pct"
+echo "latch_charge_switch_fc = $&latch_charge_switch_fc"
+echo "latch_charge_hold_fc = $&latch_charge_hold_fc"
 echo "vlo_charge_switch_fc = $&vlo_charge_switch_fc"
 echo "vlo_charge_hold_fc = $&vlo_charge_hold_fc"
+
+* clock tree charge into VLO over the two switching periods
+let t_from = -1e30
+let t_to = -1e30
+meas tran t_from when v(clka)=half_clka fall=2 > /dev/null
+meas tran t_to when v(clka)=half_clka fall=4 > /dev/null
+let q_clock = -1e30
+meas tran q_clock integ i(vsclk) from=t_from to=t_to > /dev/null
+if missed(t_from) | missed(t_to) | missed(q_clock)
+  echo "ERROR: clock tree charge missing"
+  quit 1
+end
+let vlo_charge_clock_fc = q_clock / 2 * 1e15
+echo "vlo_charge_clock_fc = $&vlo_charge_clock_fc"
+
+* low rail level and power from AVDD
+let vlo_v = -1e30
+let i_low = -1e30
+meas tran vlo_v avg v(vlo) from=t_from to=t_to > /dev/null
+meas tran i_low avg i(vslow) from=t_from to=t_to > /dev/null
+if missed(vlo_v) | missed(i_low)
+  echo "ERROR: low rail point missing"
+  quit 1
+end
+let low_rail_power_mw = i_low * v(avdd)[0] * 1e3
+echo "vlo_v = $&vlo_v"
+echo "low_rail_power_mw = $&low_rail_power_mw"
 .endc
 .end

@@ -1,58 +1,110 @@
-low_rail kick from the switch drivers
-.option method=gear reltol=1e-4
+low_rail kick from the switch drivers and the clock tree
 
 * supplies and reference
 vavdd avdd 0 {vdd}
 vavss avss 0 0
 iref iref avss 20u
+xcpin iref avss cparasitic c=1p
 xbias iref vbp vbc vbuf vka vlob avdd avss bias_gen
-xlow vlob vlo avdd avss low_rail
+vslow avdd avdd_low 0
+xlow vlob vlo avdd_low avss low_rail
 
-* one unary cell with its switch pair into the loads
+* one unary cell steered to OUTP, its switch gate on VLO
 xq0 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq1 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq2 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
 xq3 ns vbp avdd avdd sg13_hv_pmos w=12u l=3u ng=8
-xc0 src vbc ns avdd sg13_hv_pmos w=8u l=0.5u ng=2
-csrc src avss 20f
-xsp outp vlo src src sg13_hv_pmos w=4u l=0.45u ng=1
-xsn outn avdd src src sg13_hv_pmos w=4u l=0.45u ng=1
-vmp outp outpm 0
-xrp outpm avss avss rppd w=10u l=9.6u
+xc0 src vbc ns avdd sg13_hv_pmos w=16u l=0.5u ng=4
+xwsrc src avss cap_cmim w=2.5u l=2.5u
+xsw src vlo avdd outpc outn vbuf vka avdd cell_switch
+vmp outpc outp 0
+xrp outp avss avss rppd w=10u l=9.6u
 xrn outn avss avss rppd w=10u l=9.6u
+xcp outp avss cap_cmim w=25.7u l=25.7u
+xcn outn avss cap_cmim w=25.7u l=25.7u
 
-* the 36 falling gates of one update, dumped into VLO on every update
+* load of one update, from 100 ns on: 36 latches and drivers (about 5.6 pC at tt)
+* and half of the clock tree (about 2.6 pC) fall at the update edge; the other
+* half of the clock tree falls 5 ns later
 vina ina 0 pulse(0 {vdd} 100n 0.2n 0.2n 9.8n 20n)
 vinb inb 0 pulse({vdd} 0 100n 0.2n 0.2n 9.8n 20n)
-xra ina inad avss rppd w=2u l=1.5u
-xrb inb inbd avss rppd w=2u l=1.5u
-xpa ga inad avdd avdd sg13_hv_pmos w=20u l=0.45u ng=4
-xna ga inad vlo avss sg13_hv_nmos w=10u l=0.45u ng=2
-xpb gb inbd avdd avdd sg13_hv_pmos w=20u l=0.45u ng=4
-xnb gb inbd vlo avss sg13_hv_nmos w=10u l=0.45u ng=2
-xca ga avss cap_cmim w=19u l=19u
-xcb gb avss cap_cmim w=19u l=19u
+vinc inc 0 pulse(0 {vdd} 105n 0.2n 0.2n 9.8n 20n)
+vind ind 0 pulse({vdd} 0 105n 0.2n 0.2n 9.8n 20n)
+xpa ga ina avdd avdd sg13_hv_pmos w=100u l=0.45u ng=10
+xna ga ina vlo avss sg13_hv_nmos w=100u l=0.45u ng=10
+xpb gb inb avdd avdd sg13_hv_pmos w=100u l=0.45u ng=10
+xnb gb inb vlo avss sg13_hv_nmos w=100u l=0.45u ng=10
+xpc gc inc avdd avdd sg13_hv_pmos w=40u l=0.45u ng=4
+xnc gc inc vlo avss sg13_hv_nmos w=40u l=0.45u ng=4
+xpd gd ind avdd avdd sg13_hv_pmos w=40u l=0.45u ng=4
+xnd gd ind vlo avss sg13_hv_nmos w=40u l=0.45u ng=4
+xca ga avss cap_cmim w=49u l=49u
+xcb gb avss cap_cmim w=49u l=49u
+xcc gc avss cap_cmim w=27.7u l=27.7u
+xcd gd avss cap_cmim w=27.7u l=27.7u
 
 .control
+set num_threads=1
+save v(vlo) v(avdd) v(src) v(ga) v(gb) i(vmp) i(vslow)
 tran 20p 420n
-let srcb = v(avdd) - v(src)
-let cellua = i(vmp)*1e6
-meas tran vlo_idle avg v(vlo) from=60n to=90n
-meas tran src_below_idle avg srcb from=60n to=90n
-meas tran cell_idle avg cellua from=60n to=90n
-meas tran vlo_active avg v(vlo) from=380n to=400n
-meas tran src_below_active avg srcb from=380n to=400n
-meas tran vlo_max max v(vlo) from=380n to=400n
-meas tran vlo_min min v(vlo) from=380n to=400n
-let dvlo = deriv(v(vlo))*1e-6
-meas tran slope_4ns find dvlo at=384.3n
-meas tran cell_4ns find cellua at=384.3n
-meas tran cell_4ns_odd find cellua at=394.3n
-let vlo_kick_mv = (vlo_max - vlo_min)*1000
-let vlo_shift_mv = (vlo_active - vlo_idle)*1000
-let vlo_slope_mv_per_ns = slope_4ns
-let cell_error_lsb = (cell_4ns - cell_idle)/2
-let fullscale_error_lsb = cell_error_lsb*1023/32
-print vlo_idle vlo_active vlo_shift_mv vlo_kick_mv vlo_slope_mv_per_ns src_below_idle src_below_active cell_idle cell_4ns cell_4ns_odd cell_error_lsb fullscale_error_lsb
+
+* a missed measure keeps the sentinel, and the run stops
+define missed(x) (x < -1e20)
+
+* idle rail before the first update, active rail over the last period
+let vlo_idle = -1e30
+let vlo_active = -1e30
+let vlo_max = -1e30
+let vlo_min = -1e30
+let i_low = -1e30
+meas tran vlo_idle avg v(vlo) from=60n to=90n > /dev/null
+meas tran vlo_active avg v(vlo) from=400n to=410n > /dev/null
+meas tran vlo_max max v(vlo) from=400n to=410n > /dev/null
+meas tran vlo_min min v(vlo) from=400n to=410n > /dev/null
+meas tran i_low avg i(vslow) from=60n to=90n > /dev/null
+if missed(vlo_idle) | missed(vlo_active) | missed(vlo_max) | missed(vlo_min) | missed(i_low)
+  echo "ERROR: rail level missing"
+  quit 1
+end
+
+* update edge, the falling load gate
+let half = (v(avdd)[0] + vlo_active) / 2
+let t_update = -1e30
+meas tran t_update when v(ga)=half fall=1 from=399n > /dev/null
+if missed(t_update)
+  echo "ERROR: update edge missing"
+  quit 1
+end
+let t_4ns = t_update + 4n
+let t_end = t_update + 10n
+
+* cell current 4 ns after the update against its mean over the period
+let cell = i(vmp)
+let cell_4ns = -1e30
+let cell_mean = -1e30
+let cell_idle = -1e30
+meas tran cell_4ns find cell at=t_4ns > /dev/null
+meas tran cell_mean avg cell from=t_update to=t_end > /dev/null
+meas tran cell_idle avg cell from=60n to=90n > /dev/null
+if missed(cell_4ns) | missed(cell_mean) | missed(cell_idle)
+  echo "ERROR: cell current missing"
+  quit 1
+end
+
+* every cell sees the same SRC swing, so a full-scale output carries 36 times the cell error
+let cell_error_na = (cell_4ns - cell_mean) * 1e9
+let output_error_lsb = abs(cell_4ns - cell_mean) * 36 / 2u
+let vlo_kick_mv = (vlo_max - vlo_min) * 1e3
+let vlo_shift_mv = (vlo_active - vlo_idle) * 1e3
+let low_rail_power_mw = i_low * v(avdd)[0] * 1e3
+let cell_ua = cell_idle * 1e6
+echo "vlo_idle_v = $&vlo_idle"
+echo "vlo_active_v = $&vlo_active"
+echo "vlo_shift_mv = $&vlo_shift_mv"
+echo "vlo_kick_mv = $&vlo_kick_mv"
+echo "cell_ua = $&cell_ua"
+echo "cell_error_na = $&cell_error_na"
+echo "output_error_lsb = $&output_error_lsb"
+echo "low_rail_power_mw = $&low_rail_power_mw"
 .endc
 .end

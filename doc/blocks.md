@@ -24,11 +24,11 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | unit source | sg13_hv_pmos w=1.5u l=3u | 2 uA at a source-gate voltage near 1.2 V (Vov about 0.4 V); 4.5 um^2 keeps sigma(I)/I near 1.3 % |
 | unary quarter | sg13_hv_pmos w=12u l=3u ng=8 | eight unit fingers, 16 uA |
 | binary source b | sg13_hv_pmos w=1.5u*2^b l=3u ng=2^b | 2^b unit fingers |
-| unary cascode | sg13_hv_pmos w=8u l=0.5u ng=2 | 64 uA at a source-gate voltage near 1.12 V |
+| unary cascode | sg13_hv_pmos w=16u l=0.5u ng=4 | 64 uA with about 0.11 V beyond Vdsat at slow_cold and 0.14 V at fast_hot, with the source at 0.55 V VDS |
 | switch | sg13_hv_pmos w=4u l=0.45u, n-well tied to SRC | 64 uA at a source-gate voltage near 1.27 V; one size for all 36 cells, so binary and unary gates load their drivers alike |
 | buffer | sg13_hv_pmos w=8u l=0.45u | first estimate, set by the cell_switch design |
 | keep-alive | one unit source, gate at VKA | 2 uA into each side's buffer node |
-| binary cascode b | the unary cascode scaled in w and ng by 2^b/32, at least w=0.5u | same current density as the unary cascode |
+| binary cascode b | the unary cascode scaled by 2^b/32 (w 0.5u, 1u, 2u, 4u and 8u with ng=2) | same current density as the unary cascode |
 
 ## Ports
 
