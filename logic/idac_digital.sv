@@ -12,10 +12,24 @@ module idac_digital (
 
     localparam int UNARY = 31;
     localparam int BINARY = 5;
+    localparam int CELLS = UNARY + BINARY;
 
     logic [9:0] code_q;
-    logic [UNARY+BINARY-1:0] decoded;
-    logic [UNARY+BINARY-1:0] enables_next;
+    logic [CELLS-1:0] decoded;
+    logic [CELLS-1:0] enables_next;
+
+    logic [1:0] test_en_sync;
+    logic [1:0] test_clk_sync;
+    logic       test_en_last;
+    logic       test_clk_last;
+    logic       test_en_rise;
+    logic       test_clk_rise;
+
+    logic       busy;
+    logic       busy_next;
+    logic [5:0] step;
+    logic [5:0] step_next;
+    logic [CELLS-1:0] single_cell;
 
     // Capture CODE on the falling edge of CLKD
     // CLKD lags the user's CLK by 1 to 2 ns, so a rising-edge capture would
@@ -35,10 +49,74 @@ module idac_digital (
         decoded[UNARY +: BINARY] = code_q[4:0];
     end
 
+    // Synchronise the tester pins
+    // The TEST_EN stages reset high, so a TEST_EN already high when RST_N is
+    // released is not taken as a rising edge. The tester must drop it first.
+    always_ff @(posedge CLKD or negedge RST_N) begin
+        if (!RST_N) begin
+            test_en_sync  <= '1;
+            test_en_last  <= 1'b1;
+            test_clk_sync <= '0;
+            test_clk_last <= 1'b0;
+        end else begin
+            test_en_sync  <= {test_en_sync[0], TEST_EN};
+            test_en_last  <= test_en_sync[1];
+            test_clk_sync <= {test_clk_sync[0], TEST_CLK};
+            test_clk_last <= test_clk_sync[1];
+        end
+    end
+
+    // Detect rising edges after the synchronisers
+    assign test_en_rise  = test_en_sync[1] & ~test_en_last;
+    assign test_clk_rise = test_clk_sync[1] & ~test_clk_last;
+
+    // Step the test sequence
+    // Only a rising edge of TEST_EN starts a sequence, so a TEST_EN left high
+    // after step 36 keeps normal mode. A TEST_CLK edge seen in the start
+    // cycle is not counted.
+    always_comb begin
+        busy_next = busy;
+        step_next = step;
+        if (!busy) begin
+            if (test_en_rise) begin
+                busy_next = 1'b1;
+                step_next = '0;
+            end
+        end else if (!test_en_sync[1]) begin
+            busy_next = 1'b0;
+            step_next = '0;
+        end else if (test_clk_rise) begin
+            if (step == 6'(CELLS)) begin
+                busy_next = 1'b0;
+                step_next = '0;
+            end else begin
+                step_next = step + 6'd1;
+            end
+        end
+    end
+
+    always_ff @(posedge CLKD or negedge RST_N) begin
+        if (!RST_N) begin
+            busy <= 1'b0;
+            step <= '0;
+        end else begin
+            busy <= busy_next;
+            step <= step_next;
+        end
+    end
+
+    assign TEST_BUSY = busy;
+
+    // Enable one cell alone in each step
+    // Step 0 enables no cell; step k enables EN[k-1], the unary cells first
+    // and then the binary cells.
+    always_comb begin
+        for (int k = 0; k < CELLS; k++)
+            single_cell[k] = (step_next == 6'(k + 1));
+    end
+
     // Select the next enables
-    // The test-mode sequencer goes here and overrides decoded while it runs.
-    assign enables_next = decoded;
-    assign TEST_BUSY = 1'b0;
+    assign enables_next = busy_next ? single_cell : decoded;
 
     // Register the enables on the rising edge of CLKD
     always_ff @(posedge CLKD or negedge RST_N) begin

@@ -9,7 +9,7 @@ LOGIC_CELL_MODELS := $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $(LOGIC_STDCELL)/
 LOGIC_NETLIST := $(LOGIC_BUILD)/idac_digital_syn.v
 LOGIC_VVP := $(LOGIC_BUILD)/idac_digital.vvp
 
-.PHONY: logic logic-clean
+.PHONY: logic logic-bench logic-reset flow logic-clean
 
 logic: $(LOGIC_NETLIST) $(LOGIC_VVP)
 
@@ -27,6 +27,18 @@ $(LOGIC_VVP): logic/idac_digital_cosim.sv $(LOGIC_NETLIST) $(LOGIC_CELL_MODELS)
 	@mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -s idac_digital_cosim -o $@ logic/idac_digital_cosim.sv $(LOGIC_NETLIST) $(LOGIC_CELL_MODELS) 2> $(LOGIC_BUILD)/iverilog.log || { cat $(LOGIC_BUILD)/iverilog.log; rm -f $@; exit 1; }
 	@! grep -v 'sorry: ifnone with an edge-sensitive path' $(LOGIC_BUILD)/iverilog.log | grep . || { rm -f $@; exit 1; }
+
+# Compare the RTL and the netlist with the reference model
+logic-bench: $(LOGIC_NETLIST)
+	PDK_ROOT=$(PDK_ROOT) LOGIC_BUILD=$(LOGIC_BUILD) logic/run_icarus.sh bench
+
+# Look for unknown outputs after reset on the netlist
+logic-reset: $(LOGIC_NETLIST)
+	PDK_ROOT=$(PDK_ROOT) LOGIC_BUILD=$(LOGIC_BUILD) logic/run_icarus.sh reset
+
+# Place and route through the stock OpenROAD flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) NUM_CORES=2 flow/run.sh
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

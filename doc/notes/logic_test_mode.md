@@ -1,0 +1,64 @@
+# Test-mode sequencer
+
+The sequencer in `logic/idac_digital.sv` lets a tester read the DAC one cell at a time. It runs on CLKD and overrides the decoder while it is busy. Its enables leave through the same rising-edge output register as in normal mode, so the analog latches see no difference in timing.
+
+## Normal operation
+
+In normal mode the enables follow CODE, captured on the falling edge of CLKD and decoded as described in `doc/blocks.md` (section Enables). TEST_BUSY is low.
+
+A sequence runs as follows:
+
+1. You raise TEST_EN. Once it is synchronised, TEST_BUSY rises and every enable goes low (step 0, all cells to IOUTN).
+2. Each rising edge of TEST_CLK after that advances one step.
+3. The rising edge of TEST_CLK after step 36 returns the macro to normal mode, and TEST_BUSY falls.
+4. You lower TEST_EN before the next sequence.
+
+| Step | Enable high | Cell |
+|---|---|---|
+| 0 | none | all to IOUTN |
+| 1 to 31 | EN[step - 1] | unary cell step - 1 |
+| 32 to 36 | EN[step - 1] | binary cell step - 32 (1, 2, 4, 8, 16 LSB) |
+
+TEST_EN and TEST_CLK are asynchronous to CLKD. Each passes through two flops on the rising edge of CLKD, and edges are detected after the second flop. A pin edge that is first sampled on CLKD rising edge n acts on edge n + 2, where TEST_BUSY and the enables change together. The latency from a tester edge to the new enables is therefore 20 to 30 ns.
+
+Keep TEST_CLK high and low for at least 30 ns each so that every edge is seen. A TEST_CLK edge that is synchronised in the same cycle as TEST_EN, or earlier, is not counted, so the safest tester waits for TEST_BUSY before its first TEST_CLK edge. Align each reading on TEST_BUSY and count steps from its rising edge.
+
+## Special cases
+
+| Event | Result |
+|---|---|
+| TEST_EN stays high after step 36 | Normal mode holds and follows CODE. No sequence starts until TEST_EN has gone low and risen again. |
+| TEST_EN falls during a sequence | Normal mode on the next CLKD cycle after the synchronised falling edge. A low pulse shorter than a CLKD period may be missed. |
+| RST_N goes low | Asynchronous clear: all enables low, TEST_BUSY low, CODE register at 0. |
+| TEST_EN high while RST_N rises | No sequence starts. The TEST_EN synchroniser resets high, so TEST_EN must fall first. |
+
+After RST_N rises, every rising-edge register loads its own reset value on the first CLKD edge (the first synchroniser stages aside), so the release needs no timing against that edge. The CODE register on the falling edge can take one wrong code if RST_N rises right at a falling edge.
+
+## Verification
+
+`make logic-bench` compares the RTL and the synthesised netlist (`build/logic/idac_digital_syn.v` on the kit's cell models) with the behavioural model `logic/idac_digital_model.sv` on every CLKD cycle. The model works from pin samples and cell numbers rather than from the RTL's registers. A second check, independent of the model, confirms that every sequence shows step 0 and then the cells in order, complete unless it was cut short.
+
+The testbench `logic/idac_digital_tb.sv` launches CODE 0.6 ns after CLK, with CLKD 1.7 ns behind CLK, and covers these cases:
+
+| Case | Content |
+|---|---|
+| All codes | 0 to 1023 and back, one code a cycle |
+| Random codes | 3000 cycles |
+| Offset sweep | first TEST_CLK edge 0 to 40 ns after TEST_EN, 1 ns steps, 38 edges, then TEST_EN held high for 100 cycles |
+| TEST_EN dropped | 20 sequences cut after 1 to 35 steps |
+| TEST_EN glitches | 10 low pulses of 2 to 15.5 ns in a sequence |
+| Reset in a sequence | 10 resets with TEST_EN held high through them |
+| TEST_EN during reset | TEST_EN raised while RST_N is low, then a full sequence |
+| Reset in normal mode | 10 resets during random codes |
+
+The script prints `errors` and `checks` last, where checks is the number of compared cycles summed over the RTL and the netlist. It exits non-zero on any mismatch, on a run that compared nothing, and on a compile error, a crash or a missing result line.
+
+`make logic-reset` runs `logic/reset_tb.sv` on the netlist with the kit's cell models. All 37 outputs are unknown before reset. The test holds RST_N low for three cycles with every input at a defined level, samples the outputs every half cycle for eight cycles after the release, and prints `unknown_outputs`, the number of output bits that were X or Z in any sample.
+
+| Command | Figure | Result |
+|---|---|---|
+| `make logic-bench` | errors | 0 |
+| `make logic-bench` | checks | 54458 (27229 cycles on each view) |
+| `make logic-reset` | unknown_outputs | 0 |
+
+`tests/faults/logic_level_start.patch` makes the start level-sensitive. With it, the sequence restarts as soon as it ends, and the bench reports 5640 errors on the RTL alone. `tests/test_logic_bench.py` applies it to a copy and also checks that the bench and the reset test fail without a netlist, without a result line, or with a register left out of reset.
