@@ -4,9 +4,12 @@
 + CLK IREF IOUTP IOUTN VDD VSS AVDD AVSS
 
 * Clock path to the latches
+* The tree returns to AVSS, not to VLO. Its 5 pC a cycle would otherwise land
+* on the rail that holds every ON switch gate, half a period after each update.
+* A 0 to AVDD clock still turns the latch's VLO-sourced NMOS fully off.
 xclkbuf CLKB CLK VDD VSS sg13g2_buf_4
 xclkshift CLKB VDD VSS CLKH CLKHB AVDD AVSS clock_shifter
-xclktree CLKH CLKHB CLKA CLKAB T TB AVDD VLO AVSS clock_tree
+xclktree CLKH CLKHB CLKA CLKAB T TB AVDD AVSS AVSS clock_tree
 
 * Front ends, unary 0 to 30 then binary 0 to 4
 xslice0 EN0 CLKA CLKAB D0 DB0 VDD VSS AVDD VLO AVSS idac_slice

@@ -83,6 +83,24 @@ def test_settling_counts_from_the_transition_not_the_search_start():
     assert m.settle_time(time, late, 1e-9, 1e-3)[1] == pytest.approx(tau * math.log(1e3), rel=2e-3)
 
 
+def test_settling_leaves_out_what_follows_the_stop():
+    time = np.linspace(0, 20e-9, 20001)
+    value = np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / 0.5e-9), 0)
+    kicked = value - np.where((time > 11e-9) & (time < 12e-9), 0.05, 0)
+    whole = m.settle_time(time, value, 0.5e-9, 1e-3)[1]
+    assert m.settle_time(time, kicked, 0.5e-9, 1e-3, tail=1e-9, stop=10.5e-9)[1] == pytest.approx(whole, rel=2e-3)
+    # A kick inside the window counts
+    late = value - np.where((time > 6e-9) & (time < 6.5e-9), 0.05, 0)
+    assert m.settle_time(time, late, 0.5e-9, 1e-3, tail=1e-9, stop=10.5e-9)[1] == pytest.approx(5.5e-9, abs=0.01e-9)
+
+
+def test_settling_refuses_a_window_past_the_record():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time > 1e-9, 1.0, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(time, value, 0.5e-9, 1e-3, stop=12e-9)
+
+
 def test_settling_refuses_an_unsettled_record():
     time = np.linspace(0, 10e-9, 1001)
     value = np.where(time > 3e-9, 1 - np.exp(-(time - 3e-9) / 5e-9), 0)

@@ -93,16 +93,22 @@ def period_average(time, value, first, period, count):
                      for index in range(count)])
 
 
-def settle_time(time, value, start, band, tail=0.5e-9):
+def settle_time(time, value, start, band, tail=0.5e-9, stop=None):
     """Settling time of a step that follows instant start.
 
     The transition starts when the output leaves the band about its value at
     start, and ends when it enters the band about its final value (the mean of
-    the last tail seconds) for good.
+    the last tail seconds before stop) for good. Without stop the record's end
+    is taken; with it, whatever follows stop (the next update) is left out.
     """
     check_time(time)
     if band <= 0:
         raise MeasureError("the settling band must be positive")
+    if stop is not None:
+        if stop - tail <= start or stop > time[-1]:
+            raise MeasureError("the settling window does not fit the record")
+        keep = time <= stop
+        time, value = time[keep], value[keep]
     after = time >= start
     if np.count_nonzero(after) < 3:
         raise MeasureError("no record after the step")
@@ -457,7 +463,8 @@ def step_record(name, index):
 def main_step(args):
     table, time, vdiff, update, before, after = step_record("step", 4)
     band = 0.5 * abs(after - before) / 1023
-    begin, settle = settle_time(time, vdiff, update - 1 * NS, band)
+    # Settle within this update's period, against the level just before the next update
+    begin, settle = settle_time(time, vdiff, update - 1 * NS, band, tail=1.5 * NS, stop=update + 9.5 * NS)
     print_figure("settle_ns", settle / NS)
     middle = first_crossing(time, vdiff, (before + after) / 2, update - 1 * NS, after > before)
     print_figure("latency_ns", middle / NS - stimulus.opening_edge_ns(4))
@@ -474,10 +481,30 @@ def main_glitch(args):
     print_figure("impulse_pvs", area * 1e12)
 
 
+# A code read twice in one sweep must agree to this, or the sweep did not converge
+REPEAT_MAX_LSB = 0.05
+
+
+def merge_repeats(codes, values, limit=REPEAT_MAX_LSB):
+    """One reading a code, after checking that repeated codes agree within limit LSB."""
+    readings = {}
+    for code, value in zip((int(code) for code in np.round(codes)), values):
+        readings.setdefault(code, []).append(float(value))
+    first = {code: found[0] for code, found in readings.items()}
+    if 0 not in first or CODES - 1 not in first or first[CODES - 1] == first[0]:
+        raise MeasureError("the sweep needs distinct readings at codes 0 and 1023")
+    lsb = abs(first[CODES - 1] - first[0]) / (CODES - 1)
+    for code, found in readings.items():
+        spread = (max(found) - min(found)) / lsb
+        if spread > limit:
+            raise MeasureError(f"code {code} reads {spread:.3g} LSB apart within one sweep")
+    return list(first), list(first.values())
+
+
 def main_dnl(args):
     table = read_table(_folder() / "dnl.txt")
-    codes, values = column(table, "code"), column(table, "vdiff")
-    carries = major_carry_dnl(np.round(codes), values)
+    codes, values = merge_repeats(column(table, "code"), column(table, "vdiff"))
+    carries = major_carry_dnl(codes, values)
     value, where = worst(carries)
     print_figure("carry_max_lsb", abs(value))
     print_figure("carry_worst_code", where)
@@ -491,7 +518,10 @@ def main_predict(args):
         raise MeasureError("the ramp does not hold codes 0 to 1023 in order")
     if not np.array_equal(np.round(column(states, "state")), np.arange(UNARY + BINARY + 1)):
         raise MeasureError("the states do not run from 0 to 36 in order")
-    value, where = prediction_error(column(states, "vdiff"), column(ramp, "vdiff"))
+    readings, values = column(states, "vdiff"), column(ramp, "vdiff")
+    # State 0 and code 0 both put every cell on IOUTN
+    merge_repeats([0, 0, CODES - 1], [readings[0], values[0], values[-1]])
+    value, where = prediction_error(readings, values)
     print_figure("error_lsb", abs(value))
     print_figure("error_code", where)
     print_figure("ramp_inl_max_lsb", float(np.max(np.abs(ramp_inl(column(ramp, "vdiff"))))))
