@@ -1,6 +1,6 @@
 * predict: INL from the 37 single-cell readings against the ramp, analog core at DC
 
-.include $ROOT/spice/idac_analog.sp
+.include $ROOT/spice/idac_array.sp
 .include $ROOT/benches/include/decode.sp
 .include $ROOT/benches/include/load.sp
 
@@ -15,9 +15,13 @@ vcode CODE 0 0
 vmode MODE 0 0
 vstate STATE 0 0
 
-xdut D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35
-+ DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 DB15 DB16 DB17 DB18 DB19 DB20 DB21 DB22 DB23 DB24 DB25 DB26 DB27 DB28 DB29 DB30 DB31 DB32 DB33 DB34 DB35
-+ T TB IREF IOUTP IOUTN VLO AVDD AVSS idac_analog
+* Analog core with each switch gate at its driver's static level
+* The drivers stay out of the operating point: each holds its gates at AVDD
+* or VLO and draws no DC current, and 36 of them make every code change a
+* long Newton search. GP takes DB's level and GN takes D's.
+xdut DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 DB15 DB16 DB17 DB18 DB19 DB20 DB21 DB22 DB23 DB24 DB25 DB26 DB27 DB28 DB29 DB30 DB31 DB32 DB33 DB34 DB35
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35
++ IREF IOUTP IOUTN VLO AVDD AVSS idac_array
 
 .control
 set wr_singlescale

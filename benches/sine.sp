@@ -8,14 +8,14 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.vbp) v(avdds) v(avdd) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
+save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.xarray.vbp) v(avdds) v(avdd) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
 
 * Run and keep what the measurement reads
 tran 20p $&tstop 0 100p
 let vdiff = v(ioutp) - v(ioutn)
 let clka = v(xdut.xcore.clka)
 let vlo = v(xdut.xcore.vlo)
-let vbp = v(xdut.xcore.xanalog.vbp)
+let vbp = v(xdut.xcore.xanalog.xarray.vbp)
 let itot = i(vsensep) + i(vsensen)
 let psupply = -v(avdds) * i(vavdd) - v(vdds) * i(vvdd)
 wrdata sine.txt vdiff clka vlo vbp itot psupply avdd

@@ -227,6 +227,77 @@ def test_dnl_command_prints_the_worst_carry(tmp_path, monkeypatch, capsys):
     assert figure == pytest.approx(0.25, abs=0.01)
 
 
+def dnl_codes():
+    return [0, 31] + [32 * k + s for k in range(1, 32) for s in (0, 31)] + [0]
+
+
+@pytest.mark.parametrize("shift", [0.01, -0.01])
+def test_dnl_accepts_a_sweep_that_returns_to_code_0(tmp_path, monkeypatch, capsys, shift):
+    values = ideal_values()
+    codes = dnl_codes()
+    readings = [values[c] for c in codes]
+    readings[-1] += shift * LSB
+    write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, readings])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["dnl"]) == 0
+    assert "carry_max_lsb = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("shift", [0.2, -0.2])
+def test_dnl_fails_when_code_0_reads_differently_at_the_end(tmp_path, monkeypatch, capsys, shift):
+    values = ideal_values()
+    codes = dnl_codes()
+    readings = [values[c] for c in codes]
+    readings[-1] += shift * LSB
+    write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, readings])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["dnl"]) == 1
+    assert "carry_max_lsb" not in capsys.readouterr().out
+
+
+def test_merge_repeats_keeps_the_first_reading():
+    codes, values = m.merge_repeats([0, 1023, 0], [0.0, 1.023, 0.00001])
+    assert codes == [0, 1023]
+    assert values == pytest.approx([0.0, 1.023])
+
+
+def test_merge_repeats_refuses_a_flat_sweep():
+    with pytest.raises(m.MeasureError):
+        m.merge_repeats([0, 1023], [0.5, 0.5])
+
+
+def write_predict(path, cells, state_zero_shift=0.0):
+    ramp = ideal_values(cells)
+    write_table(path / "ramp.txt", ["code", "vdiff"], [list(range(1024)), ramp])
+    readings = [ramp[0] + state_zero_shift * LSB] + list(ramp[0] + cells * LSB)
+    write_table(path / "states.txt", ["state", "vdiff"], [list(range(37)), readings])
+
+
+def test_predict_command_on_a_linear_dac(tmp_path, monkeypatch, capsys):
+    cells = np.array([32.0] * 31 + [1, 2, 4, 8, 16]) + np.linspace(-0.3, 0.3, 36)
+    write_predict(tmp_path, cells)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["predict"]) == 0
+    figure = float(capsys.readouterr().out.split("error_lsb = ")[1].split()[0])
+    assert figure < 1e-6
+
+
+@pytest.mark.parametrize("shift", [0.2, -0.2])
+def test_predict_fails_when_state_0_and_code_0_disagree(tmp_path, monkeypatch, capsys, shift):
+    write_predict(tmp_path, np.array([32.0] * 31 + [1, 2, 4, 8, 16]), shift)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["predict"]) == 1
+    assert "error_lsb" not in capsys.readouterr().out
+
+
+def test_predict_fails_without_the_states(tmp_path, monkeypatch, capsys):
+    write_predict(tmp_path, np.array([32.0] * 31 + [1, 2, 4, 8, 16]))
+    (tmp_path / "states.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["predict"]) == 1
+    assert "error_lsb" not in capsys.readouterr().out
+
+
 def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0):
     """A whole-DAC record as the benches write it: CLKA trails CLK by 0.8 ns."""
     time = np.round(np.arange(0, stimulus.stop_ns(bench), 0.05), 6)
