@@ -52,6 +52,6 @@ demo: all
 	signoff sim benches/long.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
 	python3 tools/plot_sine.py $(BUILD)/demo/spec/sine/tt --png $(BUILD)/demo/sine_tt.png
 
-# Long benches at typical, one mismatch sample (make long-dnl, long-predict, long-sine)
+# Long benches at typical, two mismatch samples (make long-dnl, long-predict, long-sine)
 long-%: all
-	signoff sim benches/long.toml $* --corner tt --samples 1 --out $(BUILD)/long/$*
+	signoff sim benches/long.toml $* --corner tt --samples 2 --out $(BUILD)/long/$*

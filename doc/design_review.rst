@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of fagsteer_idac was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases by hand. No simulation was run in the review itself. R1 to R13 come from the first reading, R14 to R17 from a second one. Each fix is part of the plan, and the last two columns give the run that must show it and what that run has shown so far. Figures are from the schematic with estimated wire loads unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Status
+   * - R1
+     - A replica followed by one common-source stage on VBP is positive feedback, and three high-impedance nodes with 30 pF on VBP are hard to compensate.
+     - fatal
+     - Replica and two common-source stages, so the loop has three inversions. VBP, with the gate line and its MIM decoupling, is the dominant pole and the middle stage the second.
+     - ``bias_loop`` at every corner, ``startup``
+     - Run. ``bias_loop``: 76.1, 71.0 and 80.0 deg at tt, slow_cold and fast_hot. ``startup``: 3.4 to 3.6 us in both supply orders. Met.
+   * - R2
+     - A low-rail follower with its well at AVDD sits 1.3 V above VLOB at slow_cold and leaves 0.5 to 0.7 V for the source and cascode, which need 0.9 V.
+     - fatal
+     - The follower sits in its own n-well tied to VLO, and VLOB comes from a switch-and-cascode replica so that VLO follows the stack.
+     - ``dnl`` (margins at code 1023), ``step`` and ``sine`` at slow_cold
+     - Partly run. Margins at code 1023 from ``dnl`` at tt: source 0.20 V, cascode 0.20 V, switch 0.43 V beyond Vdsat. The follower is a thin-oxide device above its rating at fast_hot (open, ``low_rail_rating``). ``step`` and ``sine`` at slow_cold do not finish within their time limits.
+   * - R3
+     - Level shifters that return to VLO have at most 0.33 V of gate drive at slow_cold and never switch.
+     - fatal
+     - Shifters swing from 0 to AVDD with hv NMOS pull-downs to AVSS, and the latch takes gate inputs.
+     - ``benches/blocks/shifter_delay.sp`` at slow_cold, ``function`` at slow_cold
+     - Run. The shifter takes 0.71 ns at slow_cold with VDD at 1.08 V and 0.37 V of pull-down overdrive. ``function`` at slow_cold does not finish within its time limit.
+   * - R4
+     - The series buffer can never be in triode, so the node behind an opened switch drains through a buffer that is turning off and leaves a 1 LSB tail 4.5 to 6.5 ns after a step.
+     - fatal
+     - A keep-alive unit source on each side of every cell, equal at every code, so the node between switch and buffer never floats.
+     - ``step`` (``settle_ns``) at every corner
+     - Run at tt. ``step``: 6.0 ns at tt. ``cell_path``: 5.2 ns at every corner for one cell.
+   * - R5
+     - Every falling switch gate dumps charge into VLO, so the output error depends on how many cells switched (1 to 2 LSB after a full-scale step, a third harmonic near -63 dBc).
+     - serious
+     - Each driver toggles a matched dummy load when its cell holds, and VLO's decoupling and follower are sized for 0.1 LSB of error 4 ns after any update.
+     - ``step`` (``vlo_kick_mv``), ``sine``, ``benches/blocks/cell_path.sp``
+     - Run, open. The driver draws 94 fC on a switching update and 72 fC on a hold at tt (31 % apart), and the latch 62 against 21 fC. At tt VLO kicks by 53 mV and the full-scale output dips by 5.6 LSB for about 1 ns at every update (``step``). Listed as ``vlo_kick``.
+   * - R6
+     - A gate crossing far above VLO cuts the source off on every transition.
+     - serious
+     - The gates cross at most 0.3 V above VLO at every corner.
+     - ``benches/blocks/cell_path.sp`` (``crossing_above_vlo_v``), ``step`` and ``glitch``
+     - Run. The gates cross within 10 mV of VLO at every corner (``cell_path``). Met.
+   * - R7
+     - The stdcell Verilog has zero delay and the flow does not time the enables into the latches, so a late enable goes unseen.
+     - serious
+     - CLKD trails CLKA at the latches by at least 0.5 ns at fast_hot with no logic delay. Setup adds the Liberty clock-to-enable delay. Hold and setup margins are project rows at every corner.
+     - ``function`` (``hold_margin_ns``, ``setup_margin_ns``)
+     - Run at tt. ``function``: hold 0.90 ns and setup 4.09 ns (before the clock-tree change), with the Liberty clock-to-enable delay of the corner's logic supply. slow_cold and fast_hot do not finish within the bench's time limit.
+   * - R8
+     - The settling budget left out the clock path and came to 7.1 to 7.5 ns from the CLK edge.
+     - serious
+     - Settling is taken from the start of the output transition, and the latency from the CLK edge is printed beside it.
+     - ``step`` (``settle_ns``, ``latency_ns``)
+     - Run at tt. ``step``: settling 6.0 ns from the start of the transition, latency 1.75 ns from the CLK edge.
+   * - R9
+     - Rounding the 13-in-128 sine to 10 bits leaves a spur at -70.0 dBc, so the 66 dBc stretch leaves 4 dB for dynamic errors.
+     - serious
+     - Dynamic spurs budgeted at -72 dBc at tt, unary-to-binary skew at most 10 ps, binary drivers carry the unary switch's gate load.
+     - ``sine`` at every corner, ``glitch`` at tt
+     - Not finished. ``sine`` runs from ``benches/long.toml`` for its run time. ``glitch`` at tt: 4.9 pV*s against the 1 pV*s stretch goal.
+   * - R10
+     - The run as planned needs about 195 CPU-minutes.
+     - serious
+     - The whole run is budgeted at 120 CPU-minutes. DC benches drive cell_driver from the bench, ``predict`` uses one .dc sweep, and faults aim at short benches.
+     - CI wall time, recorded for each bench in the README
+     - Measured, open. A whole-DAC record costs 3.5 to 5.5 s of CPU for each simulated nanosecond at tt and about three times that at slow_cold. CI takes about 100 minutes on 8 cores, and the sine, dnl and predict benches run outside it. Listed as ``ci_time``.
+   * - R11
+     - A failed operating point silently becomes a transient one, and a missed measure keeps an old value.
+     - serious
+     - Every transient bench starts the latches with .ic and RST_N low, and fails when VBP or the output current at t = 0 differs from the end of the record. Commands exit non-zero on a missed measure.
+     - ``tests/test_measure.py`` (``load_whole``), every whole-DAC bench
+     - Run. The tests of ``load_whole`` fail a record whose current drifts and pass a supply drop that moves AVDD and VBP together. Every whole-DAC record at tt passed the check with under 0.01 mV and 0.04 %.
+   * - R12
+     - With TEST_EN and TEST_CLK through separate synchronisers, the test sequence can start on either of two tester edges.
+     - serious
+     - Step 0 starts on the first CLKD cycle after the synchronised TEST_EN edge, TEST_BUSY marks it, and step k follows the k-th synchronised TEST_CLK edge after that.
+     - logic bench sweeping the TEST_EN to TEST_CLK offset
+     - Run in the logic bench: 0 errors in 54,458 compared cycles of the RTL and the netlist together, with the offset swept from 0 to 40 ns. No whole-circuit run reads the cells through the sequencer yet.
+   * - R13
+     - The power row missed the logic, which draws from no source in d_cosim, and the level shifters.
+     - minor
+     - ``power_mw`` adds the logic's estimate from its toggle count and the typical Liberty energies, printed apart as ``logic_power_mw``.
+     - ``sine`` at tt, ``tests/test_logic_power.py``
+     - Built, not finished. ``sine`` prints ``logic_power_mw`` apart, and ``tests/test_logic_power.py`` covers the estimate. The sine record at tt runs from ``benches/long.toml``.
+   * - R14
+     - CODE registered on the rising edge of CLKD races a CODE launched from the rising edge of CLK, so 511 to 512 can be captured as 1023 or 0.
+     - fatal
+     - The input register samples CODE on the falling edge of CLKD, half a period from every CODE change. Setup and hold are referred to the CLK pin.
+     - ``function`` with CODE launched 0.6 ns after CLK through 50 ohm
+     - Run. The input register captures on the falling edge of CLKD. ``function`` at tt, with CODE launched 0.6 ns after CLK, converts every code within 0.5 LSB. The flow checks CODE against the falling edge with CLK-referred input delays and gives 4.6 ns of setup and 2.3 ns of hold slack on it.
+   * - R15
+     - A diode load on the replica drain draws 0.9 to 3.3 uA, which the loop adds to IREF, so full scale is 4 to 17 % high and every linearity figure is blind to it.
+     - serious
+     - No DC load on the replica drain other than IREF, or one whose current a matched copy cancels. A project row holds full scale at 2.046 mA within 2 %.
+     - ``dnl`` (``full_scale_ma``) at every corner, ``benches/blocks/bias_cell.sp``
+     - Run. The replica current is within 0.08 % of IREF at every corner (``bias_cell``). Full scale is 2.042 mA at tt (``dnl``). The corners of the full-scale row wait on the dnl run time.
+   * - R16
+     - Capacitance-only extraction hides the AVDD drop, and 1.6 ohm of unshared unary feed gives about -0.5 LSB at every major carry.
+     - serious
+     - One AVDD star point for the replica and both arrays, unshared feeds below 0.2 ohm, and the feed resistances in the DC linearity runs.
+     - ``dnl`` and ``predict`` with the 0.2 ohm feeds of ``idac_analog``
+     - Partly run. The 0.2 ohm feeds are in every run of ``idac_array``, ``dnl`` included. The drawn array and its AVDD resistance are not built yet.
+   * - R17
+     - A level-sensitive start re-enters step 0 while TEST_EN is still high, and the output stays at negative full scale.
+     - serious
+     - A sequence starts only on a synchronised rising edge of TEST_EN, and normal mode holds until TEST_EN has gone low.
+     - logic bench with TEST_EN left high past the end of a sequence
+     - Run. The logic bench leaves TEST_EN high past step 36 and checks that normal mode holds. A planted level-sensitive start gives 5,640 errors.
+
+R14 to R17 are the four cases of the second reading. Each held on checking against the plan, so each is fixed in the plan and in the design as the table says.
+
+Changes after the review
+------------------------
+
+Two changes were made to the plan during design. Each was checked against the failing cases above before it was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Cases it touches
+   * - The clock tree returns to AVSS, so CLKA, CLKAB and the toggle pair swing from 0 to AVDD.
+     - The tree put 5 pC a cycle into VLO half a period after each update, inside the settling window. The latch's clocked NMOS, with sources at VLO, are turned off harder by a gate at 0 V.
+     - R5 (less charge into VLO), R7 (CLKA edges move, so the margins were rerun at tt), R8 (settling went from 33.6 to 6.0 ns at tt).
+   * - The DC benches drive the switch gates at the levels of DB and D, and leave the drivers out.
+     - 36 drivers in the operating point made every DC point a long Newton search, and the plan's DC benches could not finish. A driver draws no DC current and holds its gates at AVDD or VLO.
+     - R10 (run time), R15 and R16 (full scale and feeds are read the same way).
