@@ -231,28 +231,16 @@ def dnl_codes():
     return [0, 31] + [32 * k + s for k in range(1, 32) for s in (0, 31)] + [0]
 
 
-@pytest.mark.parametrize("shift", [0.01, -0.01])
-def test_dnl_accepts_a_sweep_that_returns_to_code_0(tmp_path, monkeypatch, capsys, shift):
+@pytest.mark.parametrize("shift, status", [(0.01, 0), (-0.01, 0), (0.2, 1), (-0.2, 1)])
+def test_dnl_holds_code_0_at_both_ends_of_the_sweep(tmp_path, monkeypatch, capsys, shift, status):
     values = ideal_values()
     codes = dnl_codes()
     readings = [values[c] for c in codes]
     readings[-1] += shift * LSB
     write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, readings])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert m.main(["dnl"]) == 0
-    assert "carry_max_lsb = " in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("shift", [0.2, -0.2])
-def test_dnl_fails_when_code_0_reads_differently_at_the_end(tmp_path, monkeypatch, capsys, shift):
-    values = ideal_values()
-    codes = dnl_codes()
-    readings = [values[c] for c in codes]
-    readings[-1] += shift * LSB
-    write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, readings])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert m.main(["dnl"]) == 1
-    assert "carry_max_lsb" not in capsys.readouterr().out
+    assert m.main(["dnl"]) == status
+    assert ("carry_max_lsb = " in capsys.readouterr().out) == (status == 0)
 
 
 def test_merge_repeats_keeps_the_first_reading():
