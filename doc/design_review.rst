@@ -24,7 +24,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - fatal
      - The follower sits in its own n-well tied to VLO, and VLOB comes from a switch-and-cascode replica so that VLO follows the stack.
      - ``dnl`` (margins at code 1023), ``step`` and ``sine`` at slow_cold
-     - Partly run. Margins at code 1023 from ``dnl`` at tt: source 0.20 V, cascode 0.20 V, switch 0.43 V beyond Vdsat. The follower is a thin-oxide device above its rating at fast_hot (open, ``low_rail_rating``). ``step`` and ``sine`` at slow_cold do not finish within their time limits.
+     - Partly run. At code 1023 (``dnl``) every source, cascode, switch and buffer keeps at least 0.11 V beyond Vdsat at every corner, and the unit source at least 0.55 V of VDS. The follower is a thin-oxide device above its rating at fast_hot (open, ``low_rail_rating``). ``step`` and ``sine`` at slow_cold do not finish within their time limits.
    * - R3
      - Level shifters that return to VLO have at most 0.33 V of gate drive at slow_cold and never switch.
      - fatal
@@ -54,7 +54,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - CLKD trails CLKA at the latches by at least 0.5 ns at fast_hot with no logic delay. Setup adds the Liberty clock-to-enable delay. Hold and setup margins are project rows at every corner.
      - ``function`` (``hold_margin_ns``, ``setup_margin_ns``)
-     - Run at tt. ``function``: hold 0.90 ns and setup 4.09 ns (before the clock-tree change), with the Liberty clock-to-enable delay of the corner's logic supply. slow_cold and fast_hot do not finish within the bench's time limit.
+     - Run at tt. ``function``: hold 0.99 ns and setup 4.09 ns at tt, 0.78 and 4.21 ns at fast_hot, with the Liberty clock-to-enable delay of the corner's logic supply. slow_cold does not finish within the bench's time limit.
    * - R8
      - The settling budget left out the clock path and came to 7.1 to 7.5 ns from the CLK edge.
      - serious
@@ -96,13 +96,13 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - fatal
      - The input register samples CODE on the falling edge of CLKD, half a period from every CODE change. Setup and hold are referred to the CLK pin.
      - ``function`` with CODE launched 0.6 ns after CLK through 50 ohm
-     - Run. The input register captures on the falling edge of CLKD. ``function`` at tt, with CODE launched 0.6 ns after CLK, converts every code within 0.5 LSB. The flow checks CODE against the falling edge with CLK-referred input delays and gives 4.6 ns of setup and 2.3 ns of hold slack on it.
+     - Run. The input register captures on the falling edge of CLKD. ``function`` at tt, with CODE launched 0.6 ns after CLK, converts every code within 0.19 LSB. At fast_hot code 1 reads 0.76 LSB off the endpoint line (open). The flow checks CODE against the falling edge with CLK-referred input delays and gives 4.6 ns of setup and 2.3 ns of hold slack on it.
    * - R15
      - A diode load on the replica drain draws 0.9 to 3.3 uA, which the loop adds to IREF, so full scale is 4 to 17 % high and every linearity figure is blind to it.
      - serious
      - No DC load on the replica drain other than IREF, or one whose current a matched copy cancels. A project row holds full scale at 2.046 mA within 2 %.
      - ``dnl`` (``full_scale_ma``) at every corner, ``benches/blocks/bias_cell.sp``
-     - Run. The replica current is within 0.08 % of IREF at every corner (``bias_cell``). Full scale is 2.042 mA at tt (``dnl``). The corners of the full-scale row wait on the dnl run time.
+     - Run. The replica current is within 0.08 % of IREF at every corner (``bias_cell``). Full scale is 2.042 mA at tt, slow_cold and fast_hot (``dnl``, run outside CI for its run time).
    * - R16
      - Capacitance-only extraction hides the AVDD drop, and 1.6 ohm of unshared unary feed gives about -0.5 LSB at every major carry.
      - serious

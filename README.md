@@ -50,24 +50,25 @@ The limits are the specification's and are held in `signoff/idac.limits.toml`. E
 
 | Figure | Limit | Corner | View | Value | Run |
 |---|---|---|---|---|---|
-| function, worst settled code error | at most 0.5 LSB | tt | schematic | 0.485 LSB | `signoff sim`, `function` at tt, before the clock-tree change |
-| hold margin of the enables at the latches | at least 0.5 ns | tt | schematic | 0.90 ns | `signoff sim`, `function` at tt, before the clock-tree change |
-| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt | schematic | 4.09 ns | `signoff sim`, `function` at tt, before the clock-tree change |
-| full-scale step settling, from the start of the transition | at most 8 ns | tt | schematic | 6.0 ns | `signoff sim`, `step` at tt |
-| latency from the CLK edge to mid-step | none | tt | schematic | 1.75 ns | `signoff sim`, `step` at tt |
-| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | schematic | 4.9 pV*s (unmet) | `signoff sim`, `glitch` at tt |
+| function, worst settled code error | at most 0.5 LSB | tt | schematic | 0.187 LSB | CI, `function` |
+| hold margin of the enables at the latches | at least 0.5 ns | tt | schematic | 0.99 ns | CI, `function` |
+| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt | schematic | 4.09 ns | CI, `function` |
+| full-scale step settling, from the start of the transition | at most 8 ns | tt | schematic | 6.0 ns | CI, `step` |
+| latency from the CLK edge to mid-step | none | tt | schematic | 1.75 ns | CI, `step` |
+| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | schematic | 4.9 pV*s (unmet) | CI, `glitch` |
 | bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | schematic | 76.1, 71.0, 80.0 deg | CI, `bias_loop` |
 | bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | schematic | 3.4, 3.6, 3.6 us | CI, `startup` |
-| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt | schematic | 2.042 mA | `signoff sim`, `dnl` at tt |
-| DNL at the 31 major carries, no mismatch | at most 0.5 LSB | tt | schematic | 0.047 LSB | `signoff sim`, `dnl` at tt |
-| INL prediction from the 37 readings, no mismatch | at most 0.25 LSB | tt | schematic | not finished yet | `signoff sim`, `predict` at tt |
-| SFDR, 13 cycles in 128 samples | at least 60 dBc | tt | schematic | not finished yet | `make demo` |
-| total supply power, full-scale sine | at most 18 mW | tt | schematic | not finished yet | `make demo` |
+| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | schematic | 2.042, 2.042, 2.042 mA | `signoff sim`, `dnl` |
+| DNL at the 31 major carries, no mismatch | at most 0.5 LSB | tt, slow_cold, fast_hot | schematic | 0.047, 0.052, 0.043 LSB | `signoff sim`, `dnl` |
+| least margin beyond Vdsat at code 1023 (source, cascode, switch, buffer) | at least 0.1 V | tt, slow_cold, fast_hot | schematic | 0.20, 0.11, 0.15 V | `signoff sim`, `dnl` |
+| INL prediction from the 37 readings, no mismatch | at most 0.25 LSB | tt | schematic | 0.0002 LSB (ramp INL 0.045 LSB) | `signoff sim`, `predict` at tt |
+| SFDR, 13 cycles in 128 samples | at least 60 dBc | tt | schematic | not run to the end yet | `make demo` |
+| total supply power, full-scale sine | at most 18 mW | tt | schematic | not run to the end yet | `make demo` |
 | logic bench, mismatches against the model | 0 | none | RTL and netlist | 0 in 54,458 cycles | CI, `logic` |
 | unknown outputs after reset | 0 | none | netlist | 0 | CI, `reset` |
 | flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | routed netlist | 0, 1.39 ns, 0.11 ns | CI, `flow` |
 
-CI is the run of `bash .ci/run` on a clean clone. Rows at slow_cold and fast_hot of the whole-DAC benches do not finish within their time limits and are listed in `signoff/pending`, with the model, the drawn array and the other parts not built yet.
+CI is the run of `bash .ci/run` on a clean clone. At fast_hot the function bench reads code 1 0.76 LSB off the endpoint line, so the function row is unmet there. The whole-DAC benches at slow_cold do not finish within their time limits. These rows are listed in `signoff/pending`, with the model, the drawn array and the other parts not built yet.
 
 ## Set-up and use
 
@@ -79,7 +80,7 @@ Run the whole DAC converting the full-scale sine at typical, with all set-up, on
 bash tools/demo.sh
 ```
 
-It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. The run takes about 120 minutes of one core.
+It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. The run takes more than 2.5 hours of one core, and it has not yet been run to the end.
 
 Run the tests and the sign-off, with all set-up:
 
@@ -95,16 +96,16 @@ Every sign-off row has an ngspice bench in `benches/`, or a command for the logi
 
 | Bench | Simulates | Figures | Runs in | CPU at tt |
 |---|---|---|---|---|
-| function | whole DAC, codes 0, 1023, the 31 carry pairs and walking ones at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | CI | about 76 min |
+| function | whole DAC, codes 0, 1023, the 31 carry pairs and walking ones at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | CI | about 89 min |
 | step | whole DAC, code 0 to 1023 | settle_ns, latency_ns, vlo_kick_mv | CI | about 10 min |
-| glitch | whole DAC, code 511 to 512 | impulse_pvs | CI | about 14 min |
+| glitch | whole DAC, code 511 to 512 | impulse_pvs | CI | about 15 min |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | CI | 4 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | CI | 10 s |
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | CI | 30 s |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | CI | 95 s on 2 cores |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, margins beyond Vdsat | `benches/long.toml` | 4.0 min |
-| predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | `benches/long.toml` | about an hour (estimate: 1061 points at 3.5 s) |
-| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, power_mw, logic_power_mw | `benches/long.toml` | about two hours (estimate) |
+| predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | `benches/long.toml` | 36 min |
+| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, power_mw, logic_power_mw | `benches/long.toml` | more than 2.5 hours (a run at tt had simulated at least 615 ns of 1,410 after 85 minutes) |
 
 The CPU times are single-thread ngspice runs on this project's build machine, with other runs sharing it. One period of the sine (98.5 ns) at slow_cold takes more than 23 minutes: the step bench at slow_cold had not finished its 116 ns after 28 minutes. The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
