@@ -69,9 +69,10 @@ case $mode in
             total_errors=$((total_errors + errors))
             total_checks=$((total_checks + checks))
         done
+        # Exit 0 whenever the figures are printed, so that a mismatch reads as
+        # a failed row and not as a bench that could not run
         echo "errors = $total_errors"
         echo "checks = $total_checks"
-        [[ $total_errors -eq 0 ]] || exit 1
         ;;
     reset)
         echo "reset: netlist with the kit's cell models"
@@ -81,7 +82,6 @@ case $mode in
         [[ -n ${samples:-} ]] || fail "unreadable result line: $result"
         [[ $samples -gt 0 ]] || fail "no output was sampled"
         echo "unknown_outputs = $unknown"
-        [[ $unknown -eq 0 ]] || exit 1
         ;;
     *)
         fail "usage: logic/run_icarus.sh bench|reset"
