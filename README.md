@@ -109,6 +109,8 @@ Every sign-off row has an ngspice bench in `benches/`, or a command for the logi
 
 The CPU times are single-thread ngspice runs on this project's build machine, with other runs sharing it. One period of the sine (98.5 ns) at slow_cold takes more than 23 minutes: the step bench at slow_cold had not finished its 116 ns after 28 minutes. The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
+Two faults are planted from `tests/faults/`, each a patch that signoff applies to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench, and does in CI. Two binary enables swapped in `idac_core` must fail `function_typical`. Because the function bench takes over an hour, that fault is planted only at a release. Run by hand at tt, the patched copy read code 2 at 0.978 LSB off the endpoint line, against 0.187 LSB without the patch.
+
 Run a long bench at tt with `make long-dnl`, `make long-predict` or `make long-sine`, and a block bench of `benches/blocks/` the same way (`make long-cell_path`). The design review is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/notes/`.
 
 ## Layout of the tree
