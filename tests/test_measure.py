@@ -341,11 +341,9 @@ def test_edge_delay_of_a_shifted_clock(delay):
     time = np.arange(0, 100, 0.01)
     clk = np.where((time % 10) < 5, 1.2, 0.0)
     clkd = np.where(((time - delay) % 10) < 5, 1.2, 0.0)
-    mean, low, high = m.edge_delay(time * 1e-9, clk, clkd, 0.6)
-    assert mean == pytest.approx(delay * 1e-9, abs=0.02e-9)
+    assert m.edge_delay(time * 1e-9, clk, clkd, 0.6) == pytest.approx(delay * 1e-9, abs=0.02e-9)
     # Swapped clocks give the rest of the period, not the delay
-    swapped, _, _ = m.edge_delay(time * 1e-9, clkd, clk, 0.6)
-    assert swapped == pytest.approx((10 - delay) * 1e-9, abs=0.02e-9)
+    assert m.edge_delay(time * 1e-9, clkd, clk, 0.6) == pytest.approx((10 - delay) * 1e-9, abs=0.02e-9)
 
 
 def test_edge_delay_refuses_a_dead_clock():
@@ -395,11 +393,17 @@ def test_unsettled_bias_fails_the_record(tmp_path, monkeypatch, capsys):
     assert "code_error_lsb" not in capsys.readouterr().out
 
 
+def ramped_record(path, ramps):
+    """The ideal function record with a linear ramp from 0 to the given end added to each named column."""
+    whole_record(path, "function")
+    table = m.read_table(path)
+    for column, end in ramps.items():
+        table[column] = table[column] + np.linspace(0, end, len(table["time"]))
+    write_table(path, list(table), list(table.values()))
+
+
 def test_unsettled_current_fails_the_record(tmp_path, monkeypatch, capsys):
-    whole_record(tmp_path / "function.txt", "function")
-    table = m.read_table(tmp_path / "function.txt")
-    table["itot"] = np.linspace(2.2e-3, 2.21e-3, len(table["time"]))
-    write_table(tmp_path / "function.txt", list(table), list(table.values()))
+    ramped_record(tmp_path / "function.txt", {"itot": 0.01e-3})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["function"]) == 1
     assert "code_error_lsb" not in capsys.readouterr().out
@@ -407,11 +411,7 @@ def test_unsettled_current_fails_the_record(tmp_path, monkeypatch, capsys):
 
 def test_supply_drop_alone_is_not_an_unsettled_bias(tmp_path, monkeypatch, capsys):
     # AVDD and VBP move together by 5 mV, as with more current through the feed
-    whole_record(tmp_path / "function.txt", "function")
-    table = m.read_table(tmp_path / "function.txt")
-    table["avdd"] = table["avdd"] - np.linspace(0, 5e-3, len(table["time"]))
-    table["vbp"] = table["vbp"] - np.linspace(0, 5e-3, len(table["time"]))
-    write_table(tmp_path / "function.txt", list(table), list(table.values()))
+    ramped_record(tmp_path / "function.txt", {"avdd": -5e-3, "vbp": -5e-3})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["function"]) == 0
     assert float(capsys.readouterr().out.split("vbp_drift_mv = ")[1].split()[0]) < 1e-6

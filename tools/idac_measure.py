@@ -346,7 +346,7 @@ def edge_delay(time, reference, delayed, level):
             delays.append(after[0] - instant)
     if not delays:
         raise MeasureError("no falling edge of the delayed clock follows the reference")
-    return float(np.mean(delays)), float(np.min(delays)), float(np.max(delays))
+    return float(np.mean(delays))
 
 
 # Enable register's CLK to Q in the d_cosim bridge, from the typical Liberty
@@ -419,8 +419,8 @@ def main_function(args):
     print_figure("hold_margin_ns", hold / NS - earlier)
     if "clkd" in table:
         logic_level = float(np.max(column(table, "clk"))) / 2
-        mean, _, _ = edge_delay(time, column(table, "clk"), column(table, "clkd"), logic_level)
-        print_figure("clk_to_clkd_ns", mean / NS)
+        delay = edge_delay(time, column(table, "clk"), column(table, "clkd"), logic_level)
+        print_figure("clk_to_clkd_ns", delay / NS)
     print_figure("setup_margin_ns", setup / NS - later)
 
 
