@@ -441,3 +441,26 @@ def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, caps
     assert not any(line.startswith("power_mw") for line in out)
     sfdr = [float(line.split("=")[1]) for line in out if line.startswith("sfdr_dbc")]
     assert sfdr and sfdr[0] == pytest.approx(70.0, abs=0.2)
+
+
+def test_sine_period_of_known_marks(tmp_path, monkeypatch, capsys):
+    (tmp_path / "period_clock.txt").write_text("1000.0\n1130.5\n1370.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
+    assert m.main(["sine_period"]) == 0
+    printed = capsys.readouterr().out
+    assert "lead_in_wall_s = 130.5" in printed
+    assert "period_wall_s = 240" in printed
+
+
+@pytest.mark.parametrize("text", ["1000.0\n1130.5\n", "1000.0\nlate\n1370.5\n", "1370.5\n1130.5\n1000.0\n"])
+def test_sine_period_refuses_short_garbled_or_backward_marks(tmp_path, text):
+    path = tmp_path / "period_clock.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.clock_marks(path)
+
+
+def test_sine_period_refuses_a_missing_file(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.clock_marks(tmp_path / "period_clock.txt")

@@ -481,6 +481,26 @@ def main_glitch(args):
     print_figure("impulse_pvs", area * 1e12)
 
 
+def clock_marks(path, count=3):
+    """Wall-clock marks that a deck wrote with `date +%s.%N`, in order."""
+    try:
+        lines = Path(path).read_text().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(lines) != count or not all(_is_number(line) for line in lines):
+        raise MeasureError(f"{path} must hold {count} clock readings")
+    marks = [float(line) for line in lines]
+    if any(later < earlier for earlier, later in zip(marks, marks[1:])):
+        raise MeasureError(f"{path} runs backwards")
+    return marks
+
+
+def main_sine_period(args):
+    start, lead_in, end = clock_marks(_folder() / "period_clock.txt")
+    print_figure("lead_in_wall_s", lead_in - start)
+    print_figure("period_wall_s", end - lead_in)
+
+
 # A code read twice in one sweep must agree to this, or the sweep did not converge
 REPEAT_MAX_LSB = 0.05
 
@@ -535,11 +555,11 @@ def main(argv=None):
                           help="logic delay beyond the bridge's, at this corner")
     function.add_argument("--logic-supply",
                           help="logic supply in V, which picks the stdcell Liberty of the corner")
-    for name in ("sine", "step", "glitch", "dnl", "predict"):
+    for name in ("sine", "sine_period", "step", "glitch", "dnl", "predict"):
         commands.add_parser(name)
     args = parser.parse_args(argv)
     runs = {"function": main_function, "sine": main_sine, "step": main_step, "glitch": main_glitch,
-            "dnl": main_dnl, "predict": main_predict}
+            "dnl": main_dnl, "predict": main_predict, "sine_period": main_sine_period}
     try:
         runs[args.command](args)
     except MeasureError as error:

@@ -20,3 +20,15 @@ KLU did not find the operating point of the whole circuit and was dropped.
 ## Fix
 
 The whole-DAC decks set the largest step to 100 ps and `benches/include/whole.sp` sets reltol to 1e-3 for them alone. The step bench then took 9.4 minutes at tt, of which about 2.5 minutes is the operating point, so about 3.5 s of CPU for each nanosecond. The DC linearity benches keep 1e-4.
+
+## Where the time goes
+
+The sine deck at tt, stopped at 40 ns and run by hand with `rusage all` on a copy of its run folder, holds 3,238 MOS instances and 23,938 circuit equations. The 36 slices carry 2,736 of the instances: each cell_driver has 38 (two gate drivers, the matched dummy driver of R5 and the hold logic) and each slice another 38 (level shifter, latch and enable buffers). The two arrays and the bias hold 416.
+
+| Count or time | Value |
+|---|---|
+| accepted / rejected time points | 1,226 / 382 |
+| transient iterations | 5,381 |
+| transient CPU | 156 s, of which 108 s device load, 36 s factor, 6.5 s solve |
+
+So about 70 % of the CPU goes to evaluating the kit's PSP devices, and the count of devices sets the run time; a quarter of the time points are rejected at the update edges. The first 40 ns include the reset and the first updates, at about 3.9 s of CPU a nanosecond.
