@@ -52,6 +52,9 @@ demo: all
 	signoff sim benches/long.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
 	python3 tools/plot_sine.py $(BUILD)/demo/spec/sine/tt --png $(BUILD)/demo/sine_tt.png
 
-# Long benches at typical, two mismatch samples (make long-dnl, long-predict, long-sine)
+# Long benches, at typical with two mismatch samples unless told
+# (make long-dnl, long-predict, long-sine; make long-sine_period CORNER=slow_cold SAMPLES=0)
+CORNER ?= tt
+SAMPLES ?= 2
 long-%: all
-	signoff sim benches/long.toml $* --corner tt --samples 2 --out $(BUILD)/long/$*
+	signoff sim benches/long.toml $* --corner $(CORNER) --samples $(SAMPLES) --out $(BUILD)/long/$*
