@@ -78,7 +78,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - Every transient bench starts the latches with .ic and RST_N low, and fails when VBP or the output current at t = 0 differs from the end of the record. Commands exit non-zero on a missed measure.
      - ``tests/test_measure.py`` (``load_whole``), every whole-DAC bench
-     - Run. The tests of ``load_whole`` fail a record whose current drifts and pass a supply drop that moves AVDD and VBP together. Every whole-DAC record at tt passed the check with under 0.01 mV and 0.04 %.
+     - Run. The tests of ``load_whole`` fail a record whose current drifts and pass a supply drop that moves AVDD and VBP together. Every whole-DAC record at tt passed the check with under 0.01 mV and 0.04 %. The first start set each latch's low node to 1.0 V as well as its high node to AVDD. That pulled VLO to 1.0 V in the operating point at slow_cold and fast_hot, and at fast_hot the first readings were taken while VLO recovered, which the check does not read (``doc/notes/bench_start_vlo.md``). The start now sets only the high nodes.
    * - R12
      - With TEST_EN and TEST_CLK through separate synchronisers, the test sequence can start on either of two tester edges.
      - serious

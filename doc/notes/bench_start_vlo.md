@@ -27,4 +27,4 @@ Only the high node of each latch and of the toggle pair is set, at AVDD, its own
 | 90.8 ns | 1 | +0.013 LSB | 1.395 V |
 | 140.8 ns | 1023 | -0.108 LSB | 1.396 V |
 
-VLO now starts at 1.539 V in the operating point, where no update has loaded it yet, and settles to within 5 mV of its clocked level by 30 ns, ahead of the first reading at 40.8 ns. The whole function bench at fast_hot has not been rerun by hand; CI runs it.
+VLO now starts at 1.539 V in the operating point, where no update has loaded it yet, and settles to within 5 mV of its clocked level by 30 ns, ahead of the first reading at 40.8 ns. The same hand run at tt gave errors within 0.22 LSB, with VLO at 1.158 V at t = 0 and within 6 mV of its clocked level from 20 ns on. The earlier start had held VLO at 1.0 V there, close to its clocked 1.02 V, which is why tt had not shown the fault. Neither hand run is a sign-off figure; the function bench in CI gives those.
