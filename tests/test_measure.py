@@ -464,3 +464,14 @@ def test_sine_period_refuses_short_garbled_or_backward_marks(tmp_path, text):
 def test_sine_period_refuses_a_missing_file(tmp_path):
     with pytest.raises(m.MeasureError):
         m.clock_marks(tmp_path / "period_clock.txt")
+
+
+def test_logic_power_command_names_the_window_and_every_input(tmp_path):
+    command = m.logic_power_command(tmp_path, 105.6e-9, 1385.6e-9)
+    assert command[command.index("--start-ns") + 1] == "105.6000"
+    assert command[command.index("--window-ns") + 1] == "1280.0000"
+    assert command[command.index("--vcd") + 1] == str(tmp_path / "logic.vcd")
+    assert command[command.index("--liberty") + 1].endswith("sg13g2_stdcell_typ_1p20V_25C.lib")
+    # The estimate's own parser takes the line; it then fails on the missing VCD, not on its usage
+    import logic_power
+    assert logic_power.main(command[2:]) == 1

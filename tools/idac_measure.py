@@ -437,12 +437,24 @@ def main_sine(args):
     print_figure("power_mw", analog + logic)
 
 
+# The power row reads the logic at the kit's typical Liberty energies
+TYPICAL_LOGIC_SUPPLY = "1.2"
+
+
+def logic_power_command(folder, start, stop):
+    """The estimate's command line for the window from start to stop, in seconds."""
+    tools = Path(__file__).resolve().parent
+    return [sys.executable, str(tools / "logic_power.py"),
+            "--vcd", str(Path(folder) / "logic.vcd"),
+            "--netlist", str(tools.parent / "build" / "logic" / "idac_digital_syn.v"),
+            "--liberty", str(corner_liberty(TYPICAL_LOGIC_SUPPLY)),
+            "--start-ns", f"{start / NS:.4f}", "--window-ns", f"{(stop - start) / NS:.4f}"]
+
+
 def logic_power(start, stop):
     """The logic's estimate from its own toggle count over the window."""
     import subprocess
-    command = [sys.executable, str(Path(__file__).resolve().parent / "logic_power.py"),
-               "--vcd", str(_folder() / "logic.vcd"), "--from-ns", f"{start / NS:.3f}", "--to-ns", f"{stop / NS:.3f}"]
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = subprocess.run(logic_power_command(_folder(), start, stop), capture_output=True, text=True)
     if done.returncode:
         raise MeasureError(f"logic power estimate failed: {done.stderr.strip()}")
     for line in done.stdout.splitlines():
