@@ -1,8 +1,11 @@
-* Transient tolerance
+* Transient tolerance and solver
 * A relative tolerance of 1e-3 keeps a whole-DAC record under 4 s of CPU a
 * nanosecond. The settled levels are read as 1.5 ns means, and the repeated
 * codes of the function bench show any spread that this tolerance leaves.
-.option reltol=1e-3
+* KLU factors the 24,000 equations about three times faster than SPARSE,
+* and SPARSE's first Newton pass of the operating point at slow_cold does
+* not end (doc/notes/whole_dac_run_time.md).
+.option reltol=1e-3 klu
 
 * Whole DAC on its supplies
 * Supplies through their package and wiring resistance, reference sink with

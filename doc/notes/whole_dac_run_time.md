@@ -15,7 +15,7 @@ A 12 ns window at tt, run by hand with `rusage all`, gave these counts:
 | reltol 1e-4, trtol 20 | 1025 | 3829 | 103 s |
 | reltol 1e-3, step limit 20 ps | 699 | 2196 | 65 s |
 
-KLU did not find the operating point of the whole circuit and was dropped.
+KLU did not find the operating point of the whole circuit at first and was dropped; that was with the latch start that fought VLO (`doc/notes/bench_start_vlo.md`), and it is back in use (below).
 
 ## Fix
 
@@ -32,3 +32,32 @@ The sine deck at tt, stopped at 40 ns and run by hand with `rusage all` on a cop
 | transient CPU | 156 s, of which 108 s device load, 36 s factor, 6.5 s solve |
 
 So about 70 % of the CPU goes to evaluating the kit's PSP devices, and the count of devices sets the run time; a quarter of the time points are rejected at the update edges. The first 40 ns include the reset and the first updates, at about 3.9 s of CPU a nanosecond.
+
+## Slow_cold: an operating point that never ended
+
+Every whole-DAC bench at slow_cold ran into its time limit, which had been read as a transient three times slower than at tt. It was the operating point. The function deck at slow_cold, with the present latch start, had printed nothing after "Using SPARSE 1.3" for 35 minutes, and three stack traces taken with gdb a few seconds apart stopped at the same address inside ngspice. Copies of that deck cut to a 40 ps transient, run by hand:
+
+| Variant | Operating point |
+|---|---|
+| as in the benches (SPARSE, first Newton pass) | not ended after 9 minutes |
+| `rshunt=1e12` | 118 s, through dynamic gmin stepping |
+| `noopiter` | 120 s, through dynamic gmin stepping |
+| `klu` | 28 s, through dynamic gmin stepping |
+
+The whole-DAC decks now use KLU (`benches/include/whole.sp`). The step deck with KLU, run by hand from the CI run folders at each corner:
+
+| Corner | settle_ns | latency_ns | vlo_kick_mv | Total CPU |
+|---|---|---|---|---|
+| tt | 6.016 (SPARSE in CI: 6.015) | 1.742 | 54.0 | 374 s |
+| slow_cold | 5.870 | 2.065 | 49.4 | 405 s |
+| fast_hot | 6.091 (SPARSE in CI: 6.091) | 1.632 | 57.3 | 361 s |
+
+At tt the transient factor time fell from about 6.7 ms to 1.9 ms an iteration, and slow_cold runs at about the speed of tt.
+
+The function deck with KLU, run by hand from the CI run folders with four other runs sharing the machine:
+
+| Corner | code_error_lsb | worst code | hold_margin_ns | setup_margin_ns | Total CPU |
+|---|---|---|---|---|---|
+| tt | 0.276 | 992 | 0.99 | 4.09 | 51 min |
+| slow_cold | 0.277 | 992 | 1.28 | 3.69 | 54 min |
+| fast_hot | 0.350 | 8 | 0.78 | 4.21 | 48 min |
