@@ -24,19 +24,19 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - fatal
      - The follower sits in its own n-well tied to VLO, and VLOB comes from a switch-and-cascode replica so that VLO follows the stack.
      - ``dnl`` (margins at code 1023), ``step`` and ``sine`` at slow_cold
-     - Partly run. At code 1023 (``dnl``) every source, cascode, switch and buffer keeps at least 0.11 V beyond Vdsat at every corner, and the unit source at least 0.55 V of VDS. The follower is a thin-oxide device above its rating at fast_hot (open, ``low_rail_rating``). ``step`` and ``sine`` at slow_cold do not finish within their time limits.
+     - Partly run. At code 1023 (``dnl``) every source, cascode, switch and buffer keeps at least 0.11 V beyond Vdsat at every corner, and the unit source at least 0.55 V of VDS. The follower is a thin-oxide device above its rating at fast_hot (open, ``low_rail_rating``). ``step`` at slow_cold settles in 5.87 ns; ``sine`` has been run at tt alone.
    * - R3
      - Level shifters that return to VLO have at most 0.33 V of gate drive at slow_cold and never switch.
      - fatal
      - Shifters swing from 0 to AVDD with hv NMOS pull-downs to AVSS, and the latch takes gate inputs.
      - ``benches/blocks/shifter_delay.sp`` at slow_cold, ``function`` at slow_cold
-     - Run. The shifter takes 0.71 ns at slow_cold with VDD at 1.08 V and 0.37 V of pull-down overdrive. ``function`` at slow_cold does not finish within its time limit.
+     - Run. The shifter takes 0.71 ns at slow_cold with VDD at 1.08 V and 0.37 V of pull-down overdrive. ``function`` at slow_cold converts every code within 0.28 LSB.
    * - R4
      - The series buffer can never be in triode, so the node behind an opened switch drains through a buffer that is turning off and leaves a 1 LSB tail 4.5 to 6.5 ns after a step.
      - fatal
      - A keep-alive unit source on each side of every cell, equal at every code, so the node between switch and buffer never floats.
      - ``step`` (``settle_ns``) at every corner
-     - Run at tt. ``step``: 6.0 ns at tt. ``cell_path``: 5.2 ns at every corner for one cell.
+     - Run. ``step``: 6.02, 5.87 and 6.09 ns at tt, slow_cold and fast_hot. ``cell_path``: 5.2 ns at every corner for one cell. Met.
    * - R5
      - Every falling switch gate dumps charge into VLO, so the output error depends on how many cells switched (1 to 2 LSB after a full-scale step, a third harmonic near -63 dBc).
      - serious
@@ -54,25 +54,25 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - CLKD trails CLKA at the latches by at least 0.5 ns at fast_hot with no logic delay. Setup adds the Liberty clock-to-enable delay. Hold and setup margins are project rows at every corner.
      - ``function`` (``hold_margin_ns``, ``setup_margin_ns``)
-     - Run at tt. ``function``: hold 0.99 ns and setup 4.09 ns at tt, 0.78 and 4.21 ns at fast_hot, with the Liberty clock-to-enable delay of the corner's logic supply. slow_cold does not finish within the bench's time limit.
+     - Run. ``function``: hold 0.99, 1.28 and 0.78 ns and setup 4.09, 3.69 and 4.21 ns at tt, slow_cold and fast_hot, with the Liberty clock-to-enable delay of the corner's logic supply. Met.
    * - R8
      - The settling budget left out the clock path and came to 7.1 to 7.5 ns from the CLK edge.
      - serious
      - Settling is taken from the start of the output transition, and the latency from the CLK edge is printed beside it.
      - ``step`` (``settle_ns``, ``latency_ns``)
-     - Run at tt. ``step``: settling 6.0 ns from the start of the transition, latency 1.75 ns from the CLK edge.
+     - Run. ``step``: settling 6.02, 5.87 and 6.09 ns from the start of the transition and latency 1.74, 2.06 and 1.63 ns from the CLK edge at tt, slow_cold and fast_hot.
    * - R9
      - Rounding the 13-in-128 sine to 10 bits leaves a spur at -70.0 dBc, so the 66 dBc stretch leaves 4 dB for dynamic errors.
      - serious
      - Dynamic spurs budgeted at -72 dBc at tt, unary-to-binary skew at most 10 ps, binary drivers carry the unary switch's gate load.
      - ``sine`` at every corner, ``glitch`` at tt
-     - Not finished. ``sine`` runs from ``benches/long.toml`` for its run time. ``glitch`` at tt: 4.9 pV*s against the 1 pV*s stretch goal.
+     - Run at tt. ``sine``: 71.7 dBc at tt, from ``benches/long.toml`` (``make demo``); not run at the other corners. ``glitch`` at tt: 4.9 pV*s against the 1 pV*s stretch goal.
    * - R10
      - The run as planned needs about 195 CPU-minutes.
      - serious
      - The whole run is budgeted at 120 CPU-minutes. DC benches drive cell_driver from the bench, ``predict`` uses one .dc sweep, and faults aim at short benches.
      - CI wall time, recorded for each bench in the README
-     - Measured, open. A whole-DAC record costs 3.5 to 5.5 s of CPU for each simulated nanosecond at tt and about three times that at slow_cold. CI takes about 100 minutes on 8 cores, and the sine, dnl and predict benches run outside it. Listed as ``ci_time``.
+     - Measured, open. A whole-DAC record costs about 3 to 4 s of CPU for each simulated nanosecond at every corner with KLU. slow_cold had looked three times slower because SPARSE never ended its first Newton pass of the operating point there (``doc/notes/whole_dac_run_time.md``). The function bench takes 48 to 55 minutes a corner, and the sine, dnl and predict benches run outside CI. Listed as ``ci_time``.
    * - R11
      - A failed operating point silently becomes a transient one, and a missed measure keeps an old value.
      - serious
@@ -90,13 +90,13 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - minor
      - ``power_mw`` adds the logic's estimate from its toggle count and the typical Liberty energies, printed apart as ``logic_power_mw``.
      - ``sine`` at tt, ``tests/test_logic_power.py``
-     - Built, not finished. ``sine`` prints ``logic_power_mw`` apart, and ``tests/test_logic_power.py`` covers the estimate. The sine record at tt runs from ``benches/long.toml``.
+     - Run at tt. ``sine`` (``make demo``): 12.44 mW, of which 0.24 mW is the logic estimate, printed apart as ``logic_power_mw``. ``tests/test_logic_power.py`` tests the estimate, and ``tests/test_measure.py`` the command line the sine post gives it; the first sine post called it without its netlist and Liberty and failed.
    * - R14
      - CODE registered on the rising edge of CLKD races a CODE launched from the rising edge of CLK, so 511 to 512 can be captured as 1023 or 0.
      - fatal
      - The input register samples CODE on the falling edge of CLKD, half a period from every CODE change. Setup and hold are referred to the CLK pin.
      - ``function`` with CODE launched 0.6 ns after CLK through 50 ohm
-     - Run. The input register captures on the falling edge of CLKD. ``function`` at tt, with CODE launched 0.6 ns after CLK, converts every code within 0.19 LSB. At fast_hot code 1 reads 0.76 LSB off the endpoint line (open). The flow checks CODE against the falling edge with CLK-referred input delays and gives 4.6 ns of setup and 2.3 ns of hold slack on it.
+     - Run. The input register captures on the falling edge of CLKD. ``function``, with CODE launched 0.6 ns after CLK, converts every code within 0.28, 0.28 and 0.35 LSB at tt, slow_cold and fast_hot. The 0.76 LSB once read at fast_hot came from the bench's start (``doc/notes/bench_start_vlo.md``). The flow checks CODE against the falling edge with CLK-referred input delays and gives 4.6 ns of setup and 2.3 ns of hold slack on it.
    * - R15
      - A diode load on the replica drain draws 0.9 to 3.3 uA, which the loop adds to IREF, so full scale is 4 to 17 % high and every linearity figure is blind to it.
      - serious
