@@ -50,11 +50,11 @@ The limits are the specification's and are held in `signoff/idac.limits.toml`. E
 
 | Figure | Limit | Corner | View | Value | Run |
 |---|---|---|---|---|---|
-| function, worst settled code error | at most 0.5 LSB | tt | schematic | 0.187 LSB | CI, `function` |
-| hold margin of the enables at the latches | at least 0.5 ns | tt | schematic | 0.99 ns | CI, `function` |
-| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt | schematic | 4.09 ns | CI, `function` |
-| full-scale step settling, from the start of the transition | at most 8 ns | tt | schematic | 6.0 ns | CI, `step` |
-| latency from the CLK edge to mid-step | none | tt | schematic | 1.75 ns | CI, `step` |
+| function, worst settled code error | at most 0.5 LSB | tt, slow_cold, fast_hot | schematic | 0.276, 0.277, 0.350 LSB | CI, `function` |
+| hold margin of the enables at the latches | at least 0.5 ns | tt, slow_cold, fast_hot | schematic | 0.99, 1.28, 0.78 ns | CI, `function` |
+| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | schematic | 4.09, 3.69, 4.21 ns | CI, `function` |
+| full-scale step settling, from the start of the transition | at most 8 ns | tt, slow_cold, fast_hot | schematic | 6.02, 5.87, 6.09 ns | CI, `step` |
+| latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | schematic | 1.74, 2.06, 1.63 ns | CI, `step` |
 | mid-scale glitch impulse (stretch) | below 1 pV*s | tt | schematic | 4.9 pV*s (unmet) | CI, `glitch` |
 | bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | schematic | 76.1, 71.0, 80.0 deg | CI, `bias_loop` |
 | bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | schematic | 3.4, 3.6, 3.6 us | CI, `startup` |
@@ -62,13 +62,17 @@ The limits are the specification's and are held in `signoff/idac.limits.toml`. E
 | DNL at the 31 major carries, no mismatch | at most 0.5 LSB | tt, slow_cold, fast_hot | schematic | 0.047, 0.052, 0.043 LSB | `signoff sim`, `dnl` |
 | least margin beyond Vdsat at code 1023 (source, cascode, switch, buffer) | at least 0.1 V | tt, slow_cold, fast_hot | schematic | 0.20, 0.11, 0.15 V | `signoff sim`, `dnl` |
 | INL prediction from the 37 readings, no mismatch | at most 0.25 LSB | tt | schematic | 0.0002 LSB (ramp INL 0.045 LSB) | `signoff sim`, `predict` at tt |
-| SFDR, 13 cycles in 128 samples | at least 60 dBc | tt | schematic | not run to the end yet | `make demo` |
-| total supply power, full-scale sine | at most 18 mW | tt | schematic | not run to the end yet | `make demo` |
+| SFDR, 13 cycles in 128 samples | at least 60 dBc (66 stretch) | tt | schematic | 71.7 dBc | `make demo` |
+| total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | schematic | 12.44 mW (logic 0.24 mW) | `make demo` |
 | logic bench, mismatches against the model | 0 | none | RTL and netlist | 0 in 54,458 cycles | CI, `logic` |
 | unknown outputs after reset | 0 | none | netlist | 0 | CI, `reset` |
 | flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | routed netlist | 0, 1.39 ns, 0.11 ns | CI, `flow` |
 
-CI is the run of `bash .ci/run` on a clean clone. At fast_hot the function bench reads code 1 0.76 LSB off the endpoint line, so the function row is unmet there. The whole-DAC benches at slow_cold do not finish within their time limits. These rows are listed in `signoff/pending`, with the model, the drawn array and the other parts not built yet.
+CI is the run of `bash .ci/run` on a clean clone. The SFDR and power figures are from one sine run at tt, made before the whole-DAC benches moved to KLU and to the present latch start; the sine has not been run at slow_cold or fast_hot, and the SFDR row asks for every corner. The rows that run outside CI are listed in `signoff/pending`, with the model, the drawn array and the other parts not built yet.
+
+![Sine at tt: differential output and its spectrum](doc/plots/sine_tt.png)
+
+The plot is written by `tools/plot_sine.py` from that sine run: the differential output over the 128 samples with their period means, and the spectrum of the means. Each sample is the mean of its update period, which still holds the end of the transition from the previous code. Fitted by hand to that run, the 128 samples are 0.907 of their code plus 0.093 of the previous one, within 0.30 LSB (0.086 LSB rms). That linear mix alone takes the rounded codes from 70.0 to 71.4 dBc, so the circuit's own spurs lie below the rounding's.
 
 ## Set-up and use
 
