@@ -62,17 +62,17 @@ The limits are the specification's and are held in `signoff/idac.limits.toml`. E
 | DNL at the 31 major carries, no mismatch | at most 0.5 LSB | tt, slow_cold, fast_hot | schematic | 0.047, 0.052, 0.043 LSB | `signoff sim`, `dnl` |
 | least margin beyond Vdsat at code 1023 (source, cascode, switch, buffer) | at least 0.1 V | tt, slow_cold, fast_hot | schematic | 0.20, 0.11, 0.15 V | `signoff sim`, `dnl` |
 | INL prediction from the 37 readings, no mismatch | at most 0.25 LSB | tt | schematic | 0.0002 LSB (ramp INL 0.045 LSB) | `signoff sim`, `predict` at tt |
-| SFDR, 13 cycles in 128 samples | at least 60 dBc (66 stretch) | tt | schematic | 71.7 dBc | `make demo` |
+| SFDR, 13 cycles in 128 samples | at least 60 dBc (66 stretch) | tt | schematic | 71.6 dBc | `make demo` |
 | total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | schematic | 12.44 mW (logic 0.24 mW) | `make demo` |
 | logic bench, mismatches against the model | 0 | none | RTL and netlist | 0 in 54,458 cycles | CI, `logic` |
 | unknown outputs after reset | 0 | none | netlist | 0 | CI, `reset` |
 | flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | routed netlist | 0, 1.39 ns, 0.11 ns | CI, `flow` |
 
-CI is the run of `bash .ci/run` on a clean clone. The SFDR and power figures are from one sine run at tt, made before the whole-DAC benches moved to KLU and to the present latch start; the sine has not been run at slow_cold or fast_hot, and the SFDR row asks for every corner. The rows that run outside CI are listed in `signoff/pending`, with the model, the drawn array and the other parts not built yet.
+CI is the run of `bash .ci/run` on a clean clone. The SFDR and power figures are from one run of the sine bench at tt with `signoff sim benches/long.toml sine`, as `make demo` runs it; the sine has not been run at slow_cold or fast_hot, and the SFDR row asks for every corner. The rows that run outside CI are listed in `signoff/pending`, with the model, the drawn array and the other parts not built yet.
 
 ![Sine at tt: differential output and its spectrum](doc/plots/sine_tt.png)
 
-The plot is written by `tools/plot_sine.py` from that sine run: the differential output over the 128 samples with their period means, and the spectrum of the means. Each sample is the mean of its update period, which still holds the end of the transition from the previous code. Fitted by hand to that run, the 128 samples are 0.907 of their code plus 0.093 of the previous one, within 0.30 LSB (0.086 LSB rms). That linear mix alone takes the rounded codes from 70.0 to 71.4 dBc, so the circuit's own spurs lie below the rounding's.
+The plot is written by `tools/plot_sine.py` from that sine run: the differential output over the 128 samples with their period means, and the spectrum of the means. Each sample is the mean of its update period, which still holds the end of the transition from the previous code. Fitted by hand to that run, the 128 samples are 0.907 of their code plus 0.093 of the previous one, within 0.38 LSB (0.092 LSB rms). That linear mix alone takes the rounded codes from 70.0 to 71.4 dBc, so the circuit's own spurs lie below the rounding's. An earlier run at tt, before the solver and start changes, gave 71.7 dBc and the same power.
 
 ## Set-up and use
 
@@ -84,7 +84,7 @@ Run the whole DAC converting the full-scale sine at typical, with all set-up, on
 bash tools/demo.sh
 ```
 
-It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. The run takes more than 2.5 hours of one core, and it has not yet been run to the end.
+It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. The run takes about 90 minutes of one core.
 
 Run the tests and the sign-off, with all set-up:
 
@@ -100,8 +100,8 @@ Every sign-off row has an ngspice bench in `benches/`, or a command for the logi
 
 | Bench | Simulates | Figures | Runs in | CPU at tt |
 |---|---|---|---|---|
-| function | whole DAC, codes 0, 1023, the 31 carry pairs and walking ones at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | CI | about 89 min |
-| step | whole DAC, code 0 to 1023 | settle_ns, latency_ns, vlo_kick_mv | CI | about 10 min |
+| function | whole DAC, codes 0, 1023, the 31 carry pairs and walking ones at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | CI | 51 min |
+| step | whole DAC, code 0 to 1023 | settle_ns, latency_ns, vlo_kick_mv | CI | 6.2 min |
 | glitch | whole DAC, code 511 to 512 | impulse_pvs | CI | about 15 min |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | CI | 4 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | CI | 10 s |
@@ -109,9 +109,10 @@ Every sign-off row has an ngspice bench in `benches/`, or a command for the logi
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | CI | 95 s on 2 cores |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, margins beyond Vdsat | `benches/long.toml` | 4.0 min |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | `benches/long.toml` | 36 min |
-| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, power_mw, logic_power_mw | `benches/long.toml` | more than 2.5 hours (a run at tt had simulated at least 615 ns of 1,410 after 85 minutes) |
+| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, power_mw, logic_power_mw | `benches/long.toml` | 89 min |
+| sine_period | the sine bench's circuit and stimulus, timed over one sine period after the lead-in | lead_in_wall_s, period_wall_s | `benches/long.toml` | at slow_cold: 391 s to the end of the lead-in, 436 s for the period |
 
-The CPU times are single-thread ngspice runs on this project's build machine, with other runs sharing it. One period of the sine (98.5 ns) at slow_cold takes more than 23 minutes: the step bench at slow_cold had not finished its 116 ns after 28 minutes. The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The times are single-thread ngspice runs on this project's build machine, with four to seven other runs sharing its eight cores: the function and step times are the transient and operating point of hand runs of the CI decks at tt, the sine time is the wall time of `make demo`'s run, and the slow_cold period is from `make long-sine_period CORNER=slow_cold SAMPLES=0`. One period of the sine (98.46 ns) at slow_cold takes 436 s of wall time. The whole-DAC decks use KLU, which also ends the operating point at slow_cold that SPARSE did not (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
 Two faults are planted from `tests/faults/`, each a patch that signoff applies to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench, and does in CI. Two binary enables swapped in `idac_core` must fail `function_typical`. Because the function bench takes over an hour, that fault is planted only at a release. Run by hand at tt, the patched copy read code 2 at 0.978 LSB off the endpoint line, against 0.187 LSB without the patch.
 
