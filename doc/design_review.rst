@@ -66,7 +66,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - Dynamic spurs budgeted at -72 dBc at tt, unary-to-binary skew at most 10 ps, binary drivers carry the unary switch's gate load.
      - ``sine`` at every corner, ``glitch`` at tt
-     - Run at tt. ``sine``: 71.6 dBc at tt, from ``benches/long.toml`` (``make demo``); not run at the other corners. Its period-averaged samples fit 0.907 of each code plus 0.093 of the previous one within 0.38 LSB, a linear mix that alone moves the rounding spur from -70.0 to -71.4 dBc. ``glitch`` at tt: 4.9 pV*s against the 1 pV*s stretch goal.
+     - Run at tt. ``sine``: 71.6 dBc at tt, from ``benches/long.toml`` (``make demo``); not run at the other corners. Its period-averaged samples fit 0.907 of each code plus 0.093 of the previous one within 0.38 LSB, a linear mix that alone moves the rounding spur from -70.0 to -71.4 dBc. ``glitch`` at tt: 5.0 pV*s against the 1 pV*s stretch goal.
    * - R10
      - The run as planned needs about 195 CPU-minutes.
      - serious

@@ -55,7 +55,7 @@ The limits are the specification's and are held in `signoff/idac.limits.toml`. E
 | setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | schematic | 4.09, 3.69, 4.21 ns | CI, `function` |
 | full-scale step settling, from the start of the transition | at most 8 ns | tt, slow_cold, fast_hot | schematic | 6.02, 5.87, 6.09 ns | CI, `step` |
 | latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | schematic | 1.74, 2.06, 1.63 ns | CI, `step` |
-| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | schematic | 4.9 pV*s (unmet) | CI, `glitch` |
+| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | schematic | 5.0 pV*s (unmet) | CI, `glitch` |
 | bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | schematic | 76.1, 71.0, 80.0 deg | CI, `bias_loop` |
 | bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | schematic | 3.4, 3.6, 3.6 us | CI, `startup` |
 | full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | schematic | 2.042, 2.042, 2.042 mA | `signoff sim`, `dnl` |
@@ -102,7 +102,7 @@ Every sign-off row has an ngspice bench in `benches/`, or a command for the logi
 |---|---|---|---|---|
 | function | whole DAC, codes 0, 1023, the 31 carry pairs and walking ones at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | CI | 51 min |
 | step | whole DAC, code 0 to 1023 | settle_ns, latency_ns, vlo_kick_mv | CI | 6.2 min |
-| glitch | whole DAC, code 511 to 512 | impulse_pvs | CI | about 15 min |
+| glitch | whole DAC, code 511 to 512 | impulse_pvs | CI | 7.0 min (wall, in CI) |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | CI | 4 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | CI | 10 s |
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | CI | 30 s |
