@@ -72,7 +72,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - The whole run is budgeted at 120 CPU-minutes. DC benches drive cell_driver from the bench, ``predict`` uses one .dc sweep, and faults aim at short benches.
      - CI wall time, recorded for each bench in the README
-     - Measured, open. A whole-DAC record costs about 3 to 4 s of CPU for each simulated nanosecond at every corner with KLU. slow_cold had looked three times slower because SPARSE never ended its first Newton pass of the operating point there (``doc/notes/whole_dac_run_time.md``). The function bench takes 48 to 55 minutes a corner, and the sine, dnl and predict benches run outside CI. Listed as ``ci_time``.
+     - Measured, open. A whole-DAC record costs about 3 to 4 s of CPU for each simulated nanosecond at every corner with KLU. slow_cold had looked three times slower because SPARSE never ended its first Newton pass of the operating point there (``doc/notes/whole_dac_run_time.md``). The function bench takes 48 to 55 minutes a corner, CI took 50 minutes on 8 cores, and the sine, dnl and predict benches run outside CI. Listed as ``ci_time``.
    * - R11
      - A failed operating point silently becomes a transient one, and a missed measure keeps an old value.
      - serious
