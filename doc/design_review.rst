@@ -42,7 +42,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - Each driver toggles a matched dummy load when its cell holds, and VLO's decoupling and follower are sized for 0.1 LSB of error 4 ns after any update.
      - ``step`` (``vlo_kick_mv``), ``sine``, ``benches/blocks/cell_path.sp``
-     - Run, open. The driver draws 94 fC on a switching update and 72 fC on a hold at tt (31 % apart), and the latch 62 against 21 fC. At tt VLO kicks by 53 mV and the full-scale output dips by 5.6 LSB for about 1 ns at every update (``step``). Listed as ``vlo_kick``.
+     - Run, open. The driver draws 94 fC on a switching update and 72 fC on a hold at tt (31 % apart), and the latch 62 against 21 fC. VLO kicks by 54, 49 and 57 mV at tt, slow_cold and fast_hot (``step`` in CI), and an earlier step run at tt showed the full-scale output dipping by 5.6 LSB for about 1 ns at every update. Listed as ``vlo_kick``.
    * - R6
      - A gate crossing far above VLO cuts the source off on every transition.
      - serious
