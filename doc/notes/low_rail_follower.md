@@ -1,22 +1,65 @@
 # low_rail: follower device and VLO kick
 
-VLO is the source of a PMOS follower MF whose gate is at VLOB and whose n-well is tied to VLO. RBIAS feeds it from AVDD, and every falling gate of the latches, drivers and clock tree returns its charge into VLO, which MF passes to AVSS. VLO is decoupled by a MIM bank to AVSS and by an hv PMOS gate capacitor to AVDD placed under the MIM.
+VLO is the source of a PMOS follower MF whose gate is at VLOB and whose n-well is tied to VLO. RBIAS feeds it from AVDD, and every falling gate of the latches and drivers returns its charge into VLO. MF passes that current to AVSS through a cascode MC, so that neither thin-oxide device sees all of VLO. VLO is decoupled by a MIM bank to AVSS and by an hv PMOS gate capacitor to AVDD placed under the MIM.
 
-## Device choice
+| Device | Model | Size | Connection |
+|---|---|---|---|
+| MF | sg13_lv_pmos | w=680u l=0.15u ng=68 | source and well VLO, gate VLOB, drain FD |
+| MC | sg13_lv_pmos, own n-well | w=1600u l=0.15u ng=160 | source and well FD, gate CG, drain AVSS |
+| MS | sg13_hv_nmos | w=2u l=1u | drain VLO, gate VLOB, source CG |
+| RS | rhigh | w=0.5u l=150u | CG to AVSS, 1.0 uA at fast_hot |
+| RBIAS | rppd | w=2u l=82.5u | AVDD to VLO, 216 uA at tt |
+| CDEC | cap_cmim | 30 of 30u x 30u | VLO to AVSS, 40.6 pF |
+| MCAP | sg13_hv_pmos | w=2000u l=5u ng=400 | gate VLO, the rest AVDD |
+| CGB | cap_cmim | 4 of 30u x 30u | VLOB to AVSS at MF's gate, 5.4 pF |
 
-An hv follower does not fit at slow_cold. VLO must sit near 0.7 V there, while an hv PMOS needs 0.75 to 0.82 V of source-gate voltage at 0.05 to 0.5 uA/um (kit models, ss, -40 C), so VLOB would have to lie below AVSS. MF therefore stays a thin-oxide sg13_lv_pmos. Its source-drain voltage equals VLO, which exceeds the 1.2 V rating at fast_hot (1.36 V idle, 1.46 V active from `low_rail_kick.sp`). This remains open.
+## Device ratings
 
-## Kick
+An hv follower does not fit at slow_cold. VLO must sit near 0.7 V there, while an hv PMOS needs 0.75 to 0.82 V of source-gate voltage at 0.05 to 0.5 uA/um (kit models, ss, -40 C), so VLOB would have to lie below AVSS. MF therefore stays a thin-oxide sg13_lv_pmos. With its drain at AVSS it saw all of VLO from source to drain, up to 1.49 V at fast_hot against its 1.2 V rating (R20).
 
-`benches/blocks/low_rail_kick.sp` loads VLO with two inverter pairs whose MIM loads return, at tt, about 8.2 pC at each update (36 latches and drivers plus half the clock tree) and 2.6 pC half a period later. The cell error is the cell current 4 ns after the update against its mean over the period, and the output error scales it by the 36 cells whose SRC follows VLO. The figures are from the schematic.
+An hv device in MF's drain does not fix this at every corner. An hv PMOS cascode holds its source at least one hv source-gate voltage above AVSS, which at slow_cold is above VLO. An hv NMOS only acts as a resistor there, and its drop would follow the rail current, which is about 0.2 mA at idle and several mA during each kick, so MF would leave saturation exactly when it must sink the kick. The drain device is therefore a second lv PMOS. Its gate CG sits one hv NMOS gate-source voltage below VLOB, so the split follows the corner:
 
-| Corner | Design | vlo_idle_v | vlo_active_v | vlo_kick_mv | output_error_lsb | low_rail_power_mw |
-|---|---|---|---|---|---|---|
-| tt | earlier | 0.922 | 1.033 | 168 | 6.82 | 0.52 |
-| tt | present | 0.995 | 1.089 | 120 | 3.92 | 0.72 |
-| slow_cold | earlier | 0.631 | 0.732 | 165 | 6.35 | 0.43 |
-| slow_cold | present | 0.675 | 0.760 | 123 | 4.10 | 0.60 |
-| fast_hot | earlier | 1.264 | 1.388 | 165 | 7.31 | 0.60 |
-| fast_hot | present | 1.359 | 1.464 | 111 | 3.94 | 0.83 |
+| Corner | VLOB (V) | CG (V) | FD (V) | MF source-drain (V) |
+|---|---|---|---|---|
+| slow_cold | 0.18 | 0 (MS off) | 0.46 | 0.21 |
+| fast_hot | 1.13 | 0.43 | 0.60 | 0.75 |
 
-The present design raises the follower bias to 205 uA at tt (RBIAS 82 um, MF 400 um at the replica's density) and adds MCAP. The limit of 0.1 LSB at 4 ns is missed by a factor of about 40. VLO recovers with the mean load current over its capacitance (about 1 mA into 100 pF or more), so the slope 4 ns after an update stays near 4 mV/ns for any follower inside the power budget. When the charge is equal on every update, this error repeats in every period and acts as a gain term on the settled output. You should read the sine and step benches for its effect on the rows.
+These are idle levels of the kick bench. The bench prints the worst |VDS|, |VGS| and |VGD| of MF and MC over the whole record (operating point, idle and 32 updates), and of the replica diode MFR in `bias_gen`, whose VGS equals its VDS.
+
+| Corner | Design | mf_vds_max_v | mf_vgs_max_v | mf_vgd_max_v | mc_vds_max_v | mc_vgs_max_v | mc_vgd_max_v | mfr_vds_max_v | mf_vds_min_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | drain at AVSS | 1.127 | 0.502 | 0.626 | | | | 0.396 | 1.027 |
+| tt | cascoded | 0.636 | 0.490 | 0.229 | 0.622 | 0.431 | 0.194 | 0.396 | 0.532 |
+| slow_cold | drain at AVSS | 0.802 | 0.613 | 0.189 | | | | 0.500 | 0.701 |
+| slow_cold | cascoded | 0.238 | 0.612 | 0.481 | 0.671 | 0.535 | 0.139 | 0.500 | 0.146 |
+| fast_hot | drain at AVSS | 1.494 | 0.347 | 1.148 | | | | 0.252 | 1.399 |
+| fast_hot | cascoded | 0.797 | 0.334 | 0.536 | 0.824 | 0.266 | 0.564 | 0.252 | 0.691 |
+
+Every lv device now stays below 0.83 V on every terminal pair, so MFR and the rest of bias_gen need no change. The least source-drain voltage of MF over the last period (mf_vds_min_v) is 0.146 V at slow_cold, which keeps it saturated at its weak-inversion density. With the five mismatch seeds at fast_hot, VLO at idle spans 1.324 to 1.387 V, the worst lv VDS 0.806 to 0.843 V and the worst VGD 0.548 to 0.585 V (`--samples 5`, run folder `kick_fast_hot_seeds`, with the bench's earlier 20 ps step, to which these maxima are not sensitive).
+
+### Failures met on the way
+
+The cascode lowers MF's source-drain voltage at slow_cold from 0.67 V to about 0.2 V. Through DIBL of the 0.15 um device this raised VLO by 16 mV with MF at 400u. MF was widened to 680u, which brings VLO at slow_cold back within 2.4 mV (idle) and 0.8 mV (clocked) below its earlier level. At tt and fast_hot VLO is now 11 to 12 mV lower, where the switch has margin to spare.
+
+The cascode node FD rises with the rail current during each kick and couples into VLOB through MF's gate, and the wider MF couples more of the VLO kick as well. VLOB then moved by 24 mV peak to peak at each update, against 10.5 mV before, and the output error at tt rose by 8 %. CGB at MF's gate brings VLOB back to 10.6 mV.
+
+## Kick bench
+
+`benches/blocks/low_rail_kick.sp` runs bias_gen, low_rail and one unary cell steered to OUTP with its switch gate on VLO. From 100 ns on, two inverter pairs with MIM loads fall alternately every 10 ns into VLO. Each update returns 5.66 pC at tt (load_charge_pc, the integral of the load current into VLO), the charge of 36 latches and drivers on a switching update. The clock tree is not part of that load, because `idac_core` returns it to AVSS (R27). The fixed MIM returns 6.17 pC at slow_cold and 5.04 pC at fast_hot, while the latches and drivers draw about 4.8 and 6.7 pC there (`stack_vlo_charge.md`), so the bench is pessimistic at slow_cold and optimistic at fast_hot by about 25 %.
+
+The cell error is the cell current 4 ns after the update against its mean over the period, and the output error scales it by the 36 cells whose SRC follows VLO. That current is read at one instant, and a 20 ps step moved it by up to 7 %. The bench now limits the step to 10 ps, where a 5 ps step agrees within 0.2 %. The bench also prints rail_conductance_ms, the DC conductance of VLO at idle for 100 uA pushed into it, with VLOB from bias_gen.
+
+| Corner | Design | vlo_idle_v | vlo_active_v | vlo_kick_mv | output_error_lsb | low_rail_power_mw | rail_conductance_ms |
+|---|---|---|---|---|---|---|---|
+| tt | drain at AVSS | 0.995 | 1.054 | 96.6 | 2.44 | 0.715 | 6.25 |
+| tt | cascoded | 0.984 | 1.042 | 96.6 | 2.33 | 0.715 | 6.46 |
+| slow_cold | drain at AVSS | 0.675 | 0.728 | 97.9 | 2.50 | 0.602 | 7.31 |
+| slow_cold | cascoded | 0.672 | 0.727 | 97.5 | 2.50 | 0.599 | 7.34 |
+| fast_hot | drain at AVSS | 1.359 | 1.426 | 90.8 | 2.31 | 0.826 | 5.13 |
+| fast_hot | cascoded | 1.347 | 1.414 | 91.0 | 2.23 | 0.826 | 5.20 |
+
+The cascoded rows come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/kick3_CORNER` (schematic). The rows with the drain at AVSS come from the same generated deck with the earlier low_rail netlist put in its place and run with `ngspice -b run.sp` (schematic, /tmp/runs/lowrail/var/k3_old_CORNER). With the clock-tree load still on VLO and the 20 ps step, the earlier bench read 3.92, 4.10 and 3.94 LSB at tt, slow_cold and fast_hot.
+
+The follower bias was left where it was. The low rail draws 0.715 mW at tt, slightly above its 0.7 mW budget, as it did before this change.
+
+The bench takes 49.9 s of CPU at tt and 56.7 s at slow_cold (`/usr/bin/time` around `signoff sim`), against 35.4 s and 36.7 s before the 10 ps step and the conductance points.
