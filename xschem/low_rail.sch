@@ -39,12 +39,12 @@ C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=CDEC model=cap_cmim w=30u l=30u m=30 
 C {lab_pin.sym} 480 -30 0 1 {name=l_CDEC_P sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 480 30 0 1 {name=l_CDEC_M sig_type=std_logic lab=AVSS}
 T {MIM, 40.6 pF} 520 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MCAP l=5u w=2000u ng=400 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MCAP l=5u w=4000u ng=800 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l_MCAP_D sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 700 0 0 1 {name=l_MCAP_G sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 740 -30 0 0 {name=l_MCAP_S sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 740 0 0 0 {name=l_MCAP_B sig_type=std_logic lab=AVDD}
-T {gate cap to AVDD under the MIM, inverted at 2.2 V; 5u fingers keep the channel fast} 760 50 0 0 0.2 0.2 {}
+T {gate cap to AVDD under the MIM, inverted at 2.2 V; 20000 um2 of gate fills the footprint of CDEC and CGB; 5u fingers keep the channel fast} 760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 250 0 0 {name=CGB model=cap_cmim w=30u l=30u m=4 spiceprefix=X}
 C {lab_pin.sym} 720 220 0 1 {name=l_CGB_P sig_type=std_logic lab=VLOB}
 C {lab_pin.sym} 720 280 0 1 {name=l_CGB_M sig_type=std_logic lab=AVSS}

@@ -10,7 +10,7 @@ VLO is the source of a PMOS follower MF whose gate is at VLOB and whose n-well i
 | RS | rhigh | w=0.5u l=150u | CG to AVSS, 1.0 uA at fast_hot |
 | RBIAS | rppd | w=2u l=82.5u | AVDD to VLO, 216 uA at tt |
 | CDEC | cap_cmim | 30 of 30u x 30u | VLO to AVSS, 40.6 pF |
-| MCAP | sg13_hv_pmos | w=2000u l=5u ng=400 | gate VLO, the rest AVDD |
+| MCAP | sg13_hv_pmos | w=4000u l=5u ng=800 | gate VLO, the rest AVDD |
 | CGB | cap_cmim | 4 of 30u x 30u | VLOB to AVSS at MF's gate, 5.4 pF |
 
 ## Device ratings
@@ -58,8 +58,21 @@ The cell error is the cell current 4 ns after the update against its mean over t
 | fast_hot | drain at AVSS | 1.359 | 1.426 | 90.8 | 2.31 | 0.826 | 5.13 |
 | fast_hot | cascoded | 1.347 | 1.414 | 91.0 | 2.23 | 0.826 | 5.20 |
 
-The cascoded rows come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/kick3_CORNER` (schematic). The rows with the drain at AVSS come from the same generated deck with the earlier low_rail netlist put in its place and run with `ngspice -b run.sp` (schematic, /tmp/runs/lowrail/var/k3_old_CORNER). With the clock-tree load still on VLO and the 20 ps step, the earlier bench read 3.92, 4.10 and 3.94 LSB at tt, slow_cold and fast_hot.
+The cascoded rows, with MCAP at its earlier 2000u, come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/kick3_CORNER` (schematic). The rows with the drain at AVSS come from the same generated deck with the earlier low_rail netlist put in its place and run with `ngspice -b run.sp` (schematic, /tmp/runs/lowrail/var/k3_old_CORNER). With the clock-tree load still on VLO and the 20 ps step, the earlier bench read 3.92, 4.10 and 3.94 LSB at tt, slow_cold and fast_hot.
 
 The follower bias was left where it was. The low rail draws 0.715 mW at tt, slightly above its 0.7 mW budget, as it did before this change.
 
 The bench takes 49.9 s of CPU at tt and 56.7 s at slow_cold (`/usr/bin/time` around `signoff sim`), against 35.4 s and 36.7 s before the 10 ps step and the conductance points.
+
+## Kick
+
+The plan allows an output error of at most 0.1 LSB 4 ns after an update (R22). The error follows the slope of VLO at 4 ns, and 1 mV/ns on VLO reads about 0.5 LSB, so the limit asks for less than 0.2 mV/ns. The charge of an update raises VLO within the first nanosecond, and MF then sinks it with the conductance of its weak-inversion current, so the rail approaches its level with a time constant of a few nanoseconds. To read below 0.2 mV/ns at 4 ns, that time constant would have to be under about 0.7 ns. With the 100 pF or so on VLO this takes some 150 mS, and a weak-inversion follower gives about 28 mS/mA, so it would draw several milliamperes against a budget of 0.7 mW. A larger capacitor lowers the slope only in proportion, and the MIM area already makes the decoupling the largest block after the array.
+
+Each attempt below was simulated in the kick bench at every corner, and every other figure of the bench held.
+
+| Attempt | Change | output_error_lsb tt | slow_cold | fast_hot | vlo_kick_mv tt | Kept |
+|---|---|---|---|---|---|---|
+| start | cascoded follower, MCAP 2000u | 2.33 | 2.50 | 2.23 | 96.6 | |
+| 1 | MCAP 4000u, so its 20000 um2 of gate fills the footprint of CDEC and CGB | 1.48 | 1.54 | 1.38 | 94.9 | yes |
+
+Attempt 1 adds no area, because MCAP lies under the MIM. Its gate charge barely lowers the peak, since its channel takes a few hundred picoseconds to respond, but it doubles the capacitance that the tail sees. The figures come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/att1_CORNER` (schematic). VLO, the power and the terminal voltages are unchanged within 5 mV and 1 %. The bench takes 61.7 s of CPU at tt and at slow_cold with the larger MCAP.
