@@ -64,15 +64,22 @@ The follower bias was left where it was. The low rail draws 0.715 mW at tt, slig
 
 The bench takes 49.9 s of CPU at tt and 56.7 s at slow_cold (`/usr/bin/time` around `signoff sim`), against 35.4 s and 36.7 s before the 10 ps step and the conductance points.
 
-## Kick
+## Output error after the kick
 
 The plan allows an output error of at most 0.1 LSB 4 ns after an update (R22). The error follows the slope of VLO at 4 ns, and 1 mV/ns on VLO reads about 0.5 LSB, so the limit asks for less than 0.2 mV/ns. The charge of an update raises VLO within the first nanosecond, and MF then sinks it with the conductance of its weak-inversion current, so the rail approaches its level with a time constant of a few nanoseconds. To read below 0.2 mV/ns at 4 ns, that time constant would have to be under about 0.7 ns. With the 100 pF or so on VLO this takes some 150 mS, and a weak-inversion follower gives about 28 mS/mA, so it would draw several milliamperes against a budget of 0.7 mW. A larger capacitor lowers the slope only in proportion, and the MIM area already makes the decoupling the largest block after the array.
 
-Each attempt below was simulated in the kick bench at every corner, and every other figure of the bench held.
+| Attempt | Change | output_error_lsb tt | slow_cold | fast_hot | Kept |
+|---|---|---|---|---|---|
+| start | cascoded follower, MCAP 2000u | 2.33 | 2.50 | 2.23 | |
+| 1 | MCAP 4000u, so that its 20000 um2 of gate fills the footprint of CDEC and CGB | 1.48 | 1.54 | 1.38 | yes |
+| 2a | flipped-voltage follower, MF's drain on the shunt gate | 0.60 | 1.17 | 0.08 | no |
+| 2b | as 2a, with the cascode MC kept between MF and the shunt gate | 0.48 | 1.18 | 0.27 | no |
+| 3 | as 2b, MF narrowed to 130u and RBIAS lengthened to 84u | 0.81 | 1.48 | 0.51 | no |
 
-| Attempt | Change | output_error_lsb tt | slow_cold | fast_hot | vlo_kick_mv tt | Kept |
-|---|---|---|---|---|---|---|
-| start | cascoded follower, MCAP 2000u | 2.33 | 2.50 | 2.23 | 96.6 | |
-| 1 | MCAP 4000u, so its 20000 um2 of gate fills the footprint of CDEC and CGB | 1.48 | 1.54 | 1.38 | 94.9 | yes |
+Attempt 1 adds no area, because MCAP lies under the MIM. It lowers the kick by only 2 mV (94.9 mV at tt), but it adds to the capacitance that the tail of the recovery sees. VLO, the power and the terminal voltages move by less than 5 mV and 1 %. These figures come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/att1_CORNER` (schematic), and the bench then takes 61.7 s of CPU at tt and at slow_cold. The startup bench still settles in 3.41 us at tt and 3.58 us at slow_cold.
 
-Attempt 1 adds no area, because MCAP lies under the MIM. Its gate charge barely lowers the peak, since its channel takes a few hundred picoseconds to respond, but it doubles the capacitance that the tail sees. The figures come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/att1_CORNER` (schematic). VLO, the power and the terminal voltages are unchanged within 5 mV and 1 %. The bench takes 61.7 s of CPU at tt and at slow_cold with the larger MCAP.
+Attempt 2 made the rail a flipped-voltage follower. MF (300u) carries a fixed 150 uA, sunk at its drain by an hv NMOS mirror from an rhigh reference on AVDD. That drain drives the gate of an lv NMOS shunt (300u, 0.13u) from VLO to AVSS, which sits under an hv NMOS cascode with its gate at 0.45 AVDD, and 150 fF of MIM couple VLO to the shunt gate. The loop holds VLO within 8 mV from idle to full activity, and rail_conductance_ms reads 92 (2a) and 211 (2b) at tt. In 2a MF's drain sits one lv NMOS gate-source voltage above AVSS, which is 0.16 V at fast_hot, so MF saw 1.22 V. In 2b every lv device stays within 0.98 V. Attempt 2 was not kept for three reasons. The rail no longer rises with activity, so its clocked level falls by 58 mV at tt and 73 mV at slow_cold (0.654 V against 0.727 V), and the switch loses that much margin. MF leaves saturation during the kick at slow_cold (0.06 V). The reference and the cascode divider add 1.7 % to the power of the low rail.
+
+Attempt 3 narrowed MF to bring the stiff level back up and lengthened RBIAS to pay for the reference. The clocked level still came out 45 mV low at slow_cold and 21 mV high at fast_hot, because the mirror current follows rhigh and AVDD instead of the replica, and the lower gm of the narrow MF gave back most of the gain.
+
+Attempts 2 and 3 were run as the kick deck that signoff generates at each corner, with low_rail replaced by the variant and a few probe lines added, through `ngspice -b run.sp` (schematic, run folders /tmp/runs/lowrail/var/f_f1_CORNER, f2_f2_CORNER and f2_f3_CORNER). Only the flipped-voltage follower came near the limit at tt. To use it, its reference must copy the replica current of bias_gen, its level must be centred on the earlier clocked VLO at every corner, and its loop needs a stability check at idle and under the full load. The kick remains open at 1.38 to 1.54 LSB.
