@@ -8,6 +8,8 @@ xcpin iref avss cparasitic c=1p
 xbias iref vbp vbc vbuf vka vlob avdd avss bias_gen
 vslow avdd avdd_low 0
 xlow vlob vlo avdd_low avss low_rail
+
+* DC probe of the rail conductance, zero in the transient
 itest avss vlo 0
 
 * one unary cell steered to OUTP, its switch gate on VLO

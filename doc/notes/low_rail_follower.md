@@ -35,7 +35,7 @@ These are idle levels of the kick bench. The bench prints the worst |VDS|, |VGS|
 | fast_hot | drain at AVSS | 1.494 | 0.347 | 1.148 | | | | 0.252 | 1.399 |
 | fast_hot | cascoded | 0.797 | 0.334 | 0.536 | 0.824 | 0.266 | 0.564 | 0.252 | 0.691 |
 
-Every lv device now stays below 0.83 V on every terminal pair, so MFR and the rest of bias_gen need no change. The least source-drain voltage of MF over the last period (mf_vds_min_v) is 0.146 V at slow_cold, which keeps it saturated at its weak-inversion density. With the five mismatch seeds at fast_hot, VLO at idle spans 1.324 to 1.387 V, the worst lv VDS 0.806 to 0.843 V and the worst VGD 0.548 to 0.585 V (`--samples 5`, run folder `kick_fast_hot_seeds`, with the bench's earlier 20 ps step, to which these maxima are not sensitive).
+Every lv device now stays below 0.83 V on every terminal pair, so MFR and the rest of bias_gen need no change. The least source-drain voltage of MF over the last period (mf_vds_min_v) is 0.146 V at slow_cold, which keeps it saturated at its weak-inversion density. With five mismatch seeds at fast_hot, VLO at idle spans 1.324 to 1.387 V, the worst lv VDS 0.802 to 0.838 V and the worst VGD 0.545 to 0.582 V. With five seeds at slow_cold, VLO at idle spans 0.648 to 0.700 V and MF keeps at least 0.126 V from source to drain. These are the final design with the larger MCAP of attempt 1 below (`signoff sim -j 2 benches/long.toml low_rail_kick --corner CORNER --samples 5 --out /tmp/runs/lowrail/att1_CORNER_seeds`, schematic).
 
 ### Failures met on the way
 
@@ -76,10 +76,10 @@ The plan allows an output error of at most 0.1 LSB 4 ns after an update (R22). T
 | 2b | as 2a, with the cascode MC kept between MF and the shunt gate | 0.48 | 1.18 | 0.27 | no |
 | 3 | as 2b, MF narrowed to 130u and RBIAS lengthened to 84u | 0.81 | 1.48 | 0.51 | no |
 
-Attempt 1 adds no area, because MCAP lies under the MIM. It lowers the kick by only 2 mV (94.9 mV at tt), but it adds to the capacitance that the tail of the recovery sees. VLO, the power and the terminal voltages move by less than 5 mV and 1 %. These figures come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/att1_CORNER` (schematic), and the bench then takes 61.7 s of CPU at tt and at slow_cold. The startup bench still settles in 3.41 us at tt and 3.58 us at slow_cold.
+Attempt 1 adds no area, because MCAP lies under the MIM. It lowers the kick by only 2 mV (94.9 mV at tt), but it adds to the capacitance that the tail of the recovery sees. VLO, the power and the terminal voltages move by less than 5 mV and 1 %, and the five seeds read 1.48 to 1.61 LSB at slow_cold and 1.35 to 1.41 LSB at fast_hot. These figures come from `signoff sim benches/long.toml low_rail_kick --corner CORNER --samples 0 --out /tmp/runs/lowrail/att1_CORNER` (schematic), and the bench then takes 61.7 s of CPU at tt and at slow_cold. The startup bench still settles in 3.41 us at tt and 3.58 us at slow_cold.
 
 Attempt 2 made the rail a flipped-voltage follower. MF (300u) carries a fixed 150 uA, sunk at its drain by an hv NMOS mirror from an rhigh reference on AVDD. That drain drives the gate of an lv NMOS shunt (300u, 0.13u) from VLO to AVSS, which sits under an hv NMOS cascode with its gate at 0.45 AVDD, and 150 fF of MIM couple VLO to the shunt gate. The loop holds VLO within 8 mV from idle to full activity, and rail_conductance_ms reads 92 (2a) and 211 (2b) at tt. In 2a MF's drain sits one lv NMOS gate-source voltage above AVSS, which is 0.16 V at fast_hot, so MF saw 1.22 V. In 2b every lv device stays within 0.98 V. Attempt 2 was not kept for three reasons. The rail no longer rises with activity, so its clocked level falls by 58 mV at tt and 73 mV at slow_cold (0.654 V against 0.727 V), and the switch loses that much margin. MF leaves saturation during the kick at slow_cold (0.06 V). The reference and the cascode divider add 1.7 % to the power of the low rail.
 
 Attempt 3 narrowed MF to bring the stiff level back up and lengthened RBIAS to pay for the reference. The clocked level still came out 45 mV low at slow_cold and 21 mV high at fast_hot, because the mirror current follows rhigh and AVDD instead of the replica, and the lower gm of the narrow MF gave back most of the gain.
 
-Attempts 2 and 3 were run as the kick deck that signoff generates at each corner, with low_rail replaced by the variant and a few probe lines added, through `ngspice -b run.sp` (schematic, run folders /tmp/runs/lowrail/var/f_f1_CORNER, f2_f2_CORNER and f2_f3_CORNER). Only the flipped-voltage follower came near the limit at tt. To use it, its reference must copy the replica current of bias_gen, its level must be centred on the earlier clocked VLO at every corner, and its loop needs a stability check at idle and under the full load. The kick remains open at 1.38 to 1.54 LSB.
+Attempts 2 and 3 were run as the kick deck that signoff generates at each corner, with low_rail replaced by the variant and a few probe lines added, through `ngspice -b run.sp` (schematic, run folders /tmp/runs/lowrail/var/f_f1_CORNER, f2_f2_CORNER and f2_f3_CORNER). Only the flipped-voltage follower came near the limit at tt. To use it, its reference must copy the replica current of bias_gen, its level must be centred on the earlier clocked VLO at every corner, and its loop needs a stability check at idle and under the full load. The kick remains open at 1.38 to 1.54 LSB without mismatch and up to 1.61 LSB with the seeds.
