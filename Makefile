@@ -53,7 +53,7 @@ demo: all
 	python3 tools/plot_sine.py $(BUILD)/demo/spec/sine/tt --png $(BUILD)/demo/sine_tt.png
 
 # Long benches, at typical with two mismatch samples unless told
-# (make long-dnl, long-predict, long-sine; make long-sine_period CORNER=slow_cold SAMPLES=0)
+# (make long-dnl, long-predict, long-sine; make long-cell_path CORNER=slow_cold SAMPLES=0)
 CORNER ?= tt
 SAMPLES ?= 2
 long-%: all

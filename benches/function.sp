@@ -11,7 +11,12 @@ option numdgt=10
 save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.xarray.vbp) v(avdds) v(avdd) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd) v(xdut.xcore.xslice0.sp) v(xdut.xcore.xslice15.sp) v(xdut.xcore.xslice31.sp) v(xdut.xcore.clkab) v(clk) v(xdut.clkd)
 
 * Run and keep what the measurement reads
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once d_cosim is in it,
+* which doubles the Newton iterations and moves no figure of the step bench
+* (doc/notes/whole_dac_run_time.md), so the analog default is put back.
+set xtrtol=7
 tran 20p $&tstop 0 100p
+rusage all
 let vdiff = v(ioutp) - v(ioutn)
 let clka = v(xdut.xcore.clka)
 let vlo = v(xdut.xcore.vlo)
@@ -22,6 +27,7 @@ let sp0 = v(xdut.xcore.xslice0.sp)
 let sp15 = v(xdut.xcore.xslice15.sp)
 let sp31 = v(xdut.xcore.xslice31.sp)
 let clkd = v(xdut.clkd)
-wrdata function.txt vdiff clka vlo vbp itot psupply sp0 sp15 sp31 avdd clk clkd
+let clkab = v(xdut.xcore.clkab)
+wrdata function.txt vdiff clka clkab vlo vbp itot psupply sp0 sp15 sp31 avdd clk clkd
 .endc
 .end

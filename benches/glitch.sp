@@ -11,7 +11,12 @@ option numdgt=10
 save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.xarray.vbp) v(avdds) v(avdd) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
 
 * Run and keep what the measurement reads
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once d_cosim is in it,
+* which doubles the Newton iterations and moves no figure of the step bench
+* (doc/notes/whole_dac_run_time.md), so the analog default is put back.
+set xtrtol=7
 tran 20p $&tstop 0 100p
+rusage all
 let vdiff = v(ioutp) - v(ioutn)
 let clka = v(xdut.xcore.clka)
 let vlo = v(xdut.xcore.vlo)

@@ -9,9 +9,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.xarray.vbp) v(avdds) v(avdd) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
+save v(avss) v(xdut.xcore.xanalog.xarray.xlow.fd) v(xdut.xcore.xanalog.xarray.xlow.cg) v(xdut.xcore.xanalog.xarray.vlob) v(xdut.xcore.xanalog.xarray.xbias.vlor)
 
 * Run and keep what the measurement reads
+* XSPICE cuts trtol from 7 to 1 for the whole circuit once d_cosim is in it,
+* which doubles the Newton iterations and moves no figure of the step bench
+* (doc/notes/whole_dac_run_time.md), so the analog default is put back.
+set xtrtol=7
 tran 20p $&tstop 0 100p
+rusage all
 let vdiff = v(ioutp) - v(ioutn)
 let clka = v(xdut.xcore.clka)
 let vlo = v(xdut.xcore.vlo)
@@ -19,5 +25,28 @@ let vbp = v(xdut.xcore.xanalog.xarray.vbp)
 let itot = i(vsensep) + i(vsensen)
 let psupply = -v(avdds) * i(vavdd) - v(vdds) * i(vvdd)
 wrdata step.txt vdiff clka vlo vbp itot psupply avdd
+
+* Report the worst terminal voltages of the thin-oxide devices on AVDD
+* MF and MC share VLO in the low rail, and the replica follower MFR in the
+* bias is diode-connected, so its VGD is zero. The stdcells run from VDD.
+let lv_fd = v(xdut.xcore.xanalog.xarray.xlow.fd)
+let lv_cg = v(xdut.xcore.xanalog.xarray.xlow.cg)
+let lv_vlob = v(xdut.xcore.xanalog.xarray.vlob)
+let lv_vlor = v(xdut.xcore.xanalog.xarray.xbias.vlor)
+let mf_vds_max_v = vecmax(abs(vlo - lv_fd))
+let mf_vgs_max_v = vecmax(abs(vlo - lv_vlob))
+let mf_vgd_max_v = vecmax(abs(lv_vlob - lv_fd))
+let mc_vds_max_v = vecmax(abs(lv_fd - v(avss)))
+let mc_vgs_max_v = vecmax(abs(lv_fd - lv_cg))
+let mc_vgd_max_v = vecmax(abs(lv_cg - v(avss)))
+let mfr_vds_max_v = vecmax(abs(lv_vlor - lv_vlob))
+let lv_vds_max_v = max(max(mf_vds_max_v, mc_vds_max_v), mfr_vds_max_v)
+let lv_vgs_max_v = max(max(mf_vgs_max_v, mc_vgs_max_v), mfr_vds_max_v)
+let lv_vgd_max_v = max(mf_vgd_max_v, mc_vgd_max_v)
+let lv_stress_max_v = max(max(lv_vds_max_v, lv_vgs_max_v), lv_vgd_max_v)
+echo "lv_vds_max_v = $&lv_vds_max_v"
+echo "lv_vgs_max_v = $&lv_vgs_max_v"
+echo "lv_vgd_max_v = $&lv_vgd_max_v"
+echo "lv_stress_max_v = $&lv_stress_max_v"
 .endc
 .end

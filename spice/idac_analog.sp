@@ -44,6 +44,82 @@ xdrv33 D33 DB33 T TB GP33 GN33 AVDD VLO cell_driver
 xdrv34 D34 DB34 T TB GP34 GN34 AVDD VLO cell_driver
 xdrv35 D35 DB35 T TB GP35 GN35 AVDD VLO cell_driver
 
+* Switch-gate routes, wire estimate
+* Each gate net runs from its driver to the switch pair beside the cascode,
+* about 10 fF, as the driver's dummy load copies.
+xwgp0 GP0 AVSS cparasitic C=10f
+xwgn0 GN0 AVSS cparasitic C=10f
+xwgp1 GP1 AVSS cparasitic C=10f
+xwgn1 GN1 AVSS cparasitic C=10f
+xwgp2 GP2 AVSS cparasitic C=10f
+xwgn2 GN2 AVSS cparasitic C=10f
+xwgp3 GP3 AVSS cparasitic C=10f
+xwgn3 GN3 AVSS cparasitic C=10f
+xwgp4 GP4 AVSS cparasitic C=10f
+xwgn4 GN4 AVSS cparasitic C=10f
+xwgp5 GP5 AVSS cparasitic C=10f
+xwgn5 GN5 AVSS cparasitic C=10f
+xwgp6 GP6 AVSS cparasitic C=10f
+xwgn6 GN6 AVSS cparasitic C=10f
+xwgp7 GP7 AVSS cparasitic C=10f
+xwgn7 GN7 AVSS cparasitic C=10f
+xwgp8 GP8 AVSS cparasitic C=10f
+xwgn8 GN8 AVSS cparasitic C=10f
+xwgp9 GP9 AVSS cparasitic C=10f
+xwgn9 GN9 AVSS cparasitic C=10f
+xwgp10 GP10 AVSS cparasitic C=10f
+xwgn10 GN10 AVSS cparasitic C=10f
+xwgp11 GP11 AVSS cparasitic C=10f
+xwgn11 GN11 AVSS cparasitic C=10f
+xwgp12 GP12 AVSS cparasitic C=10f
+xwgn12 GN12 AVSS cparasitic C=10f
+xwgp13 GP13 AVSS cparasitic C=10f
+xwgn13 GN13 AVSS cparasitic C=10f
+xwgp14 GP14 AVSS cparasitic C=10f
+xwgn14 GN14 AVSS cparasitic C=10f
+xwgp15 GP15 AVSS cparasitic C=10f
+xwgn15 GN15 AVSS cparasitic C=10f
+xwgp16 GP16 AVSS cparasitic C=10f
+xwgn16 GN16 AVSS cparasitic C=10f
+xwgp17 GP17 AVSS cparasitic C=10f
+xwgn17 GN17 AVSS cparasitic C=10f
+xwgp18 GP18 AVSS cparasitic C=10f
+xwgn18 GN18 AVSS cparasitic C=10f
+xwgp19 GP19 AVSS cparasitic C=10f
+xwgn19 GN19 AVSS cparasitic C=10f
+xwgp20 GP20 AVSS cparasitic C=10f
+xwgn20 GN20 AVSS cparasitic C=10f
+xwgp21 GP21 AVSS cparasitic C=10f
+xwgn21 GN21 AVSS cparasitic C=10f
+xwgp22 GP22 AVSS cparasitic C=10f
+xwgn22 GN22 AVSS cparasitic C=10f
+xwgp23 GP23 AVSS cparasitic C=10f
+xwgn23 GN23 AVSS cparasitic C=10f
+xwgp24 GP24 AVSS cparasitic C=10f
+xwgn24 GN24 AVSS cparasitic C=10f
+xwgp25 GP25 AVSS cparasitic C=10f
+xwgn25 GN25 AVSS cparasitic C=10f
+xwgp26 GP26 AVSS cparasitic C=10f
+xwgn26 GN26 AVSS cparasitic C=10f
+xwgp27 GP27 AVSS cparasitic C=10f
+xwgn27 GN27 AVSS cparasitic C=10f
+xwgp28 GP28 AVSS cparasitic C=10f
+xwgn28 GN28 AVSS cparasitic C=10f
+xwgp29 GP29 AVSS cparasitic C=10f
+xwgn29 GN29 AVSS cparasitic C=10f
+xwgp30 GP30 AVSS cparasitic C=10f
+xwgn30 GN30 AVSS cparasitic C=10f
+xwgp31 GP31 AVSS cparasitic C=10f
+xwgn31 GN31 AVSS cparasitic C=10f
+xwgp32 GP32 AVSS cparasitic C=10f
+xwgn32 GN32 AVSS cparasitic C=10f
+xwgp33 GP33 AVSS cparasitic C=10f
+xwgn33 GN33 AVSS cparasitic C=10f
+xwgp34 GP34 AVSS cparasitic C=10f
+xwgn34 GN34 AVSS cparasitic C=10f
+xwgp35 GP35 AVSS cparasitic C=10f
+xwgn35 GN35 AVSS cparasitic C=10f
+
 * Bias, arrays and switches
 xarray GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GP20 GP21 GP22 GP23 GP24 GP25 GP26 GP27 GP28 GP29 GP30 GP31 GP32 GP33 GP34 GP35
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 GN20 GN21 GN22 GN23 GN24 GN25 GN26 GN27 GN28 GN29 GN30 GN31 GN32 GN33 GN34 GN35

@@ -11,6 +11,12 @@ xclkbuf CLKB CLK VDD VSS sg13g2_buf_4
 xclkshift CLKB VDD VSS CLKH CLKHB AVDD AVSS clock_shifter
 xclktree CLKH CLKHB CLKA CLKAB T TB AVDD AVSS AVSS clock_tree
 
+* Clock and toggle lines along the 36 slices, wire estimate
+xwclka CLKA AVSS cparasitic C=360f
+xwclkab CLKAB AVSS cparasitic C=360f
+xwt T AVSS cparasitic C=360f
+xwtb TB AVSS cparasitic C=360f
+
 * Front ends, unary 0 to 30 then binary 0 to 4
 xslice0 EN0 CLKA CLKAB D0 DB0 VDD VSS AVDD VLO AVSS idac_slice
 xslice1 EN1 CLKA CLKAB D1 DB1 VDD VSS AVDD VLO AVSS idac_slice

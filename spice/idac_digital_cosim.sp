@@ -80,6 +80,8 @@ adelay35 q_en35 d_en35 enable_delay
 .model enable_delay d_buffer (rise_delay=0.259633n fall_delay=0.24679n input_load=0)
 
 * Drive the outputs between VSS and the logic supply
+* An unknown output drives 0 V, so the operating point is the reset state
+* with every enable low, not 36 slices held at half the logic supply.
 aoutputs [
 + d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8
 + d_en9 d_en10 d_en11 d_en12 d_en13 d_en14 d_en15 d_en16 d_en17
@@ -95,6 +97,6 @@ aoutputs [
 + %vd(EN30 VSS) %vd(EN31 VSS) %vd(EN32 VSS) %vd(EN33 VSS) %vd(EN34 VSS) %vd(EN35 VSS)
 + %vd(TEST_BUSY VSS)
 + ] logic_out
-.model logic_out dac_bridge (out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} input_load=0 t_rise=0.171793n t_fall=0.131197n)
+.model logic_out dac_bridge (out_low=0 out_high={vdd_logic} out_undef=0 input_load=0 t_rise=0.171793n t_fall=0.131197n)
 
 .ends idac_digital_cosim

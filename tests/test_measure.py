@@ -286,11 +286,17 @@ def test_predict_fails_without_the_states(tmp_path, monkeypatch, capsys):
     assert "error_lsb" not in capsys.readouterr().out
 
 
-def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0):
-    """A whole-DAC record as the benches write it: CLKA trails CLK by 0.8 ns."""
+def square_clock(time, delay):
+    """CLK delayed by delay ns, at the analog swing."""
+    phase = (time - stimulus.FIRST_EDGE_NS - delay) % stimulus.PERIOD_NS
+    return np.where((time > stimulus.FIRST_EDGE_NS + delay) & (phase < 5), 3.3, 1.0)
+
+
+def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0, clkab_lag=0.0):
+    """A whole-DAC record as the benches write it: CLKA trails CLK by 0.8 ns, CLKAB by clkab_lag more."""
     time = np.round(np.arange(0, stimulus.stop_ns(bench), 0.05), 6)
-    clk_phase = (time - stimulus.FIRST_EDGE_NS - 0.8) % stimulus.PERIOD_NS
-    clka = np.where((time > stimulus.FIRST_EDGE_NS + 0.8) & (clk_phase < 5), 3.3, 1.0)
+    clka = square_clock(time, 0.8)
+    clkab = 4.3 - square_clock(time, 0.8 + clkab_lag)
     codes = stimulus.sequences()[bench]
     vdiff = np.full_like(time, (2 * codes[0] - 1023) * LSB)
     sp0 = np.zeros_like(time)
@@ -301,8 +307,8 @@ def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0):
         sp0[time >= opening - 5 + enable_delay] = 3.3 if code >= 32 else 0.0
     vbp = np.linspace(1.2, vbp_end, len(time))
     ones = np.ones_like(time)
-    names = ["time", "vdiff", "clka", "vlo", "vbp", "itot", "psupply", "sp0", "sp15", "sp31", "avdd"]
-    write_table(path, names, [time * 1e-9, vdiff, clka, ones, vbp, 2.2e-3 * ones, 15e-3 * ones,
+    names = ["time", "vdiff", "clka", "clkab", "vlo", "vbp", "itot", "psupply", "sp0", "sp15", "sp31", "avdd"]
+    write_table(path, names, [time * 1e-9, vdiff, clka, clkab, ones, vbp, 2.2e-3 * ones, 15e-3 * ones,
                               sp0, sp0, sp0, 3.3 * ones])
 
 
@@ -334,6 +340,51 @@ def test_function_command_sees_a_late_enable(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert float(out.split("hold_margin_ns = ")[1].split()[0]) == pytest.approx(3.7, abs=0.02)
     assert float(out.split("setup_margin_ns = ")[1].split()[0]) == pytest.approx(0.8, abs=0.02)
+
+
+@pytest.mark.parametrize("lag", [0.3, -0.3])
+def test_hold_runs_from_the_later_closing_edge(tmp_path, monkeypatch, capsys, lag):
+    # CLKAB late closes the latch later and opens it later; early, it opens it earlier
+    whole_record(tmp_path / "function.txt", "function", clkab_lag=lag)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("hold_margin_ns = ")[1].split()[0]) == pytest.approx(1.2 - max(lag, 0), abs=0.02)
+    assert float(out.split("setup_margin_ns = ")[1].split()[0]) == pytest.approx(3.8 + min(lag, 0), abs=0.02)
+
+
+def test_change_while_the_latch_is_open_fails_both_margins():
+    time = np.round(np.arange(0, 60, 0.01), 6) * 1e-9
+    clka = square_clock(time * 1e9, 0.8)
+    clkab = 4.3 - clka
+    data = np.where(time > 22.3e-9, 3.3, 0.0)
+    # The latch is open from 20.8 to 25.8 ns
+    hold, setup, changes = m.latch_margins(time, clka, clkab, [data], 1.65)
+    assert changes == 1
+    assert hold == pytest.approx(-3.5e-9, abs=0.02e-9)
+    assert setup == pytest.approx(-1.5e-9, abs=0.02e-9)
+
+
+def test_latch_events_leave_out_an_edge_whose_partner_lies_past_the_record():
+    time = np.round(np.arange(0, 60, 0.01), 6) * 1e-9
+    clka = square_clock(time * 1e9, 0.8)
+    clkab = 4.3 - square_clock(time * 1e9, 1.0)
+    # CLKA rises at 55.8 ns and CLKAB falls at 56.0 ns; cut the record between them
+    keep = time < 55.9e-9
+    events = m.latch_events(time[keep], clka[keep], clkab[keep])
+    assert events[-1][0] == pytest.approx(50.8e-9, abs=0.02e-9)
+    assert events[-1][1]
+    # In the middle of the record a missing partner still fails
+    with pytest.raises(m.MeasureError):
+        m.latch_events(time, clka, np.where(time < 30e-9, clkab, 3.3))
+
+
+def test_latch_margins_refuse_a_dead_clkab():
+    time = np.round(np.arange(0, 60, 0.01), 6) * 1e-9
+    clka = square_clock(time * 1e9, 0.8)
+    data = np.where(time > 33e-9, 3.3, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.latch_margins(time, clka, np.full_like(time, 3.3), [data], 1.65)
 
 
 @pytest.mark.parametrize("delay", [0.7, 1.9])
@@ -443,29 +494,6 @@ def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, caps
     assert sfdr and sfdr[0] == pytest.approx(70.0, abs=0.2)
 
 
-def test_sine_period_of_known_marks(tmp_path, monkeypatch, capsys):
-    (tmp_path / "period_clock.txt").write_text("1000.0\n1130.5\n1370.5\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.chdir(tmp_path)
-    assert m.main(["sine_period"]) == 0
-    printed = capsys.readouterr().out
-    assert "lead_in_wall_s = 130.5" in printed
-    assert "period_wall_s = 240" in printed
-
-
-@pytest.mark.parametrize("text", ["1000.0\n1130.5\n", "1000.0\nlate\n1370.5\n", "1370.5\n1130.5\n1000.0\n"])
-def test_sine_period_refuses_short_garbled_or_backward_marks(tmp_path, text):
-    path = tmp_path / "period_clock.txt"
-    path.write_text(text)
-    with pytest.raises(m.MeasureError):
-        m.clock_marks(path)
-
-
-def test_sine_period_refuses_a_missing_file(tmp_path):
-    with pytest.raises(m.MeasureError):
-        m.clock_marks(tmp_path / "period_clock.txt")
-
-
 def test_logic_power_command_names_the_window_and_every_input(tmp_path):
     command = m.logic_power_command(tmp_path, 105.6e-9, 1385.6e-9)
     assert command[command.index("--start-ns") + 1] == "105.6000"
@@ -475,3 +503,58 @@ def test_logic_power_command_names_the_window_and_every_input(tmp_path):
     # The estimate's own parser takes the line; it then fails on the missing VCD, not on its usage
     import logic_power
     assert logic_power.main(command[2:]) == 1
+
+
+# Reset state and the low rail
+
+def test_quiet_start_sees_a_latch_resolving(tmp_path):
+    whole_record(tmp_path / "step.txt", "step")
+    table = m.read_table(tmp_path / "step.txt")
+    time = table["time"]
+    table["vlo"] = table["vlo"] + np.where(time > 2e-9, 5e-3, 0.0)
+    table["psupply"] = table["psupply"] * np.where(time > 3e-9, 1.02, 1.0)
+    vlo_move, supply_move = m.quiet_start(time, table)
+    assert vlo_move == pytest.approx(5.0, abs=0.01)
+    assert supply_move == pytest.approx(2.0, abs=0.01)
+
+
+def test_quiet_start_refuses_a_record_without_its_start(tmp_path):
+    whole_record(tmp_path / "step.txt", "step")
+    table = m.read_table(tmp_path / "step.txt")
+    late = table["time"] > 4.4e-9
+    with pytest.raises(m.MeasureError):
+        m.quiet_start(table["time"][late], {name: value[late] for name, value in table.items()})
+
+
+@pytest.mark.parametrize("slope", [2e-3, -2e-3])
+def test_vlo_drift_of_a_ramp(slope):
+    time = np.linspace(0, 100e-9, 2001)
+    vlo = 1.0 + slope * time / 100e-9
+    # Period means at 15 and 95 ns lie 0.8 of the record apart
+    assert m.vlo_drift(time, vlo, 10e-9) == pytest.approx(abs(slope) * 0.8e3, rel=1e-3)
+
+
+def test_vlo_drift_refuses_a_short_record():
+    time = np.linspace(0, 15e-9, 301)
+    with pytest.raises(m.MeasureError):
+        m.vlo_drift(time, np.ones_like(time), 5e-9)
+
+
+@pytest.mark.parametrize("kicks", [(0.3, 0.1), (0.1, 0.3)])
+def test_kick_error_takes_the_worst_update(kicks):
+    time = np.linspace(0, 40e-9, 8001)
+    lsb = 1e-3
+    updates = [10e-9, 20e-9]
+    vdiff = np.zeros_like(time)
+    for update, size in zip(updates, kicks):
+        after = (time > update) & (time < update + 10e-9)
+        # Kick of size LSB at 4 ns, decaying with 1 ns to under 2 % of that by the settled window
+        vdiff[after] += size * lsb * np.exp(-(time[after] - update - 4e-9) / 1e-9)
+    assert m.kick_error(time, vdiff, updates, lsb) == pytest.approx(0.3, rel=0.02)
+    assert m.kick_error(time, vdiff, updates, 2 * lsb) == pytest.approx(0.15, rel=0.02)
+
+
+def test_kick_error_refuses_no_update():
+    time = np.linspace(0, 40e-9, 801)
+    with pytest.raises(m.MeasureError):
+        m.kick_error(time, np.zeros_like(time), [], 1e-3)

@@ -269,6 +269,34 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+# Reset operating point: VLO and the supply power before the first clock edge
+QUIET_MARGIN_NS = 0.5
+
+
+def quiet_start(time, table):
+    """How far VLO (mV) and the supply power (%) move before the first clock edge.
+
+    The operating point is the reset state, so nothing may move until CLK
+    first rises. A latch or toggle stage that the operating point left
+    between its states resolves in this window and shows here.
+    """
+    quiet = time < (stimulus.FIRST_EDGE_NS - QUIET_MARGIN_NS) * NS
+    if np.count_nonzero(quiet) < 3:
+        raise MeasureError("the record holds too little before the first clock edge")
+    vlo, supply = column(table, "vlo")[quiet], column(table, "psupply")[quiet]
+    if supply[0] <= 0:
+        raise MeasureError("the supply power at t = 0 is not positive")
+    return float(np.max(np.abs(vlo - vlo[0]))) * 1e3, float(np.max(np.abs(supply - supply[0])) / supply[0]) * 100
+
+
+def vlo_drift(time, vlo, first):
+    """VLO's mean over the clock period from first against its mean over the record's last period, in mV."""
+    period = stimulus.PERIOD_NS * NS
+    if first + period > time[-1] - period:
+        raise MeasureError("the record is too short for a VLO drift")
+    return abs(window_mean(time, vlo, time[-1] - period, time[-1]) - window_mean(time, vlo, first, first + period)) * 1e3
+
+
 def load_whole(name):
     """A whole-DAC record, with its bias checked settled at t = 0.
 
@@ -289,6 +317,13 @@ def load_whole(name):
     print_figure("current_drift_pct", current_drift)
     if vbp_drift > VBP_DRIFT_MAX_MV or current_drift > CURRENT_DRIFT_MAX_PCT:
         raise MeasureError("the bias at t = 0 is not the settled one, so the operating point did not converge")
+    vlo_move, supply_move = quiet_start(time, table)
+    print_figure("reset_power_mw", float(column(table, "psupply")[0]) * 1e3)
+    print_figure("reset_vlo_move_mv", vlo_move)
+    print_figure("reset_supply_move_pct", supply_move)
+    clka = column(table, "clka")
+    first = update_times(time, clka, name)[0]
+    print_figure("vlo_drift_mv", vlo_drift(time, column(table, "vlo"), first))
     return table, time
 
 
@@ -314,24 +349,62 @@ def edges(time, value, level):
     return np.array(found)
 
 
-def latch_margins(time, clka, inputs, level):
-    """Hold and setup of the latch inputs against CLKA: changes must fall while CLKA is high."""
-    middle = (clka.max() + clka.min()) / 2
-    rises = [t for t in edges(time, clka, middle) if np.interp(t + 1e-12, time, clka) > middle]
-    falls = [t for t in edges(time, clka, middle) if np.interp(t + 1e-12, time, clka) < middle]
+def clock_edges(time, clock, rising):
+    """Instants where clock crosses its mid level in one direction."""
+    middle = (clock.max() + clock.min()) / 2
+    found = edges(time, clock, middle)
+    return np.array([t for t in found if (np.interp(t + 1e-12, time, clock) > middle) == rising])
+
+
+def latch_events(time, clka, clkab):
+    """Opening and closing instants of the latches.
+
+    The latch is transparent while CLKA is low and CLKAB high. It opens on the
+    earlier of CLKA falling and CLKAB rising, and closes on the later of CLKA
+    rising and CLKAB falling.
+    """
+    events = []
+    for ours, theirs, opening in ((clock_edges(time, clka, False), clock_edges(time, clkab, True), True),
+                                  (clock_edges(time, clka, True), clock_edges(time, clkab, False), False)):
+        if not len(theirs):
+            raise MeasureError("CLKAB has no edge to pair with CLKA")
+        for instant in ours:
+            partner = theirs[np.argmin(np.abs(theirs - instant))]
+            if abs(partner - instant) > stimulus.PERIOD_NS * NS / 4:
+                # An edge at either end of the record may have its partner outside it
+                if min(instant - time[0], time[-1] - instant) < stimulus.PERIOD_NS * NS / 4:
+                    continue
+                raise MeasureError(f"no CLKAB edge within a quarter period of CLKA at {instant:g} s")
+            events.append((min(instant, partner) if opening else max(instant, partner), opening))
+    return sorted(events)
+
+
+def latch_margins(time, clka, clkab, inputs, level):
+    """Hold and setup of the latch inputs: changes must fall while the latches are closed.
+
+    Hold runs from the closing edge before a change, setup from the change to
+    the next opening edge. A change while the latches are open counts against
+    both, by its distance to the edges on either side.
+    """
+    events = latch_events(time, clka, clkab)
     hold, setup = math.inf, math.inf
     changes = 0
     for value in inputs:
         for instant in edges(time, value, level):
-            before = [t for t in rises if t < instant]
-            after = [t for t in falls if t > instant]
+            before = [event for event in events if event[0] < instant]
+            after = [event for event in events if event[0] > instant]
             if not before or not after:
                 continue
-            hold = min(hold, instant - before[-1])
-            setup = min(setup, after[0] - instant)
+            (last, last_opening), (following, _) = before[-1], after[0]
+            if last_opening:
+                hold = min(hold, instant - following)
+                setup = min(setup, last - instant)
+            else:
+                hold = min(hold, instant - last)
+                setup = min(setup, following - instant)
             changes += 1
     if not changes:
-        raise MeasureError("no latch input changed between CLKA edges")
+        raise MeasureError("no latch input changed between latch edges")
     return hold, setup, changes
 
 
@@ -409,7 +482,8 @@ def main_function(args):
     print_figure("code_error_lsb", max(abs(value), spread))
     print_figure("code_error_worst", where)
     level = float(np.median(column(table, "avdd"))) / 2
-    hold, setup, changes = latch_margins(time, clka, [column(table, name) for name in ("sp0", "sp15", "sp31")], level)
+    inputs = [column(table, name) for name in ("sp0", "sp15", "sp31")]
+    hold, setup, changes = latch_margins(time, clka, column(table, "clkab"), inputs, level)
     print_figure("latch_input_changes", changes)
     later, earlier = args.logic_extra_ns, 0.0
     if args.logic_supply is not None:
@@ -484,6 +558,29 @@ def main_step(args):
     quiet = window_mean(time, vlo, update - 2 * NS, update - 0.5 * NS)
     inside = (time > update) & (time < update + 10 * NS)
     print_figure("vlo_kick_mv", float(np.max(np.abs(vlo[inside] - quiet))) * 1e3)
+    updates = update_times(time, column(table, "clka"), "step")
+    holds = [updates[index] for index in HOLD_UPDATES]
+    print_figure("kick_error_lsb", kick_error(time, vdiff, holds, abs(after - before) / 1023))
+
+
+# Updates of the step bench that hold their code, the first after reset left out
+HOLD_UPDATES = (1, 2, 3, 5, 6)
+KICK_READ_NS = 4.0
+
+
+def kick_error(time, vdiff, updates, lsb):
+    """Worst output error 4 ns after an update that holds its code, in LSB.
+
+    The error is read against the level settled at the end of the same period
+    (8 to 9.5 ns after the update), so it is what the VLO kick leaves.
+    """
+    if lsb <= 0:
+        raise MeasureError("the LSB must be positive")
+    errors = [abs(float(np.interp(update + KICK_READ_NS * NS, time, vdiff)) - settled(time, vdiff, update))
+              for update in updates]
+    if not errors:
+        raise MeasureError("no update to read the kick from")
+    return max(errors) / lsb
 
 
 def main_glitch(args):
@@ -491,26 +588,6 @@ def main_glitch(args):
     step_time = first_crossing(time, vdiff, (before + after) / 2, update - 1 * NS, after > before)
     area = glitch_area(time, vdiff, update - 1 * NS, update + 9 * NS, before, after, step_time)
     print_figure("impulse_pvs", area * 1e12)
-
-
-def clock_marks(path, count=3):
-    """Wall-clock marks that a deck wrote with `date +%s.%N`, in order."""
-    try:
-        lines = Path(path).read_text().split()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if len(lines) != count or not all(_is_number(line) for line in lines):
-        raise MeasureError(f"{path} must hold {count} clock readings")
-    marks = [float(line) for line in lines]
-    if any(later < earlier for earlier, later in zip(marks, marks[1:])):
-        raise MeasureError(f"{path} runs backwards")
-    return marks
-
-
-def main_sine_period(args):
-    start, lead_in, end = clock_marks(_folder() / "period_clock.txt")
-    print_figure("lead_in_wall_s", lead_in - start)
-    print_figure("period_wall_s", end - lead_in)
 
 
 # A code read twice in one sweep must agree to this, or the sweep did not converge
@@ -567,11 +644,11 @@ def main(argv=None):
                           help="logic delay beyond the bridge's, at this corner")
     function.add_argument("--logic-supply",
                           help="logic supply in V, which picks the stdcell Liberty of the corner")
-    for name in ("sine", "sine_period", "step", "glitch", "dnl", "predict"):
+    for name in ("sine", "step", "glitch", "dnl", "predict"):
         commands.add_parser(name)
     args = parser.parse_args(argv)
     runs = {"function": main_function, "sine": main_sine, "step": main_step, "glitch": main_glitch,
-            "dnl": main_dnl, "predict": main_predict, "sine_period": main_sine_period}
+            "dnl": main_dnl, "predict": main_predict}
     try:
         runs[args.command](args)
     except MeasureError as error:

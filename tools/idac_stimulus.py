@@ -25,11 +25,13 @@ def sine_codes(count=128, cycles=13):
 
 
 def sequences():
-    carries = [32 * k + shift for k in range(1, 32) for shift in (-1, 0)]
+    # The dnl bench reads every major carry at DC, so the function bench keeps
+    # only the end points, walking ones, mid-scale and a few carries.
     walking = [1 << bit for bit in range(10)]
+    carries = [31, 32, 63, 64, 511, 512, 991, 992]
     sine = sine_codes()
     return {
-        "function": [0, 1023, 0] + carries + walking + [1023],
+        "function": [0, 1023, 0] + walking + carries + [1023],
         "sine": sine[-8:] + sine,
         "step": [0] * 4 + [1023] * 3,
         "glitch": [511] * 4 + [512] * 3,

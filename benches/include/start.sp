@@ -41,3 +41,11 @@
 .ic v(xdut.xcore.db34)={vdd}
 .ic v(xdut.xcore.db35)={vdd}
 .ic v(xdut.xcore.t)={vdd}
+
+* Set the toggle stage
+* It has no reset. Left alone, the operating point finds it between its
+* states with T and TB both high, and every driver's XOR then ties its
+* latch outputs together. Its master holds while CLK is low and the slave
+* follows, and its low rail is AVSS, so both nodes of each pair are set.
+.ic v(xdut.xcore.xclktree.m)=0 v(xdut.xcore.xclktree.mb)={vdd}
+.ic v(xdut.xcore.xclktree.s)=0 v(xdut.xcore.xclktree.sb)={vdd}

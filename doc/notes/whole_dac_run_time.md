@@ -61,3 +61,15 @@ The function deck with KLU, run by hand from the CI run folders with four other 
 | tt | 0.276 | 992 | 0.99 | 4.09 | 51 min |
 | slow_cold | 0.277 | 992 | 1.28 | 3.69 | 54 min |
 | fast_hot | 0.350 | 8 | 0.78 | 4.21 | 48 min |
+
+## Time-step tolerance under d_cosim
+
+The run log of every whole-DAC deck reads "Reducing trtol to 1 for xspice 'A' devices". Once a circuit holds an XSPICE device, ngspice lowers the truncation-error factor trtol from 7 to 1 for every device in it, so the earlier trial of `trtol=20` in the options changed nothing. The control variable `xtrtol` sets it back. The step deck at tt, both runs on the same circuit with six to eight other runs sharing the machine (`signoff sim signoff/idac.toml step --corner tt`, with `rusage all` after the transient):
+
+| Setting | Accepted / rejected points | Transient iterations | Transient time | settle_ns | latency_ns | vlo_kick_mv | kick_error_lsb |
+|---|---|---|---|---|---|---|---|
+| trtol 1 (as XSPICE sets it), step limit 100 ps | 3,630 / 1,130 | 15,914 | 775 s | 6.016 | 1.742 | 54.0 | 0.440 |
+| trtol 7, step limit 100 ps | 2,060 / 429 | 8,552 | 397 s | 6.011 | 1.747 | 53.2 | 0.440 |
+| trtol 7, step limit 500 ps | 1,476 / 495 | 7,556 | 384 s | 6.058 | 1.747 | 53.2 | 0.462 |
+
+trtol 7 halves the iterations and moves settle_ns by 5 ps, so the whole-DAC decks set `xtrtol=7` and keep the 100 ps step limit. The 500 ps limit saved another 12 % of the iterations but moved settle_ns by 40 ps and the kick error by 0.02 LSB, more than the run-to-run spread, so it was not taken. The sine is run at the tighter tolerances as well (README, tolerance of the whole-DAC decks).
