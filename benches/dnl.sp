@@ -11,16 +11,29 @@ vavss AVSS 0 0
 iref IREF AVSS 20u
 rref IREF AVSS 100meg
 
-* Step through codes 0, 31, 32, 63, 64, ... 991, 992, 1023, then 0 again
-* The last step returns to code 0, so the deck can check that the sweep ends
-* where it began.
+* Clocked load on VLO
+* The latches, drivers and clock tree return their gate charge into VLO at
+* every update. Its mean over a clock period is modelled by a DC current from
+* AVDD. 280 uA puts VLO at code 1023 on 1.031 V at tt, the mean over the last
+* settled clock period of the whole-DAC step bench at code 1023, against
+* 0.995 V without it. The gate swing from VLO to AVDD is 2.2 to 2.3 V at every
+* corner, so the charge and the current stay the same.
+ivlo AVDD VLO 280u
+
+* Code path
+* Step 2k reads code 32k and step 2k + 1 reads code 32k + 31. From 32k to
+* 32k + 31 only the five binary cells move, all together, as LOW goes from 32
+* to 31. From 32k + 31 to 32k + 32 unary cell k turns on while LOW goes back to
+* 32. Steps 63 to 67 return to code 0, one unary cell in each eighth of a
+* step, so the deck can check that the sweep ends where it began.
 vstep STEP 0 0
-bcode CODE 0 V = u(63.5 - v(STEP)) * (32 * floor(v(STEP) / 2 + 0.75) - v(STEP) + 2 * floor(v(STEP) / 2 + 0.25))
+bcode CODE 0 V = v(STEP) < 63 ? 32 * floor(v(STEP) / 2) + 31 * min(v(STEP) - 2 * floor(v(STEP) / 2), 1) + max(v(STEP) - 2 * floor(v(STEP) / 2) - 1, 0) : max(1023 - 256 * (v(STEP) - 63), 0)
+blow LOW 0 V = v(STEP) < 63 ? 32 - min(v(STEP) - 2 * floor(v(STEP) / 2), 1) + max(v(STEP) - 2 * floor(v(STEP) / 2) - 1, 0) : 31 + (v(STEP) - 63) / 4
 vmode MODE 0 0
-* Allow 400 Newton iterations at the first point, which takes about 160 at tt
-* from the nodesets, so that it does not fall back to gmin stepping.
-.option itl1=400
 vstate STATE 0 0
+
+* Allow enough Newton iterations that no point falls back to gmin stepping
+.option itl1=400 itl2=200
 
 * Analog core with each switch gate at its driver's static level
 * The drivers stay out of the operating point: each holds its gates at AVDD
@@ -34,29 +47,39 @@ xdut DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 DB15 DB16 
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save v(code) v(ioutp) v(ioutn) i(vsensep)
 
-* Save the outputs and the stack of unary cell 0 and binary cell 0
-save v(code) v(ioutp) v(ioutn) i(vsensep) v(vlo) v(avdd) v(xdut.src0) v(xdut.src31)
-save @n.xdut.xunary.xmq0_0.nsg13_hv_pmos[vds] @n.xdut.xunary.xmq0_0.nsg13_hv_pmos[vdss]
-save @n.xdut.xunary.xmc0.nsg13_hv_pmos[vds] @n.xdut.xunary.xmc0.nsg13_hv_pmos[vdss]
-save @n.xdut.xbinary.xms0.nsg13_hv_pmos[vds] @n.xdut.xbinary.xms0.nsg13_hv_pmos[vdss]
-save @n.xdut.xbinary.xmc0.nsg13_hv_pmos[vds] @n.xdut.xbinary.xmc0.nsg13_hv_pmos[vdss]
-save @n.xdut.xsw0.xmsp.nsg13_hv_pmos[vds] @n.xdut.xsw0.xmsp.nsg13_hv_pmos[vdss]
-save @n.xdut.xsw0.xmbp.nsg13_hv_pmos[vds] @n.xdut.xsw0.xmbp.nsg13_hv_pmos[vdss]
-save @n.xdut.xsw31.xmsp.nsg13_hv_pmos[vds] @n.xdut.xsw31.xmsp.nsg13_hv_pmos[vdss]
-save @n.xdut.xsw31.xmbp.nsg13_hv_pmos[vds] @n.xdut.xsw31.xmbp.nsg13_hv_pmos[vdss]
-
-* Sweep the carry pairs and the end points
-dc vstep 0 64 1
-if length(v(code)) <> 65
+* Sweep the carry pairs and the return in eighths of a step
+* A whole step moves up to six gates by the full swing, which Newton does not
+* follow without gmin stepping.
+dc vstep 0 67 0.125
+if length(v(code)) <> 537
   echo "dnl: the sweep stopped early"
   quit 1
+end
+
+* Keep the whole steps and the last point
+let vdiff = v(ioutp) - v(ioutn)
+let ip = i(vsensep)
+let code = v(code)
+set sweep = $curplot
+setplot new
+let point = 8 * vector(65)
+let point[64] = 536
+let code = vector(65)
+let vdiff = vector(65)
+let ip = vector(65)
+let index = 0
+while index < 65
+  let code[index] = {$sweep}.code[point[index]]
+  let vdiff[index] = {$sweep}.vdiff[point[index]]
+  let ip[index] = {$sweep}.ip[point[index]]
+  let index = index + 1
 end
 
 * Check that the sweep came back to the first point
 * Allow 0.05 LSB of differential output. An operating point that was not
 * converged, or a sweep that left the solution it began on, fails here.
-let vdiff = v(ioutp) - v(ioutn)
 let lsb_v = (vdiff[63] - vdiff[0]) / 1023
 let return_lsb = abs(vdiff[64] - vdiff[0]) / lsb_v
 echo "return_lsb = $&return_lsb"
@@ -64,49 +87,34 @@ if return_lsb > 0.05
   echo "dnl: code 0 reads $&return_lsb LSB apart at the two ends of the sweep"
   quit 1
 end
-let code = v(code)
 wrdata dnl.txt code vdiff
 
 * Report the full-scale current
-let ip = i(vsensep)
 let full_scale_ma = (ip[63] - ip[0]) * 1e3
 echo "full_scale_ma = $&full_scale_ma"
 
-* Report the stack at code 1023
-let vlo_v = v(vlo)[63]
+* Read every cell's stack at code 1023
+alter vstep dc=63
+save all
+op
+let vlo_v = v(vlo)
 echo "vlo_v = $&vlo_v"
-let src_headroom_v = min(v(avdd)[63] - v(xdut.src0)[63], v(avdd)[63] - v(xdut.src31)[63])
-echo "src_headroom_v = $&src_headroom_v"
-let vds = @n.xdut.xunary.xmq0_0.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xunary.xmq0_0.nsg13_hv_pmos[vdss]
-let source_unary = vds[63] - vdss[63]
-let source_vds_v = vds[63]
-let vds = @n.xdut.xbinary.xms0.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xbinary.xms0.nsg13_hv_pmos[vdss]
-let source_margin_v = min(source_unary, vds[63] - vdss[63])
-let source_vds_v = min(source_vds_v, vds[63])
-echo "source_vds_v = $&source_vds_v"
-echo "source_margin_v = $&source_margin_v"
-let vds = @n.xdut.xunary.xmc0.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xunary.xmc0.nsg13_hv_pmos[vdss]
-let cascode_unary = vds[63] - vdss[63]
-let vds = @n.xdut.xbinary.xmc0.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xbinary.xmc0.nsg13_hv_pmos[vdss]
-let cascode_margin_v = min(cascode_unary, vds[63] - vdss[63])
-echo "cascode_margin_v = $&cascode_margin_v"
-let vds = @n.xdut.xsw0.xmsp.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xsw0.xmsp.nsg13_hv_pmos[vdss]
-let switch_unary = vds[63] - vdss[63]
-let vds = @n.xdut.xsw31.xmsp.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xsw31.xmsp.nsg13_hv_pmos[vdss]
-let switch_margin_v = min(switch_unary, vds[63] - vdss[63])
-echo "switch_margin_v = $&switch_margin_v"
-let vds = @n.xdut.xsw0.xmbp.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xsw0.xmbp.nsg13_hv_pmos[vdss]
-let buffer_unary = vds[63] - vdss[63]
-let vds = @n.xdut.xsw31.xmbp.nsg13_hv_pmos[vds]
-let vdss = @n.xdut.xsw31.xmbp.nsg13_hv_pmos[vdss]
-let buffer_margin_v = min(buffer_unary, vds[63] - vdss[63])
-echo "buffer_margin_v = $&buffer_margin_v"
+set stack = ( v(avdd) )
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  foreach quarter 0 1 2 3
+    set stack = ( $stack @n.xdut.xunary.xmq{$cell}_{$quarter}.nsg13_hv_pmos[vds] @n.xdut.xunary.xmq{$cell}_{$quarter}.nsg13_hv_pmos[vdss] )
+  end
+  set stack = ( $stack @n.xdut.xunary.xmc{$cell}.nsg13_hv_pmos[vds] @n.xdut.xunary.xmc{$cell}.nsg13_hv_pmos[vdss] )
+end
+foreach cell 0 1 2 3 4
+  set stack = ( $stack @n.xdut.xbinary.xms{$cell}.nsg13_hv_pmos[vds] @n.xdut.xbinary.xms{$cell}.nsg13_hv_pmos[vdss] )
+  set stack = ( $stack @n.xdut.xbinary.xmc{$cell}.nsg13_hv_pmos[vds] @n.xdut.xbinary.xmc{$cell}.nsg13_hv_pmos[vdss] )
+end
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35
+  set stack = ( $stack v(xdut.src{$cell}) )
+  set stack = ( $stack @n.xdut.xsw{$cell}.xmsp.nsg13_hv_pmos[vds] @n.xdut.xsw{$cell}.xmsp.nsg13_hv_pmos[vdss] )
+  set stack = ( $stack @n.xdut.xsw{$cell}.xmbp.nsg13_hv_pmos[vds] @n.xdut.xsw{$cell}.xmbp.nsg13_hv_pmos[vdss] )
+end
+wrdata stack.txt $stack
 .endc
 .end

@@ -12,8 +12,12 @@ iref IREF AVSS 20u
 rref IREF AVSS 100meg
 
 vcode CODE 0 0
+vlow LOW CODE 0
 vmode MODE 0 0
 vstate STATE 0 0
+
+* Allow enough Newton iterations that no point falls back to gmin stepping
+.option itl1=400 itl2=200
 
 * Analog core with each switch gate at its driver's static level
 * The drivers stay out of the operating point: each holds its gates at AVDD
@@ -29,18 +33,49 @@ set wr_vecnames
 option numdgt=12
 
 * Read the 37 test-mode states
+* Both sweeps run in eighths so that each gate moves gently, and keep only the
+* whole-number points.
+save v(state) v(code) v(ioutp) v(ioutn)
 alter vmode dc=1
-dc vstate 0 36 1
-let state = v(state)
+dc vstate 0 36 0.125
+if length(v(state)) <> 289
+  echo "predict: the state sweep stopped early"
+  quit 1
+end
 let vdiff = v(ioutp) - v(ioutn)
+let state = v(state)
+set sweep = $curplot
+setplot new
+let state = vector(37)
+let vdiff = vector(37)
+let index = 0
+while index < 37
+  let state[index] = {$sweep}.state[8 * index]
+  let vdiff[index] = {$sweep}.vdiff[8 * index]
+  let index = index + 1
+end
 wrdata states.txt state vdiff
 
 * Sweep the ramp over every code
 alter vmode dc=0
 alter vstate dc=0
-dc vcode 0 1023 1
-let code = v(code)
+dc vcode 0 1023 0.125
+if length(v(code)) <> 8185
+  echo "predict: the ramp stopped early"
+  quit 1
+end
 let vdiff = v(ioutp) - v(ioutn)
+let code = v(code)
+set sweep = $curplot
+setplot new
+let code = vector(1024)
+let vdiff = vector(1024)
+let index = 0
+while index < 1024
+  let code[index] = {$sweep}.code[8 * index]
+  let vdiff[index] = {$sweep}.vdiff[8 * index]
+  let index = index + 1
+end
 wrdata ramp.txt code vdiff
 .endc
 .end

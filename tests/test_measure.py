@@ -219,12 +219,43 @@ def test_dnl_command_prints_the_worst_carry(tmp_path, monkeypatch, capsys):
     values = ideal_values(cells)
     codes = [0, 1023] + [32 * k + s for k in range(1, 32) for s in (-1, 0)]
     write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, [values[c] for c in codes]])
+    write_stack(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["dnl"]) == 0
     out = capsys.readouterr().out
     assert "carry_worst_code = 320" in out
     figure = float(out.split("carry_max_lsb = ")[1].split()[0])
     assert figure == pytest.approx(0.25, abs=0.01)
+
+
+def stack_columns(margins=None, avdd=3.0, source_vds=0.55):
+    """A stack table at code 1023: every device 0.3 V beyond a Vdsat of 0.25 V, unless margins says."""
+    margins = margins or {}
+    names, values = ["d0", "v(avdd)"], [avdd, avdd]
+
+    def device(path, kind, cell, vds=None):
+        margin = margins.get((kind, cell), 0.3)
+        names.extend([f"@n.xdut.{path}.nsg13_hv_pmos[vds]", f"@n.xdut.{path}.nsg13_hv_pmos[vdss]"])
+        values.extend([vds if vds is not None else 0.25 + margin, (vds - margin) if vds is not None else 0.25])
+
+    for cell in range(31):
+        for quarter in range(4):
+            device(f"xunary.xmq{cell}_{quarter}", "source", cell, source_vds)
+        device(f"xunary.xmc{cell}", "cascode", cell)
+    for bit in range(5):
+        device(f"xbinary.xms{bit}", "source", 31 + bit, source_vds)
+        device(f"xbinary.xmc{bit}", "cascode", 31 + bit)
+    for cell in range(36):
+        names.append(f"v(xdut.src{cell})")
+        values.append(avdd - 1.0 + 0.001 * cell)
+        device(f"xsw{cell}.xmsp", "switch", cell)
+        device(f"xsw{cell}.xmbp", "buffer", cell)
+    return names, values
+
+
+def write_stack(path, margins=None):
+    names, values = stack_columns(margins)
+    write_table(path / "stack.txt", names, [[value] for value in values])
 
 
 def dnl_codes():
@@ -238,6 +269,7 @@ def test_dnl_holds_code_0_at_both_ends_of_the_sweep(tmp_path, monkeypatch, capsy
     readings = [values[c] for c in codes]
     readings[-1] += shift * LSB
     write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, readings])
+    write_stack(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["dnl"]) == status
     assert ("carry_max_lsb = " in capsys.readouterr().out) == (status == 0)
@@ -252,6 +284,70 @@ def test_merge_repeats_keeps_the_first_reading():
 def test_merge_repeats_refuses_a_flat_sweep():
     with pytest.raises(m.MeasureError):
         m.merge_repeats([0, 1023], [0.5, 0.5])
+
+
+# Stack headroom
+
+def test_stack_margins_of_a_known_stack(tmp_path):
+    write_stack(tmp_path, {("switch", 7): 0.07, ("cascode", 33): 0.12})
+    margins = m.stack_margins(m.read_table(tmp_path / "stack.txt"))
+    assert margins["switch"] == pytest.approx((0.07, 7))
+    assert margins["cascode"] == pytest.approx((0.12, 33))
+    assert margins["source"][0] == pytest.approx(0.3)
+    assert margins["buffer"][0] == pytest.approx(0.3)
+    assert margins["source_vds"][0] == pytest.approx(0.55)
+    assert margins["src_headroom"] == pytest.approx((0.965, 35))
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.15), (0.15, 0.08)])
+def test_stack_margins_find_the_worst_cell_in_either_order(tmp_path, first, second):
+    write_stack(tmp_path, {("buffer", 2): first, ("buffer", 30): second})
+    margin, cell = m.stack_margins(m.read_table(tmp_path / "stack.txt"))["buffer"]
+    assert margin == pytest.approx(0.08)
+    assert cell == (2 if first < second else 30)
+
+
+def test_stack_margins_read_a_binary_quarter_as_its_own_cell(tmp_path):
+    write_stack(tmp_path, {("source", 34): 0.05})
+    assert m.stack_margins(m.read_table(tmp_path / "stack.txt"))["source"] == pytest.approx((0.05, 34))
+
+
+def test_stack_margins_refuse_a_missing_device(tmp_path):
+    names, values = stack_columns()
+    keep = [index for index, name in enumerate(names) if "xsw12.xmbp" not in name]
+    write_table(tmp_path / "stack.txt", [names[i] for i in keep], [[values[i]] for i in keep])
+    with pytest.raises(m.MeasureError):
+        m.stack_margins(m.read_table(tmp_path / "stack.txt"))
+
+
+def test_stack_margins_refuse_a_device_in_reverse(tmp_path):
+    names, values = stack_columns()
+    values[names.index("@n.xdut.xsw3.xmsp.nsg13_hv_pmos[vds]")] = -0.4
+    write_table(tmp_path / "stack.txt", names, [[value] for value in values])
+    with pytest.raises(m.MeasureError):
+        m.stack_margins(m.read_table(tmp_path / "stack.txt"))
+
+
+def test_dnl_command_prints_the_least_stack_margin(tmp_path, monkeypatch, capsys):
+    values = ideal_values()
+    codes = dnl_codes()
+    write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, [values[c] for c in codes]])
+    write_stack(tmp_path, {("switch", 7): 0.07, ("cascode", 33): 0.12})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["dnl"]) == 0
+    out = capsys.readouterr().out
+    assert "stack_margin_min_v = 0.07\n" in out
+    assert "stack_margin_cell = 7\n" in out
+    assert "cascode_margin_v = 0.12\n" in out
+
+
+def test_dnl_command_fails_without_the_stack(tmp_path, monkeypatch, capsys):
+    values = ideal_values()
+    codes = dnl_codes()
+    write_table(tmp_path / "dnl.txt", ["code", "vdiff"], [codes, [values[c] for c in codes]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["dnl"]) == 1
+    assert "stack_margin_min_v" not in capsys.readouterr().out
 
 
 def write_predict(path, cells, state_zero_shift=0.0):

@@ -9,6 +9,7 @@ use, and the command exits non-zero without printing the figure.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -533,6 +534,57 @@ def merge_repeats(codes, values, limit=REPEAT_MAX_LSB):
     return list(first), list(first.values())
 
 
+STACK_DEVICES = {
+    "source": [r"xunary\.xmq(\d+)_[0-3]\.", r"xbinary\.xms(\d+)\."],
+    "cascode": [r"xunary\.xmc(\d+)\.", r"xbinary\.xmc(\d+)\."],
+    "switch": [r"xsw(\d+)\.xmsp\."],
+    "buffer": [r"xsw(\d+)\.xmbp\."],
+}
+# Devices of each kind in the 36 cells: four quarter sources a unary cell
+STACK_COUNTS = {"source": 4 * UNARY + BINARY, "cascode": UNARY + BINARY,
+                "switch": UNARY + BINARY, "buffer": UNARY + BINARY}
+
+
+def _stack_cell(name, kind):
+    """Cell number (unary 0 to 30, then binary 0 to 4) of a device column, or None."""
+    for index, pattern in enumerate(STACK_DEVICES[kind]):
+        found = re.search(r"^@n\.xdut\." + pattern + r"nsg13_hv_pmos\[vds\]$", name)
+        if found:
+            cell = int(found.group(1))
+            return cell + UNARY if index else cell
+    return None
+
+
+def stack_margins(table):
+    """Least margin beyond Vdsat of each device kind over the 36 cells.
+
+    Returns {kind: (margin in V, cell)}, with the least source VDS and the
+    least AVDD minus SRC under "source_vds" and "src_headroom".
+    """
+    avdd = column(table, "v(avdd)")[0]
+    result = {}
+    for kind in STACK_DEVICES:
+        margins, drains = {}, {}
+        for name in table:
+            cell = _stack_cell(name, kind)
+            if cell is None:
+                continue
+            vds = table[name][0]
+            vdss = column(table, name[:-len("[vds]")] + "[vdss]")[0]
+            if vds <= 0 or vdss <= 0:
+                raise MeasureError(f"{name} reads {vds:g} V against a Vdsat of {vdss:g} V")
+            margins[name] = (vds - vdss, cell)
+            drains[name] = (vds, cell)
+        if len(margins) != STACK_COUNTS[kind]:
+            raise MeasureError(f"{len(margins)} {kind} devices in the stack table, not {STACK_COUNTS[kind]}")
+        result[kind] = min(margins.values())
+        if kind == "source":
+            result["source_vds"] = min(drains.values())
+    headroom = [(avdd - column(table, f"v(xdut.src{cell})")[0], cell) for cell in range(UNARY + BINARY)]
+    result["src_headroom"] = min(headroom)
+    return result
+
+
 def main_dnl(args):
     table = read_table(_folder() / "dnl.txt")
     codes, values = merge_repeats(column(table, "code"), column(table, "vdiff"))
@@ -540,6 +592,16 @@ def main_dnl(args):
     value, where = worst(carries)
     print_figure("carry_max_lsb", abs(value))
     print_figure("carry_worst_code", where)
+
+    # Stack at code 1023
+    margins = stack_margins(read_table(_folder() / "stack.txt"))
+    least, cell = min(margins[kind] for kind in STACK_DEVICES)
+    print_figure("stack_margin_min_v", least)
+    print_figure("stack_margin_cell", cell)
+    for kind in STACK_DEVICES:
+        print_figure(f"{kind}_margin_v", margins[kind][0])
+    print_figure("source_vds_v", margins["source_vds"][0])
+    print_figure("src_headroom_v", margins["src_headroom"][0])
 
 
 def main_predict(args):

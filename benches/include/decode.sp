@@ -1,10 +1,20 @@
 * Static cell selection for the DC benches
 
 * Drive each cell at the levels its latch and driver would give it, so no
-* bistable stage sits in the operating point. With MODE at 0 the cells follow
-* node CODE. With MODE at 1 only the cell numbered by STATE (1 to 36) is on, and
-* STATE 0 turns every cell to IOUTN. Each selection is exact at whole-number
-* codes and states, and the binary bits change only halfway between codes.
+* bistable stage sits in the operating point. With MODE at 0 the unary cells
+* follow node CODE and the binary cells follow node LOW, which a bench ties to
+* CODE for a ramp. With MODE at 1 only the cell numbered by STATE (1 to 36) is
+* on, and STATE 0 turns every cell to IOUTN.
+*
+* Every selection is exact at whole-number codes and states and moves linearly
+* in between, so a sweep in fine steps moves each gate gently. The PSP model has
+* no voltage limiting, and a gate that jumps by the full swing between two
+* points throws SRC far off, so Newton then fails and gmin stepping takes over.
+* Unary cell k turns on as CODE goes from 32k + 31 to 32k + 32. Binary bit b
+* turns on as LOW goes from 2^b - 1 to 2^b and off as it goes from
+* 2^(b+1) - 1 to 2^(b+1), so every bit falls together between LOW 31 and 32.
+
+* Unary cells
 bd0 D0 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * min(max(v(CODE) - 31, 0), 1) + v(MODE) * max(1 - abs(v(STATE) - 1), 0))
 bdb0 DB0 0 V = v(AVDD) + v(VLO) - v(D0)
 bd1 D1 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * min(max(v(CODE) - 63, 0), 1) + v(MODE) * max(1 - abs(v(STATE) - 2), 0))
@@ -67,19 +77,29 @@ bd29 D29 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * min(max(v(CODE) - 
 bdb29 DB29 0 V = v(AVDD) + v(VLO) - v(D29)
 bd30 D30 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * min(max(v(CODE) - 991, 0), 1) + v(MODE) * max(1 - abs(v(STATE) - 31), 0))
 bdb30 DB30 0 V = v(AVDD) + v(VLO) - v(D30)
-bd31 D31 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (floor(v(CODE) / 1 + 0.5) - 2 * floor(v(CODE) / 2 + 0.25)) + v(MODE) * max(1 - abs(v(STATE) - 32), 0))
+
+* Binary cells
+bd31 D31 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (min(max((v(LOW) - 2 * floor(v(LOW) / 2)) - 0, 0), 1) - min(max((v(LOW) - 2 * floor(v(LOW) / 2)) - 1, 0), 1)) + v(MODE) * max(1 - abs(v(STATE) - 32), 0))
 bdb31 DB31 0 V = v(AVDD) + v(VLO) - v(D31)
-bd32 D32 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (floor(v(CODE) / 2 + 0.25) - 2 * floor(v(CODE) / 4 + 0.125)) + v(MODE) * max(1 - abs(v(STATE) - 33), 0))
+bd32 D32 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (min(max((v(LOW) - 4 * floor(v(LOW) / 4)) - 1, 0), 1) - min(max((v(LOW) - 4 * floor(v(LOW) / 4)) - 3, 0), 1)) + v(MODE) * max(1 - abs(v(STATE) - 33), 0))
 bdb32 DB32 0 V = v(AVDD) + v(VLO) - v(D32)
-bd33 D33 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (floor(v(CODE) / 4 + 0.125) - 2 * floor(v(CODE) / 8 + 0.0625)) + v(MODE) * max(1 - abs(v(STATE) - 34), 0))
+bd33 D33 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (min(max((v(LOW) - 8 * floor(v(LOW) / 8)) - 3, 0), 1) - min(max((v(LOW) - 8 * floor(v(LOW) / 8)) - 7, 0), 1)) + v(MODE) * max(1 - abs(v(STATE) - 34), 0))
 bdb33 DB33 0 V = v(AVDD) + v(VLO) - v(D33)
-bd34 D34 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (floor(v(CODE) / 8 + 0.0625) - 2 * floor(v(CODE) / 16 + 0.03125)) + v(MODE) * max(1 - abs(v(STATE) - 35), 0))
+bd34 D34 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (min(max((v(LOW) - 16 * floor(v(LOW) / 16)) - 7, 0), 1) - min(max((v(LOW) - 16 * floor(v(LOW) / 16)) - 15, 0), 1)) + v(MODE) * max(1 - abs(v(STATE) - 35), 0))
 bdb34 DB34 0 V = v(AVDD) + v(VLO) - v(D34)
-bd35 D35 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (floor(v(CODE) / 16 + 0.03125) - 2 * floor(v(CODE) / 32 + 0.015625)) + v(MODE) * max(1 - abs(v(STATE) - 36), 0))
+bd35 D35 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * (min(max((v(LOW) - 32 * floor(v(LOW) / 32)) - 15, 0), 1) - min(max((v(LOW) - 32 * floor(v(LOW) / 32)) - 31, 0), 1)) + v(MODE) * max(1 - abs(v(STATE) - 36), 0))
 bdb35 DB35 0 V = v(AVDD) + v(VLO) - v(D35)
 
 * Start from the bias
 * Keep the list short, because ngspice scans every node for each nodeset on
-* every iteration until the nodesets are released.
+* every iteration until the nodesets are released. The SRC nodes are the
+* exception: each is fed by a cascode, so Newton from zero throws them far off
+* and the first point needs gmin stepping without them.
 .nodeset v(xdut.vbp)={vdd - 1.18} v(xdut.vbc)={vdd - 1.84} v(xdut.vka)={vdd - 1.2} v(xdut.vbuf)=0.31
-.nodeset v(xdut.vlob)=0.58 v(vlo)=0.95 v(iref)=0.69 v(ioutp)=0.02 v(ioutn)=0.53
+.nodeset v(iref)=0.69 v(ioutp)=0.02 v(ioutn)=0.53
+.nodeset v(xdut.src0)={vdd - 1.0} v(xdut.src1)={vdd - 1.0} v(xdut.src2)={vdd - 1.0} v(xdut.src3)={vdd - 1.0} v(xdut.src4)={vdd - 1.0} v(xdut.src5)={vdd - 1.0}
+.nodeset v(xdut.src6)={vdd - 1.0} v(xdut.src7)={vdd - 1.0} v(xdut.src8)={vdd - 1.0} v(xdut.src9)={vdd - 1.0} v(xdut.src10)={vdd - 1.0} v(xdut.src11)={vdd - 1.0}
+.nodeset v(xdut.src12)={vdd - 1.0} v(xdut.src13)={vdd - 1.0} v(xdut.src14)={vdd - 1.0} v(xdut.src15)={vdd - 1.0} v(xdut.src16)={vdd - 1.0} v(xdut.src17)={vdd - 1.0}
+.nodeset v(xdut.src18)={vdd - 1.0} v(xdut.src19)={vdd - 1.0} v(xdut.src20)={vdd - 1.0} v(xdut.src21)={vdd - 1.0} v(xdut.src22)={vdd - 1.0} v(xdut.src23)={vdd - 1.0}
+.nodeset v(xdut.src24)={vdd - 1.0} v(xdut.src25)={vdd - 1.0} v(xdut.src26)={vdd - 1.0} v(xdut.src27)={vdd - 1.0} v(xdut.src28)={vdd - 1.0} v(xdut.src29)={vdd - 1.0}
+.nodeset v(xdut.src30)={vdd - 1.0} v(xdut.src31)={vdd - 1.0} v(xdut.src32)={vdd - 1.0} v(xdut.src33)={vdd - 1.0} v(xdut.src34)={vdd - 1.0} v(xdut.src35)={vdd - 1.0}
