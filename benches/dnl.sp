@@ -24,12 +24,13 @@ ivlo AVDD VLO 280u
 * Step 2k reads code 32k and step 2k + 1 reads code 32k + 31. From 32k to
 * 32k + 31 only the five binary cells move, all together, as LOW goes from 32
 * to 31. From 32k + 31 to 32k + 32 unary cell k turns on while LOW goes back to
-* 32. Steps 63 to 67 return to code 0, one unary cell in each eighth of a
-* step, so the deck can check that the sweep ends where it began.
+* 32. Steps 63 to 67 return to code 0 by raising MODE with STATE at 0, so every
+* cell moves to IOUTN together and the deck can check that the sweep ends
+* where it began.
 vstep STEP 0 0
-bcode CODE 0 V = v(STEP) < 63 ? 32 * floor(v(STEP) / 2) + 31 * min(v(STEP) - 2 * floor(v(STEP) / 2), 1) + max(v(STEP) - 2 * floor(v(STEP) / 2) - 1, 0) : max(1023 - 256 * (v(STEP) - 63), 0)
-blow LOW 0 V = v(STEP) < 63 ? 32 - min(v(STEP) - 2 * floor(v(STEP) / 2), 1) + max(v(STEP) - 2 * floor(v(STEP) / 2) - 1, 0) : 31 + (v(STEP) - 63) / 4
-vmode MODE 0 0
+bcode CODE 0 V = v(STEP) < 63 ? 32 * floor(v(STEP) / 2) + 31 * min(v(STEP) - 2 * floor(v(STEP) / 2), 1) + max(v(STEP) - 2 * floor(v(STEP) / 2) - 1, 0) : 1023
+blow LOW 0 V = v(STEP) < 63 ? 32 - min(v(STEP) - 2 * floor(v(STEP) / 2), 1) + max(v(STEP) - 2 * floor(v(STEP) / 2) - 1, 0) : 31
+bmode MODE 0 V = max(v(STEP) - 63, 0) / 4
 vstate STATE 0 0
 
 * Allow enough Newton iterations that no point falls back to gmin stepping
@@ -76,6 +77,8 @@ while index < 65
   let ip[index] = {$sweep}.ip[point[index]]
   let index = index + 1
 end
+* MODE at 1 and STATE at 0 put every cell on IOUTN, as code 0 does
+let code[64] = 0
 
 * Check that the sweep came back to the first point
 * Allow 0.05 LSB of differential output. An operating point that was not
