@@ -102,6 +102,8 @@ save all
 op
 let vlo_v = v(vlo)
 echo "vlo_v = $&vlo_v"
+let vbuf_v = v(xdut.vbuf)
+echo "vbuf_v = $&vbuf_v"
 set stack = ( v(avdd) )
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
   foreach quarter 0 1 2 3

@@ -147,34 +147,34 @@ C {lab_pin.sym} 1660 500 0 1 {name=l_MAN_G sig_type=std_logic lab=NK}
 C {lab_pin.sym} 1700 530 0 0 {name=l_MAN_S sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1700 500 0 0 {name=l_MAN_B sig_type=std_logic lab=AVSS}
 T {MKN copy, 4 uA} 1720 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 500 0 0 {name=MV l=3u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 530 0 0 {name=l_MV_D sig_type=std_logic lab=GV}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 500 0 0 {name=MV l=3u w=18u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 530 0 0 {name=l_MV_D sig_type=std_logic lab=TS}
 C {lab_pin.sym} 1940 500 0 1 {name=l_MV_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1980 470 0 0 {name=l_MV_S sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1980 500 0 0 {name=l_MV_B sig_type=std_logic lab=AVDD}
-T {2 unit fingers, 4 uA} 2000 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MVD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 0 {name=l_MVD_D sig_type=std_logic lab=GV}
-C {lab_pin.sym} -20 750 0 1 {name=l_MVD_G sig_type=std_logic lab=GV}
-C {lab_pin.sym} 20 780 0 0 {name=l_MVD_S sig_type=std_logic lab=RV}
-C {lab_pin.sym} 20 750 0 0 {name=l_MVD_B sig_type=std_logic lab=AVSS}
-T {VBUF level shift, 4 uA} 40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 750 0 0 {name=RV w=0.5u l=144u model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 280 720 0 1 {name=l_RV_P sig_type=std_logic lab=RV}
-C {lab_pin.sym} 280 780 0 1 {name=l_RV_M sig_type=std_logic lab=AVSS}
-T {VBUF offset, 75 kohm} 320 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 750 0 0 {name=MVF l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 720 0 0 {name=l_MVF_D sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 540 750 0 1 {name=l_MVF_G sig_type=std_logic lab=GV}
-C {lab_pin.sym} 580 780 0 0 {name=l_MVF_S sig_type=std_logic lab=VBUF}
-C {lab_pin.sym} 580 750 0 0 {name=l_MVF_B sig_type=std_logic lab=AVSS}
-T {VBUF follower} 600 790 0 0 0.2 0.2 {}
+T {12 unit fingers, 24 uA: MSR and RM} 2000 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MSR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 780 0 0 {name=l_MSR_D sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -20 750 0 1 {name=l_MSR_G sig_type=std_logic lab=VLOR}
+C {lab_pin.sym} 20 720 0 0 {name=l_MSR_S sig_type=std_logic lab=TS}
+C {lab_pin.sym} 20 750 0 0 {name=l_MSR_B sig_type=std_logic lab=TS}
+T {switch replica at cell density, 16 uA: TS follows SRC} 40 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 280 750 0 0 {name=RM w=0.5u l=170u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 720 0 1 {name=l_RM_P sig_type=std_logic lab=TS}
+C {lab_pin.sym} 280 780 0 1 {name=l_RM_M sig_type=std_logic lab=PR}
+T {switch VDS, 0.70 V at 8 uA typ: splits SRC to OUTP between switch and binary-0 buffer at slow_cold, switch first at fast_hot} 320 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 750 0 0 {name=MBR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 780 0 0 {name=l_MBR_D sig_type=std_logic lab=VBUF}
+C {lab_pin.sym} 540 750 0 1 {name=l_MBR_G sig_type=std_logic lab=VBUF}
+C {lab_pin.sym} 580 720 0 0 {name=l_MBR_S sig_type=std_logic lab=PR}
+C {lab_pin.sym} 580 750 0 0 {name=l_MBR_B sig_type=std_logic lab=PR}
+T {buffer replica at cell density, 8 uA: np follows PR} 600 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 750 0 0 {name=MVS l=2u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 720 0 0 {name=l_MVS_D sig_type=std_logic lab=VBUF}
 C {lab_pin.sym} 820 750 0 1 {name=l_MVS_G sig_type=std_logic lab=NK}
 C {lab_pin.sym} 860 780 0 0 {name=l_MVS_S sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 860 750 0 0 {name=l_MVS_B sig_type=std_logic lab=AVSS}
-T {follower sink, 8 uA} 880 790 0 0 0.2 0.2 {}
+T {replica sink, 8 uA} 880 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 750 0 0 {name=MT l=3u w=30u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 780 0 0 {name=l_MT_D sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1100 750 0 1 {name=l_MT_G sig_type=std_logic lab=VBP}

@@ -1,28 +1,39 @@
 # DC benches: operating point and sweep convergence
 
-The dnl and predict benches drive the 36 cell_driver inputs from `benches/include/decode.sp` and sweep the code with `.dc`. At tt the operating point of the dnl bench did not converge by Newton from the all-zero start. Dynamic and true gmin stepping failed, source stepping or the transient operating point followed, and the first point alone took most of a minute before the sweep began.
+The dnl and predict benches simulate `idac_array` (bias, low rail, both source arrays, the 36 switch cells and the output bus) at DC. The switch gates take their drivers' static levels from `benches/include/decode.sp`, with GP at the level of DB and GN at the level of D. A driver draws no DC current and holds its outputs at AVDD or VLO, so the operating point is the one the drivers would give.
+
+## How the sweeps run
+
+Each gate moves linearly between the whole-number codes and states at which it changes, and the sweeps run in eighths of a code, a state or a dnl step. Only the whole-number points are written out. You will find these measures in the decks:
+
+- Unary cell k follows node CODE and turns on between codes 32k + 31 and 32k + 32. Binary bit b follows node LOW, turns on between LOW 2^b - 1 and 2^b and turns off between 2^(b+1) - 1 and 2^(b+1). predict ties LOW to CODE. In dnl, LOW runs between 31 and 32 only, so the five binary cells move together and each dnl step moves at most six gates.
+- The dnl path goes 0, 31, 32, 63, ... 992, 1023 in 63 steps. It then returns to code 0 in four more steps by raising MODE with STATE at 0, which moves every cell to IOUTN together. The deck and `idac_measure.py dnl` fail the run when the two readings of code 0 differ by more than 0.05 LSB.
+- `decode.sp` sets a nodeset on each of the 36 SRC nodes (AVDD - 1.0 V) besides the bias and output nodes. It sets none on VLO or VLOB, whose tt values stopped the first point at slow_cold from converging by Newton.
+- Both decks raise `itl1` to 400 and `itl2` to 200.
+
+## Failure
+
+Every DC point of both benches fell back to dynamic gmin stepping, so dnl took 333 s of CPU at tt and predict about 36 minutes. Raising `itl2` to 400 did not help. Newton failed at the first point in 1,500 iterations, and failed on every sweep step that moved a gate by the full swing.
 
 ## Cause
 
-The behavioural sources were not the cause. When every B source was replaced by a fixed source or a linear controlled source, the operating point failed in exactly the same way. The bias generator, low rail and arrays alone converge by Newton in well under a second. The drivers are the hard part. At tt, one cell_driver with ideal rails needs 46 Newton iterations from zero, 36 of them fail Newton and need gmin stepping, and the whole core needs about 160 iterations even from good starting values. Each iteration of the whole core costs 70 to 80 ms of device evaluation on this machine, nearly all of it in the 1,400 driver transistors.
+Each SRC node is fed by a cascode, which looks like a current source, and drained by the two switches. The PSP model has no voltage limiting. From the all-zero start, and after a gate jumps by the full swing, the first Newton step throws SRC far off, and the iterations never return. One cell_switch fed by an ideal 64 uA source took 395 Newton iterations from zero, against 24 with SRC held by a voltage source (tt, schematic, hand decks derived from `benches/dnl.sp`). In the whole core, a step of an eighth of the swing converged in about 4 iterations, while a step of a quarter of the swing did not converge in 100. At slow_cold, the earlier return to code 0, which turned one unary cell fully off at each eighth of a step, fell back to gmin stepping as well.
 
-## Fix in the decks
+## Results
 
-You will find these measures in the decks:
+These figures are from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0 -j 1` on the schematic, with one ngspice thread. CPU is the user time of `/usr/bin/time -v` around the command. The rows before the change are from the decks as they stood, and the rows after it from the present decks, whose dnl bench also carries the clocked load on VLO (see `stack_clocked_vlo.md`).
 
-- `decode.sp` sets a nodeset on the bias and output nodes, for the start state that both benches share (every cell on IOUTN).
-- `dnl.sp` raises `itl1` to 400, so the first point converges by Newton (159 iterations at tt) instead of falling back to gmin stepping.
-- The selection in `decode.sp` is exact at whole-number codes and states, and the binary bits change only halfway between codes.
-- The dnl sweep returns to code 0 at its end. The deck and `idac_measure.py dnl` both fail the run when the two readings of code 0 differ by more than 0.05 LSB, and `idac_measure.py predict` holds state 0 against code 0 in the same way.
+| Bench | Corner | Decks | CPU | gmin stepping | Figures | Run folder |
+|---|---|---|---|---|---|---|
+| dnl | tt | before | 333 s | every point | full_scale_ma 2.04175, carry_max_lsb 0.04663 | `/tmp/runs/dcbench/base_dnl_tt` |
+| dnl | tt | after | 18.2 s | none | full_scale_ma 2.04171, carry_max_lsb 0.04694 | `/tmp/runs/dcbench/new_dnl_tt4` |
+| dnl | slow_cold | after | 18.7 s | none | full_scale_ma 2.0418, carry_max_lsb 0.05191 | `/tmp/runs/dcbench/new_dnl_sc1` |
+| predict | tt | after | 176 s | none | error_lsb 0.00017, ramp_inl_max_lsb 0.0452 | `/tmp/runs/dcbench/new_predict_tt1` |
 
-Keep the nodeset list short. ngspice scans every node for each nodeset on every iteration until the nodesets are released. With 700 nodesets (every driver node) an iteration cost 410 ms instead of 80 ms.
+The predict run at tt used the decode of commit 69a749f, which still had the VLO and VLOB nodesets. The 0.0003 LSB between the two dnl readings of carry_max_lsb at tt is small against the 0.5 LSB limit and goes with VLO, which sits 37 mV higher under the clocked load.
 
-## Open problem
+## Run time
 
-A step of the sweep that turns one driver over takes about 50 Newton iterations, measured on a single driver with ideal rails at tt. The PSP model in the kit has no voltage limiting, so Newton overshoots through the driver's cross-enabled pull-ups. Splitting the step into 4 or 10 smaller steps takes about as many iterations in total. A step that turns five drivers over at once (code 0 to 31) did not converge in 1,000 iterations and fell back to gmin stepping. The 64-code dnl sweep therefore still takes minutes at tt. The 1,024-code predict ramp turns at least one driver over at every code, so at 50 iterations per code it would need about an hour. The decks cannot meet the CI time budget while the 36 drivers stay in the DC operating point.
+A sweep point costs about 3.3 ms of CPU for each Newton iteration, nearly all of it in the 420 PSP devices. The predict ramp holds 8,185 points and takes nearly all of its 3-minute budget at tt. Note that a coarser step (a quarter of a code) saves time only where it converges. At tt it failed within 100 iterations.
 
-## Drivers taken out
-
-The switch gates of the DC benches now take their static levels from the bench. `idac_analog` was split into the 36 drivers and `idac_array` (bias, low rail, arrays, switches and output bus), and the DC benches use `idac_array` alone, with GP at the level of DB and GN at the level of D. A driver draws no DC current and holds its outputs at AVDD or VLO, so the operating point is the same. The dnl bench then runs to the end at tt in 4.0 minutes (`signoff sim`, tt, schematic): full scale 2.042 mA, worst carry 0.047 LSB without mismatch, 0.20 V beyond Vdsat on the source and the cascode, 0.43 V on the switch and 0.33 V on the buffer. Every point of the sweep still falls back to dynamic gmin stepping, at about 3.5 s a point, so dnl and predict run from `benches/long.toml` and not in CI.
-
-These figures are from schematic runs at tt (ngspice, one thread) of decks derived from `benches/dnl.sp`.
+Keep the nodeset list short. ngspice scans every node for each nodeset on every iteration until the nodesets are released.

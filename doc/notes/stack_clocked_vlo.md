@@ -1,0 +1,44 @@
+# Cell stack at code 1023: clocked VLO and the VBUF replica
+
+Every cell stacks its source, cascode, ON switch and ON buffer between AVDD and IOUTP. Each device needs 0.1 V beyond Vdsat at full-scale output at every corner and mismatch seed. The dnl bench reads all 36 cells at code 1023 from an operating point after its sweep, and `idac_measure.py dnl` prints the least margin of each kind of device.
+
+| Figure | Meaning |
+|---|---|
+| stack_margin_min_v | least VDS minus Vdsat over every source quarter, cascode, ON switch and ON buffer |
+| stack_margin_cell | cell of that device (unary 0 to 30, then binary 0 to 4 as 31 to 35) |
+| source_margin_v, cascode_margin_v, switch_margin_v, buffer_margin_v | least margin of each kind |
+| source_vds_v | least unit-source VDS |
+| src_headroom_v | least AVDD minus SRC |
+| vlo_v, vbuf_v | VLO and VBUF at code 1023 |
+
+## Clocked VLO
+
+The latches, drivers and clock tree return their gate charge into VLO at every update, so VLO runs above its idle level while the DAC is clocked. The dnl bench models the mean of that charge with a DC current of 280 uA from AVDD into VLO. The figure comes from the whole-DAC step bench at tt (`signoff sim signoff/idac.toml step --corner tt`, schematic, decks before this change), whose VLO averaged 1.0314 V over the last settled clock period at code 1023. The dnl bench without the current put VLO at 0.9946 V at code 1023 (`/tmp/runs/dcbench/base_dnl_tt`), and a sweep of the current in a hand deck derived from `benches/dnl.sp` at tt gave 1.0230 V at 200 uA and 1.0334 V at 300 uA. The gate swing from VLO to AVDD is 2.2 to 2.3 V at every corner, so the same current serves all three. At slow_cold it puts VLO at 0.706 V. Note that the clocked level is above idle, so it takes margin from the cascode and gives it to the switch.
+
+## Failure
+
+With VBUF from a fixed level shift (MVD, RV and the follower MVF), VBUF stayed near 0.3 V at every corner. The ON buffer's source then sits one buffer source-gate voltage above it, which is highest at slow_cold, where SRC is lowest. The dnl bench with the CI seeds at slow_cold, clocked VLO and every cell read (`signoff sim -j 1 benches/long.toml dnl --corner slow_cold --samples 10`, `/tmp/runs/dcbench/new_dnl_sc_s10`, schematic) gave:
+
+| Sample | stack_margin_min_v | device | cascode_margin_v | switch_margin_v | buffer_margin_v |
+|---|---|---|---|---|---|
+| nominal | 0.119 | cascode, cell 0 | 0.119 | 0.141 | 0.456 |
+| 1 | 0.096 | cascode, cell 28 | 0.096 | 0.145 | 0.468 |
+| 4 | 0.099 | cascode, cell 17 | 0.099 | 0.149 | 0.461 |
+| 7 | 0.085 | switch, cell 3 | 0.116 | 0.085 | 0.455 |
+| 10 | 0.060 | cascode, cell 3 | 0.060 | 0.212 | 0.460 |
+
+The other five samples kept at least 0.100 V. The nominal row is from `/tmp/runs/dcbench/new_dnl_sc1`.
+
+## Fix
+
+VBUF now comes from a replica of the switch side. MSR, a switch at cell density (16 uA in 1 um), has its gate at VLOR, the replica of VLO in the VLOB path, so its source TS follows SRC. RM drops 8 uA from TS to PR (0.70 V at typ), and MBR, a buffer at cell density, hangs from PR as a diode into the 8 uA sink MVS, so VBUF sits one buffer source-gate voltage below PR. Each ON buffer's source then sits at PR, and the switch keeps about RM's drop across it at every corner. MV feeds the 24 uA of MSR and RM. RM was sized to split SRC minus IOUTP between the switch and the binary-0 buffer, whose source is lowest because it carries 4 uA, at slow_cold. At fast_hot the switch needs the larger share.
+
+Nominal figures at code 1023 (`signoff sim -j 1 benches/long.toml dnl --corner CORNER --samples 0`, schematic):
+
+| Corner | VBUF | vbuf_v | cascode_margin_v | switch_margin_v | buffer_margin_v | source_margin_v | Run folder |
+|---|---|---|---|---|---|---|---|
+| tt | level shift | | 0.168 | 0.466 | 0.334 | 0.204 | `/tmp/runs/dcbench/new_dnl_tt4` |
+| tt | replica | 0.505 | 0.161 | 0.273 | 0.532 | 0.204 | `/tmp/runs/dcbench/vbuf2_tt` |
+| slow_cold | level shift | | 0.119 | 0.141 | 0.456 | 0.244 | `/tmp/runs/dcbench/new_dnl_sc1` |
+| slow_cold | replica | 0.175 | 0.128 | 0.292 | 0.299 | 0.244 | `/tmp/runs/dcbench/vbuf2_slow_cold` |
+| fast_hot | replica | 0.917 | 0.132 | 0.210 | 0.784 | 0.147 | `/tmp/runs/dcbench/vbuf2_fast_hot` |
