@@ -95,7 +95,7 @@ bdb35 DB35 0 V = v(AVDD) + v(VLO) - v(D35)
 * every iteration until the nodesets are released. The SRC nodes are the
 * exception: each is fed by a cascode, so Newton from zero throws them far off
 * and the first point needs gmin stepping without them.
-.nodeset v(xdut.vbp)={vdd - 1.18} v(xdut.vbc)={vdd - 1.84} v(xdut.vka)={vdd - 1.2} v(xdut.vbuf)=0.31
+.nodeset v(xdut.vbp)={vdd - 1.18} v(xdut.vbc)={vdd - 1.84} v(xdut.vka)={vdd - 1.2}
 .nodeset v(iref)=0.69 v(ioutp)=0.02 v(ioutn)=0.53
 .nodeset v(xdut.src0)={vdd - 1.0} v(xdut.src1)={vdd - 1.0} v(xdut.src2)={vdd - 1.0} v(xdut.src3)={vdd - 1.0} v(xdut.src4)={vdd - 1.0} v(xdut.src5)={vdd - 1.0}
 .nodeset v(xdut.src6)={vdd - 1.0} v(xdut.src7)={vdd - 1.0} v(xdut.src8)={vdd - 1.0} v(xdut.src9)={vdd - 1.0} v(xdut.src10)={vdd - 1.0} v(xdut.src11)={vdd - 1.0}
