@@ -33,7 +33,7 @@ blow LOW 0 V = v(STEP) < 63 ? 32 - min(v(STEP) - 2 * floor(v(STEP) / 2), 1) + ma
 bmode MODE 0 V = max(v(STEP) - 63, 0) / 4
 vstate STATE 0 0
 
-* Allow enough Newton iterations that no point falls back to gmin stepping
+* Raise the Newton limits for the first point, which starts from the nodesets
 .option itl1=400 itl2=200
 
 * Analog core with each switch gate at its driver's static level
@@ -97,6 +97,7 @@ let full_scale_ma = (ip[63] - ip[0]) * 1e3
 echo "full_scale_ma = $&full_scale_ma"
 
 * Read every cell's stack at code 1023
+* The sweep saved its outputs alone, so this point saves every node.
 alter vstep dc=63
 save all
 op

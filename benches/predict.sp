@@ -16,7 +16,7 @@ vlow LOW CODE 0
 vmode MODE 0 0
 vstate STATE 0 0
 
-* Allow enough Newton iterations that no point falls back to gmin stepping
+* Raise the Newton limits for the first point, which starts from the nodesets
 .option itl1=400 itl2=200
 
 * Analog core with each switch gate at its driver's static level
