@@ -10,9 +10,9 @@
 * in between, so a sweep in fine steps moves each gate gently. The PSP model has
 * no voltage limiting, and a gate that jumps by the full swing between two
 * points throws SRC far off, so Newton then fails and gmin stepping takes over.
-* Unary cell k turns on as CODE goes from 32k + 31 to 32k + 32. Binary bit b
-* turns on as LOW goes from 2^b - 1 to 2^b and off as it goes from
-* 2^(b+1) - 1 to 2^(b+1), so every bit falls together between LOW 31 and 32.
+* Unary cell k turns on as CODE goes from 32k + 31 to 32k + 32. In each period
+* of 2^(b+1) in LOW, binary bit b turns on over the unit before 2^b and off over
+* the unit before 2^(b+1), so every bit falls together between LOW 31 and 32.
 
 * Unary cells
 bd0 D0 0 V = v(VLO) + (v(AVDD) - v(VLO)) * ((1 - v(MODE)) * min(max(v(CODE) - 31, 0), 1) + v(MODE) * max(1 - abs(v(STATE) - 1), 0))
