@@ -27,6 +27,7 @@ These figures are from `signoff sim benches/long.toml BENCH --corner CORNER --sa
 | Bench | Corner | Decks | CPU | gmin stepping | Figures | Run folder |
 |---|---|---|---|---|---|---|
 | dnl | tt | before | 333 s | every point | full_scale_ma 2.04175, carry_max_lsb 0.04663 | `/tmp/runs/dcbench/base_dnl_tt` |
+| dnl | slow_cold | before | 975 s | every point | full_scale_ma 2.0418, carry_max_lsb 0.05162 | `/tmp/runs/dcbench/base_dnl_sc` |
 | dnl | tt | after | 21.0 s | none | full_scale_ma 2.04172, carry_max_lsb 0.04698 | `/tmp/runs/dcbench/vbuf2_tt` |
 | dnl | slow_cold | after | 19.9 s | none | full_scale_ma 2.0418, carry_max_lsb 0.05182 | `/tmp/runs/dcbench/vbuf2_slow_cold` |
 | dnl | fast_hot | after | 19.2 s | none | full_scale_ma 2.0417, carry_max_lsb 0.04471 | `/tmp/runs/dcbench/vbuf2_fast_hot` |
