@@ -49,3 +49,15 @@
 * follows, and its low rail is AVSS, so both nodes of each pair are set.
 .ic v(xdut.xcore.xclktree.m)=0 v(xdut.xcore.xclktree.mb)={vdd}
 .ic v(xdut.xcore.xclktree.s)=0 v(xdut.xcore.xclktree.sb)={vdd}
+
+* Start from the bias
+* The SRC nodes are fed by cascodes, so Newton from zero throws them far
+* off, and without these the reset operating point at tt did not converge.
+.nodeset v(xdut.xcore.xanalog.xarray.vbp)={vdd - 1.18} v(xdut.xcore.xanalog.xarray.vbc)={vdd - 1.84} v(xdut.xcore.xanalog.xarray.vka)={vdd - 1.2}
+.nodeset v(xdut.xcore.vlo)=1.0 v(iref)=0.69 v(ioutp)=0 v(ioutn)=0.53
+.nodeset v(xdut.xcore.xanalog.xarray.src0)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src1)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src2)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src3)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src4)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src5)={vdd - 1.0}
+.nodeset v(xdut.xcore.xanalog.xarray.src6)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src7)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src8)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src9)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src10)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src11)={vdd - 1.0}
+.nodeset v(xdut.xcore.xanalog.xarray.src12)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src13)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src14)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src15)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src16)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src17)={vdd - 1.0}
+.nodeset v(xdut.xcore.xanalog.xarray.src18)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src19)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src20)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src21)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src22)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src23)={vdd - 1.0}
+.nodeset v(xdut.xcore.xanalog.xarray.src24)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src25)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src26)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src27)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src28)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src29)={vdd - 1.0}
+.nodeset v(xdut.xcore.xanalog.xarray.src30)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src31)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src32)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src33)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src34)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src35)={vdd - 1.0}
