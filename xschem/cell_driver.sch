@@ -260,7 +260,7 @@ C {lab_pin.sym} 1480 1010 0 1 {name=l77 sig_type=std_logic lab=mdp_pu}
 C {lab_pin.sym} 1440 1040 0 0 {name=l78 sig_type=std_logic lab=dgn}
 C {lab_pin.sym} 1480 1070 0 1 {name=l79 sig_type=std_logic lab=dgp}
 C {lab_pin.sym} 1480 1040 0 1 {name=l80 sig_type=std_logic lab=AVDD}
-T {dummy pull-up, 2u x 1.3u: its gate is the MOS part of the dummy load, sized so a hold draws the switch charge plus the glitch} 1500 1090 0 0 0.2 0.2 {}
+T {dummy pull-up, 2u x 1.3u: its gate is the MOS part of the dummy load, sized so a hold draws what a switch draws, glitch included} 1500 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1300 0 0 {name=MDNPD
 l=0.45u
 w=1u

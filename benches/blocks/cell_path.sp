@@ -15,13 +15,13 @@ xlow vlob vlo avdd_low 0 low_rail
 xgvbp vbp avdd cap_cmim w=88u l=88u
 xgvbc vbc avdd cap_cmim w=20u l=20u
 
-* clock, 100 MHz, through the clock buffer
+* clock, 100 MHz, through the clock buffer and tree of idac_core
+* The tree returns to AVSS as built, so CLKA, CLKAB, T and TB swing from 0 to AVDD.
 vclk clk_src 0 pulse(0 {vdd_logic} 0.5n 100p 100p 4.9n 10n)
 rclk clk_src clk_drv 200
-xclkbuf clk clk_drv vddl 0 sg13g2_buf_1
+xclkbuf clk clk_drv vddl 0 sg13g2_buf_4
 xcs clk vddl 0 clk_ls clk_lsb avdd 0 clock_shifter
-vsclk vlo vlo_tree 0
-xtree clk_ls clk_lsb clka clkab t tb avdd vlo_tree 0 clock_tree
+xtree clk_ls clk_lsb clka clkab t tb avdd 0 0 clock_tree
 
 * clock and toggle wire, 10 fF for each of the 36 cells
 xwa clka 0 cap_cmim w=15.4u l=15.4u
@@ -30,7 +30,9 @@ xwt t 0 cap_cmim w=15.4u l=15.4u
 xwtb tb 0 cap_cmim w=15.4u l=15.4u
 
 * enable, launched 1 ns after the rising clock edge
-ven en_src 0 pwl(0 0 11.5n 0 11.6n {vdd_logic} 31.5n {vdd_logic} 31.6n 0)
+* The cell switches at the first two updates and holds at the next two, so each
+* polarity of the toggle pair meets a switch and a hold.
+ven en_src 0 pwl(0 0 11.5n 0 11.6n {vdd_logic} 21.5n {vdd_logic} 21.6n 0)
 ren en_src en_drv 200
 xenbuf en en_drv vddl 0 sg13g2_buf_1
 
@@ -111,8 +113,8 @@ xlat34 avdd 0 clka clkab lq34 lqb34 avdd vlo cell_latch
 
 * start states
 .ic v(q)={vdd-2.3} v(qb)={vdd} v(d)=0 v(db)={vdd} v(xls.a)={vdd} v(xls.b)=0
-.ic v(t)={vdd-2.3} v(tb)={vdd} v(xtree.s)={vdd} v(xtree.sb)={vdd-2.3}
-.ic v(xtree.m)={vdd} v(xtree.mb)={vdd-2.3}
+.ic v(t)=0 v(tb)={vdd} v(xtree.s)={vdd} v(xtree.sb)=0
+.ic v(xtree.m)={vdd} v(xtree.mb)=0
 .ic v(gp)={vdd} v(gn)={vdd-2.3}
 .ic v(lq0)={vdd} v(lqb0)={vdd-2.3}
 .ic v(lq1)={vdd} v(lqb1)={vdd-2.3}
@@ -155,7 +157,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(avdd) v(vddl) v(vlo) v(vlo_drv) v(en) v(d) v(db) v(clk) v(clka) v(clkab) v(t) v(q)
 save v(gp) v(gn) v(src) v(sd) v(xsw.np) v(xsw.nn) v(outp)
-save i(vsp) i(vsn) i(vslat) i(vsdrv) i(vsclk) i(vslow)
+save i(vsp) i(vsn) i(vslat) i(vsdrv) i(vslow)
 save @n.xsw.xmsp.nsg13_hv_pmos[vdss] @n.xcas.nsg13_hv_pmos[vdss] @n.xq1.nsg13_hv_pmos[vdss]
 save @n.xq1.nsg13_hv_pmos[vds]
 tran 20p 52n
@@ -167,7 +169,7 @@ define smaller(a, b) ((a < b) * a + (a >= b) * b)
 
 let half_logic = v(vddl)[0] / 2
 let half_avdd = v(avdd)[0] / 2
-let half_clka = (v(avdd)[0] + v(vlo)[0]) / 2
+let half_latch = (v(avdd)[0] + v(vlo)[0]) / 2
 
 * shifter, IN to OUT and OUTB at both edges
 let in_rise = -1e30
@@ -193,66 +195,72 @@ echo "shifter_delay_ns = $&shifter_delay_ns"
 * clock path, CLK to CLKA at both edges of the two switching cycles
 let clk_rise = -1e30
 let clk_fall1 = -1e30
-let clk_fall3 = -1e30
+let clk_fall2 = -1e30
 let clka_rise = -1e30
 let clka_fall1 = -1e30
-let clka_fall3 = -1e30
+let clka_fall2 = -1e30
 meas tran clk_rise when v(clk)=half_logic rise=2 > /dev/null
 meas tran clk_fall1 when v(clk)=half_logic fall=2 > /dev/null
-meas tran clk_fall3 when v(clk)=half_logic fall=4 > /dev/null
-meas tran clka_rise when v(clka)=half_clka rise=2 > /dev/null
-meas tran clka_fall1 when v(clka)=half_clka fall=2 > /dev/null
-meas tran clka_fall3 when v(clka)=half_clka fall=4 > /dev/null
-if missed(clk_rise) | missed(clk_fall1) | missed(clk_fall3) | missed(clka_rise) | missed(clka_fall1) | missed(clka_fall3)
+meas tran clk_fall2 when v(clk)=half_logic fall=3 > /dev/null
+meas tran clka_rise when v(clka)=half_avdd rise=2 > /dev/null
+meas tran clka_fall1 when v(clka)=half_avdd fall=2 > /dev/null
+meas tran clka_fall2 when v(clka)=half_avdd fall=3 > /dev/null
+if missed(clk_rise) | missed(clk_fall1) | missed(clk_fall2) | missed(clka_rise) | missed(clka_fall1) | missed(clka_fall2)
   echo "ERROR: clock edge missing"
   quit 1
 end
-let clk_delay = larger(clka_rise - clk_rise, larger(clka_fall1 - clk_fall1, clka_fall3 - clk_fall3))
+let clk_delay = larger(clka_rise - clk_rise, larger(clka_fall1 - clk_fall1, clka_fall2 - clk_fall2))
 let clk_to_clka_ns = clk_delay * 1e9
 echo "clk_to_clka_ns = $&clk_to_clka_ns"
 
 * latch and driver, CLKA falling to the crossing of GP and GN
 let cross1 = -1e30
-let cross3 = -1e30
+let cross2 = -1e30
 let t1 = clka_fall1
-let t3 = clka_fall3
+let t2 = clka_fall2
 let t1_end = t1 + 4n
-let t3_end = t3 + 4n
+let t2_end = t2 + 4n
 meas tran cross1 when v(gp)=v(gn) from=t1 to=t1_end > /dev/null
-meas tran cross3 when v(gp)=v(gn) from=t3 to=t3_end > /dev/null
-if missed(cross1) | missed(cross3)
+meas tran cross2 when v(gp)=v(gn) from=t2 to=t2_end > /dev/null
+if missed(cross1) | missed(cross2)
   echo "ERROR: gate crossing missing"
   quit 1
 end
-let latch_driver_delay_ns = larger(cross1 - t1, cross3 - t3) * 1e9
+let latch_driver_delay_ns = larger(cross1 - t1, cross2 - t2) * 1e9
 echo "latch_driver_delay_ns = $&latch_driver_delay_ns"
 
 * crossing level above the local VLO
 let gate1 = -1e30
-let gate3 = -1e30
+let gate2 = -1e30
 let lo1 = -1e30
-let lo3 = -1e30
+let lo2 = -1e30
 meas tran gate1 find v(gp) at=cross1 > /dev/null
-meas tran gate3 find v(gp) at=cross3 > /dev/null
+meas tran gate2 find v(gp) at=cross2 > /dev/null
 meas tran lo1 find v(vlo_drv) at=cross1 > /dev/null
-meas tran lo3 find v(vlo_drv) at=cross3 > /dev/null
-if missed(gate1) | missed(gate3) | missed(lo1) | missed(lo3)
+meas tran lo2 find v(vlo_drv) at=cross2 > /dev/null
+if missed(gate1) | missed(gate2) | missed(lo1) | missed(lo2)
   echo "ERROR: crossing level missing"
   quit 1
 end
-let crossing_above_vlo_v = larger(gate1 - lo1, gate3 - lo3)
+let crossing_above_vlo_v = larger(gate1 - lo1, gate2 - lo2)
 echo "crossing_above_vlo_v = $&crossing_above_vlo_v"
 
-* toggle pair against the latch output at the first switching update
-let t_q = -1e30
-let t_t = -1e30
-meas tran t_q when v(q)=half_clka rise=1 from=t1 > /dev/null
-meas tran t_t when v(t)=half_clka cross=1 from=t1 > /dev/null
-if missed(t_q) | missed(t_t)
+* toggle pair against the latch output at both switching updates
+let t_q1 = -1e30
+let t_t1 = -1e30
+let t_q2 = -1e30
+let t_t2 = -1e30
+let t1_from = t1 - 1n
+let t2_from = t2 - 1n
+meas tran t_q1 when v(q)=half_latch rise=1 from=t1_from > /dev/null
+meas tran t_t1 when v(t)=half_avdd cross=1 from=t1_from > /dev/null
+meas tran t_q2 when v(q)=half_latch fall=1 from=t2_from > /dev/null
+meas tran t_t2 when v(t)=half_avdd cross=1 from=t2_from > /dev/null
+if missed(t_q1) | missed(t_t1) | missed(t_q2) | missed(t_t2)
   echo "ERROR: toggle or latch edge missing"
   quit 1
 end
-let toggle_skew_ps = (t_t - t_q) * 1e12
+let toggle_skew_ps = larger(abs(t_t1 - t_q1), abs(t_t2 - t_q2)) * 1e12
 echo "toggle_skew_ps = $&toggle_skew_ps"
 
 * settling of the differential cell current, to 1 % of 64 uA
@@ -264,7 +272,7 @@ while update <= 2
   if update = 1
     let tk = t1
   else
-    let tk = t3
+    let tk = t2
   end
   let before_from = tk - 1n
   let after_from = tk + 8.5n
@@ -339,6 +347,46 @@ echo "cascode_margin_v = $&margin_cas"
 echo "avdd_minus_src_v = $&avdd_minus_src_v"
 echo "outp_full_scale_v = $&v_outp"
 
+* common node through both switching updates, against the cascode margin
+let cas_margin = v(sd) - v(src) - abs(@n.xcas.nsg13_hv_pmos[vdss])
+let rise = 0
+let dip = 0
+let cas_worst = 1e30
+let update = 1
+while update <= 2
+  if update = 1
+    let tk = t1
+  else
+    let tk = t2
+  end
+  let before_from = tk - 1n
+  let after_to = tk + 3n
+  let src_base = -1e30
+  let src_peak = -1e30
+  let src_dip = -1e30
+  let cas_min = -1e30
+  meas tran src_base avg v(src) from=before_from to=tk > /dev/null
+  meas tran src_peak max v(src) from=tk to=after_to > /dev/null
+  meas tran src_dip min v(src) from=tk to=after_to > /dev/null
+  meas tran cas_min min cas_margin from=tk to=after_to > /dev/null
+  if missed(src_base) | missed(src_peak) | missed(src_dip) | missed(cas_min)
+    echo "ERROR: common node excursion missing"
+    quit 1
+  end
+  let rise = larger(rise, src_peak - src_base)
+  let dip = larger(dip, src_base - src_dip)
+  let cas_worst = smaller(cas_worst, cas_min)
+  let update = update + 1
+end
+
+* A rise of SRC takes from the cascode margin, while the dip with both switches on does not.
+let src_rise_mv = rise * 1e3
+let src_dip_mv = dip * 1e3
+let cascode_margin_switching_v = cas_worst
+echo "src_rise_mv = $&src_rise_mv"
+echo "src_dip_mv = $&src_dip_mv"
+echo "cascode_margin_switching_v = $&cascode_margin_switching_v"
+
 * charge drawn from VLO by latch and driver, transparent half period of each update
 let q_switch = 0
 let q_hold = 0
@@ -348,7 +396,7 @@ let update = 1
 while update <= 4
   let fall_no = update + 1
   let tk = -1e30
-  meas tran tk when v(clka)=half_clka fall=fall_no > /dev/null
+  meas tran tk when v(clka)=half_avdd fall=fall_no > /dev/null
   if missed(tk)
     echo "ERROR: update edge missing"
     quit 1
@@ -363,7 +411,7 @@ while update <= 4
     echo "ERROR: VLO charge missing"
     quit 1
   end
-  if update = 1 | update = 3
+  if update = 1 | update = 2
     let q_switch = q_switch + charge / 2
     let q_latch_switch = q_latch_switch + charge_latch / 2
   else
@@ -379,6 +427,7 @@ let latch_charge_hold_fc = q_latch_hold * 1e15
 let vlo_charge_switch_fc = driver_charge_switch_fc + latch_charge_switch_fc
 let vlo_charge_hold_fc = driver_charge_hold_fc + latch_charge_hold_fc
 let driver_charge_mismatch_pct = abs(q_switch / q_hold - 1) * 100
+let vlo_charge_mismatch_pct = abs((q_switch + q_latch_switch) / (q_hold + q_latch_hold) - 1) * 100
 echo "driver_charge_switch_fc = $&driver_charge_switch_fc"
 echo "driver_charge_hold_fc = $&driver_charge_hold_fc"
 echo "driver_charge_mismatch_pct = $&driver_charge_mismatch_pct"
@@ -386,20 +435,17 @@ echo "latch_charge_switch_fc = $&latch_charge_switch_fc"
 echo "latch_charge_hold_fc = $&latch_charge_hold_fc"
 echo "vlo_charge_switch_fc = $&vlo_charge_switch_fc"
 echo "vlo_charge_hold_fc = $&vlo_charge_hold_fc"
+echo "vlo_charge_mismatch_pct = $&vlo_charge_mismatch_pct"
 
-* clock tree charge into VLO over the two switching periods
+* window of the two switching periods
 let t_from = -1e30
 let t_to = -1e30
-meas tran t_from when v(clka)=half_clka fall=2 > /dev/null
-meas tran t_to when v(clka)=half_clka fall=4 > /dev/null
-let q_clock = -1e30
-meas tran q_clock integ i(vsclk) from=t_from to=t_to > /dev/null
-if missed(t_from) | missed(t_to) | missed(q_clock)
-  echo "ERROR: clock tree charge missing"
+meas tran t_from when v(clka)=half_avdd fall=2 > /dev/null
+meas tran t_to when v(clka)=half_avdd fall=4 > /dev/null
+if missed(t_from) | missed(t_to)
+  echo "ERROR: switching window missing"
   quit 1
 end
-let vlo_charge_clock_fc = q_clock / 2 * 1e15
-echo "vlo_charge_clock_fc = $&vlo_charge_clock_fc"
 
 * low rail level and power from AVDD
 let vlo_v = -1e30

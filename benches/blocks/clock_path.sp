@@ -4,29 +4,23 @@ Clock path transient bench
 vavdd avdd 0 {vdd}
 vvdd vddl 0 {vdd_logic}
 
-* VBUF, low impedance
-vbuf vbuf_src 0 0.3
-rbuf vbuf_src vbuf 200
-xcbuf vbuf 0 cap_cmim w=40u l=40u
+* bias and low rail as built, IREF from the bench
+iref iref 0 20u
+xcpin iref 0 cparasitic c=1p
+xbias iref vbp vbc vbuf vka vlob avdd 0 bias_gen
+xlow vlob vlo avdd 0 low_rail
 
-* VLO, set by a switch and buffer replica that holds SRC at AVDD - 1.0 V with 64 uA;
-* the rail has the follower's output resistance and the low_rail decoupling
-vlos avdd lo_s 1.0
-xlos lo_n lo_g lo_s lo_s sg13_hv_pmos w=4u l=0.45u ng=1
-xlob lo_d vbuf lo_n lo_n sg13_hv_pmos w=8u l=0.45u ng=1
-ilod lo_d 0 64u
-xclod lo_d 0 cap_cmim w=25.7u l=25.7u
-elog lo_g 0 lo_d 0 5
-elo vlo_src 0 lo_g 0 1
-rlo vlo_src vlo 150
-xclo vlo 0 cap_cmim w=160u l=160u
+* gate lines of the 36 cells, 0.33 pF of gate and wire each
+xgvbp vbp avdd cap_cmim w=89u l=89u
+xgvbc vbc avdd cap_cmim w=20u l=20u
 
-* clock, 100 MHz, through the clock buffer
+* clock, 100 MHz, through the clock buffer and tree of idac_core
+* The tree returns to AVSS as built, so CLKA, CLKAB, T and TB swing from 0 to AVDD.
 vclk clk_src 0 pulse(0 {vdd_logic} 0.5n 100p 100p 4.9n 10n)
 rclk clk_src clk_drv 200
-xclkbuf clk clk_drv vddl 0 sg13g2_buf_1
+xclkbuf clk clk_drv vddl 0 sg13g2_buf_4
 xcs clk vddl 0 clk_ls clk_lsb avdd 0 clock_shifter
-xtree clk_ls clk_lsb clka clkab t tb avdd vlo 0 clock_tree
+xtree clk_ls clk_lsb clka clkab t tb avdd 0 0 clock_tree
 
 * clock and toggle wire, 10 fF for each of the 36 cells
 xwa clka 0 cap_cmim w=15.4u l=15.4u
@@ -95,8 +89,8 @@ xlat34 avdd 0 clka clkab lq34 lqb34 avdd vlo cell_latch
 
 * start states
 .ic v(q)={vdd-2.3} v(qb)={vdd} v(d)=0 v(db)={vdd} v(xls.a)={vdd} v(xls.b)=0
-.ic v(t)={vdd-2.3} v(tb)={vdd} v(xtree.s)={vdd} v(xtree.sb)={vdd-2.3}
-.ic v(xtree.m)={vdd} v(xtree.mb)={vdd-2.3}
+.ic v(t)=0 v(tb)={vdd} v(xtree.s)={vdd} v(xtree.sb)=0
+.ic v(xtree.m)={vdd} v(xtree.mb)=0
 .ic v(gp)={vdd} v(gn)={vdd-2.3}
 .ic v(lq0)={vdd} v(lqb0)={vdd-2.3}
 .ic v(lq1)={vdd} v(lqb1)={vdd-2.3}
@@ -146,7 +140,7 @@ define larger(a, b) ((a > b) * a + (a <= b) * b)
 
 let half_logic = v(vddl)[0] / 2
 let half_avdd = v(avdd)[0] / 2
-let half_clka = (v(avdd)[0] + v(vlo)[0]) / 2
+let half_latch = (v(avdd)[0] + v(vlo)[0]) / 2
 
 * CLK to CLKA and the skew of CLKAB, both edges of three cycles
 let clk_delay = 0
@@ -164,10 +158,10 @@ while edge <= 4
   let t_ls_f = -1e30
   meas tran t_clk_r when v(clk)=half_logic rise=edge > /dev/null
   meas tran t_clk_f when v(clk)=half_logic fall=edge > /dev/null
-  meas tran t_a_r when v(clka)=half_clka rise=edge > /dev/null
-  meas tran t_a_f when v(clka)=half_clka fall=edge > /dev/null
-  meas tran t_ab_f when v(clkab)=half_clka fall=edge > /dev/null
-  meas tran t_ab_r when v(clkab)=half_clka rise=edge > /dev/null
+  meas tran t_a_r when v(clka)=half_avdd rise=edge > /dev/null
+  meas tran t_a_f when v(clka)=half_avdd fall=edge > /dev/null
+  meas tran t_ab_f when v(clkab)=half_avdd fall=edge > /dev/null
+  meas tran t_ab_r when v(clkab)=half_avdd rise=edge > /dev/null
   meas tran t_ls_r when v(clk_ls)=half_avdd rise=edge > /dev/null
   meas tran t_ls_f when v(clk_ls)=half_avdd fall=edge > /dev/null
   if missed(t_clk_r) | missed(t_clk_f) | missed(t_a_r) | missed(t_a_f) | missed(t_ab_r) | missed(t_ab_f) | missed(t_ls_r) | missed(t_ls_f)
@@ -192,9 +186,9 @@ let update = 1
 while update <= 2
   let t_q = -1e30
   let t_t = -1e30
-  meas tran t_q when v(q)=half_clka cross=update > /dev/null
+  meas tran t_q when v(q)=half_latch cross=update > /dev/null
   let from_t = t_q - 1n
-  meas tran t_t when v(t)=half_clka cross=1 from=from_t > /dev/null
+  meas tran t_t when v(t)=half_avdd cross=1 from=from_t > /dev/null
   if missed(t_q) | missed(t_t)
     echo "ERROR: toggle or latch edge missing"
     quit 1
