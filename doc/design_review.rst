@@ -36,19 +36,19 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - fatal
      - A keep-alive unit source on each side of every cell, equal at every code, so the node between switch and buffer never floats.
      - ``step`` (``settle_ns``) at every corner
-     - Run. ``step``: 6.02, 5.87 and 6.09 ns at tt, slow_cold and fast_hot. ``cell_path``: 5.2 ns at every corner for one cell. Met.
+     - Run. ``step``: 6.02, 5.87 and 6.09 ns at tt, slow_cold and fast_hot, before the 24-device driver. ``cell_path`` with the clock tree as built: 1.90, 2.02 and 1.96 ns for one cell, to 1 % of its 64 uA. Met.
    * - R5
      - Every falling switch gate dumps charge into VLO, so the output error depends on how many cells switched (1 to 2 LSB after a full-scale step, a third harmonic near -63 dBc).
      - serious
      - Each driver toggles a matched dummy load when its cell holds, and VLO's decoupling and follower are sized for 0.1 LSB of error 4 ns after any update.
      - ``step`` (``vlo_kick_mv``), ``sine``, ``benches/blocks/cell_path.sp``
-     - Run, open. The driver draws 94 fC on a switching update and 72 fC on a hold at tt (31 % apart), and the latch 62 against 21 fC. VLO kicks by 54, 49 and 57 mV at tt, slow_cold and fast_hot (``step`` in CI), and an earlier step run at tt showed the full-scale output dipping by 5.6 LSB for about 1 ns at every update. Listed as ``vlo_kick``.
+     - Run, open. With the clock tree as built (``cell_path``), the driver draws 69.4 fC on a switching update and 69.6 fC on a hold at tt, 0.3 % apart (4.0 % at slow_cold and 1.8 % at fast_hot), and the latch 67 against 29 fC, so the cell as a whole is 38 to 43 % apart. VLO kicks by 54, 49 and 57 mV at tt, slow_cold and fast_hot (``step`` in CI, before the 24-device driver), 45.9 mV at tt with it (``step`` run outside CI), and an earlier step run at tt showed the full-scale output dipping by 5.6 LSB for about 1 ns at every update. Listed as ``vlo_kick``.
    * - R6
      - A gate crossing far above VLO cuts the source off on every transition.
      - serious
      - The gates cross at most 0.3 V above VLO at every corner.
      - ``benches/blocks/cell_path.sp`` (``crossing_above_vlo_v``), ``step`` and ``glitch``
-     - Run. The gates cross within 10 mV of VLO at every corner (``cell_path``). Met.
+     - Run. With the clock tree as built (``cell_path``), the gates cross 44, 31 and 59 mV above VLO at tt, slow_cold and fast_hot. SRC rises by 47, 39 and 54 mV during a switch, and the cascode keeps 0.156, 0.104 and 0.155 V beyond Vdsat through it. Met.
    * - R7
      - The stdcell Verilog has zero delay and the flow does not time the enables into the latches, so a late enable goes unseen.
      - serious

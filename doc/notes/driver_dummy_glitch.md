@@ -4,7 +4,7 @@ cell_driver is a pair of cross-coupled NOR gates between AVDD and VLO, GP = NOR(
 
 ## Failure
 
-The earlier driver, with sense and enable inverters in the real and the dummy halves (38 devices), drew more charge from VLO on a switching update than on a hold. The bench was a copy of `benches/blocks/cell_path.sp` with the clock tree returned to AVSS as in `idac_core` and with the real gates, the XOR and the dummy on their own VLO senses, run by hand with ngspice (schematic):
+The earlier driver, with sense and enable inverters in the real and the dummy halves (38 devices), drew more charge from VLO on a switching update than on a hold. The bench was a copy of `benches/blocks/cell_path.sp` with the clock tree returned to AVSS as in `idac_core` and with the real gates, the XOR and the dummy on their own VLO senses, run by hand with ngspice in `/tmp/runs/driver/exp` (schematic):
 
 | Corner | real gates, switch fC | dummy, switch fC | dummy, hold fC |
 |---|---|---|---|

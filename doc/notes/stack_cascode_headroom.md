@@ -16,14 +16,14 @@ The unary cascode is now w=16u l=0.5u ng=4 (4 uA/um), and each binary cascode ke
 | slow_cold | 0.553 | 0.196 | 0.204 | 1.008 |
 | fast_hot | 0.560 | 0.123 | 0.165 | 1.041 |
 
-These figures are from `bias_cell.sp` (schematic, cascode drain at AVDD - 1.0 V). The stack as built, with bias_gen and low_rail driving one cell, is measured by `benches/blocks/cell_path.sp` (schematic) at full-scale output:
+These figures are from `bias_cell.sp` (schematic, cascode drain at AVDD - 1.0 V). The stack as built, with bias_gen and low_rail driving one cell and the clock tree returned to AVSS as in `idac_core`, is measured by `benches/blocks/cell_path.sp` (schematic, `signoff sim benches/long.toml cell_path --corner CORNER --samples 0`) at full-scale output:
 
 | Corner | src_vds_v | cascode_margin_v | switch_margin_v | avdd_minus_src_v |
 |---|---|---|---|---|
-| tt | 0.553 | 0.158 | 0.475 | 0.987 |
-| slow_cold | 0.550 | 0.111 | 0.148 | 0.915 |
-| fast_hot | 0.561 | 0.144 | 0.833 | 1.021 |
+| tt | 0.554 | 0.202 | 0.431 | 1.031 |
+| slow_cold | 0.552 | 0.145 | 0.113 | 0.948 |
+| fast_hot | 0.563 | 0.208 | 0.769 | 1.086 |
 
 The SRC node carries 28.5 fF at tt with the wider cascode, against 27.0 fF before (10 fF of estimated wire included).
 
-Note that the slow_cold window is narrow. VLO rises with the charge that the latches, drivers and clock tree dump into it, so the cell_path figures (clock tree and one cell active) leave less cascode margin with all 36 cells toggling and more at idle, when the switch margin shrinks instead.
+Note that the slow_cold window is narrow. VLO rises with the charge that the latches and drivers dump into it, so the cell_path figures (one cell active) leave less cascode margin with all 36 cells toggling and more at idle, when the switch margin shrinks instead. With the tree returned to VLO, the same bench gave a switch margin of 0.148 V and a cascode margin of 0.111 V at slow_cold.

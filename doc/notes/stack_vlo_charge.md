@@ -1,19 +1,25 @@
 # Cell stack: charge into VLO on hold and switch
 
-cell_driver toggles a dummy copy of its gate path on every update where its cell holds, so that the charge it returns into VLO does not depend on the data.
+cell_driver toggles a dummy copy of its gate pair on every update where its cell holds, so that the charge it returns into VLO does not depend on the data. The driver and its dummy are described in `doc/notes/driver_dummy_glitch.md`.
 
-## Failure
+## Charge as built
 
-The dummy gates dgp and dgn lacked the 10 fF of wire that each real switch gate carries. From the earlier `benches/blocks/cell_path.sp`, a switching update drew 150 fC at tt (latch and driver together) against 65 fC on a hold, 133 against 66 fC at slow_cold and 175 against 67 fC at fast_hot.
+`benches/blocks/cell_path.sp` runs one cell with bias_gen, low_rail and the clock tree returned to AVSS as in `idac_core`, with 10 fF of MIM on each switch gate and 360 fF on each of CLKA, CLKAB, T and TB. The cell switches at two updates and holds at the next two, so that each polarity of the toggle pair meets a switch and a hold, and the bench integrates the current of the driver's and the latch's VLO pins over each update (`signoff sim benches/long.toml cell_path --corner CORNER --samples 0`, run folders `/tmp/runs/driver/cell4_CORNER`, schematic):
 
-## Fix
-
-CDGP and CDGN, kit MIM capacitors of 2.5 um by 2.5 um from the dummy gates to AVDD, copy the wire. The bench now reports the driver and the latch apart (schematic):
-
-| Corner | driver switch fC | driver hold fC | mismatch | latch switch fC | latch hold fC | clock tree fC |
+| Corner | driver switch fC | driver hold fC | driver mismatch | latch switch fC | latch hold fC | cell mismatch |
 |---|---|---|---|---|---|---|
-| tt | 94.2 | 71.7 | 31 % | 61.6 | 20.5 | 5175 |
-| slow_cold | 76.1 | 71.4 | 6.6 % | 58.5 | 20.5 | 5310 |
-| fast_hot | 121.8 | 71.7 | 70 % | 63.4 | 20.6 | 4999 |
+| tt | 69.4 | 69.6 | 0.3 % | 67.1 | 29.4 | 38 % |
+| slow_cold | 71.9 | 69.1 | 4.0 % | 61.1 | 27.0 | 38 % |
+| fast_hot | 69.4 | 68.2 | 1.8 % | 71.1 | 30.2 | 43 % |
 
-The driver's hold charge barely moves over the corners, while its switch charge grows at the fast corners, so a larger dummy capacitor only moves the corner at which the two agree. The cause of the extra switch charge is not yet found. The latch draws about 40 fC more on a switch than on a hold at every corner.
+The mismatch is the switch charge against the hold charge. The 38-device driver that came before missed by 31 %, 6.6 % and 70 % at tt, slow_cold and fast_hot, in the same bench with the tree returned to VLO.
+
+The clock tree no longer returns any charge into VLO.
+
+## Open
+
+The latch draws 34 to 41 fC more on a switch than on a hold at every corner, because its own nodes toggle only when the data changes. The cell as a whole (latch and driver) therefore still draws 38 to 43 % more on a switch. A dummy that also carried the latch's extra charge would balance the cell, but it would put the driver alone about 35 % out by the same measure. This remains under `vlo_kick` in the open list.
+
+## Earlier failure
+
+The dummy gates dgp and dgn once lacked the 10 fF of wire that each real switch gate carries. The earlier bench then gave 150 fC on a switching update against 65 fC on a hold at tt (latch and driver together). CDGP and CDGN, kit MIM capacitors of 2.5 um by 2.5 um from the dummy gates to AVDD, copy the wire.

@@ -23,7 +23,7 @@ The whole-DAC decks set the largest step to 100 ps and `benches/include/whole.sp
 
 ## Where the time goes
 
-The sine deck at tt, stopped at 40 ns and run by hand with `rusage all` on a copy of its run folder, holds 3,238 MOS instances and 23,938 circuit equations. The 36 slices carry 2,736 of the instances: each cell_driver has 38 (two gate drivers, the matched dummy driver of R5 and the hold logic) and each slice another 38 (level shifter, latch and enable buffers). The two arrays and the bias hold 416.
+The sine deck at tt, stopped at 40 ns and run by hand with `rusage all` on a copy of its run folder, holds 3,238 MOS instances and 23,938 circuit equations. The 36 slices carry 2,736 of the instances: each cell_driver has 38 (two gate drivers, the matched dummy driver of R5 and the hold logic) and each slice another 38 (level shifter, latch and enable buffers). The two arrays and the bias hold 416. cell_driver has since dropped to 24 devices (`doc/notes/driver_dummy_glitch.md`), which leaves 62 a slice, 2,232 in the slices and 2,734 in the whole DAC.
 
 | Count or time | Value |
 |---|---|
@@ -61,3 +61,14 @@ The function deck with KLU, run by hand from the CI run folders with four other 
 | tt | 0.276 | 992 | 0.99 | 4.09 | 51 min |
 | slow_cold | 0.277 | 992 | 1.28 | 3.69 | 54 min |
 | fast_hot | 0.350 | 8 | 0.78 | 4.21 | 48 min |
+
+## Step with the 24-device driver
+
+The step deck at tt was run with `signoff sim signoff/idac.toml step --corner tt` (run folder `/tmp/runs/driver/step_tt`), and a copy of that run folder with the 38-device driver put back in its netlist was run by hand with ngspice (`/tmp/runs/driver/step_olddrv_tt`, figures from `tools/idac_measure.py step`). The two ran one after the other on a machine that other runs kept busy, so their CPU times compare with each other and not with the tables above (schematic):
+
+| Driver | settle_ns | latency_ns | vlo_kick_mv | Total CPU |
+|---|---|---|---|---|
+| 38 devices | 6.016 | 1.742 | 54.0 | 704 s |
+| 24 devices | 5.973 | 1.598 | 45.9 | 557 s |
+
+The smaller driver cuts the CPU of the step run by about a fifth, which is about 4.8 s for each simulated nanosecond under that load, operating point included. That does not meet the 2 s budget, and the other whole-DAC benches have not been rerun with it.
