@@ -49,12 +49,11 @@ clean:
 
 # Whole DAC converting the full-scale sine at typical
 demo: all
-	signoff sim benches/long.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
+	signoff sim signoff/idac.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
 	python3 tools/plot_sine.py $(BUILD)/demo/spec/sine/tt --png $(BUILD)/demo/sine_tt.png
 
-# Long benches, at typical with two mismatch samples unless told
-# (make long-dnl, long-predict, long-sine; make long-cell_path CORNER=slow_cold SAMPLES=0)
+# Block benches, at typical unless told (make long-cell_path CORNER=slow_cold)
 CORNER ?= tt
-SAMPLES ?= 2
+SAMPLES ?= 0
 long-%: all
 	signoff sim benches/long.toml $* --corner $(CORNER) --samples $(SAMPLES) --out $(BUILD)/long/$*
