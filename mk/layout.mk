@@ -9,13 +9,15 @@ PYTHON_EXE ?= python3
 
 layout: $(LAYOUT_BUILD)/unary_array.gds
 
+$(LAYOUT_BUILD)/unary_array_feed.sp: $(LAYOUT_BUILD)/unary_array.gds
+
 # Draw the array with the kit's device generators
 # Magic runs in the build folder, where the generated device cells land.
 $(LAYOUT_BUILD)/unary_array.gds: layout/unary_array.tcl
 	@rm -rf $(LAYOUT_BUILD)
 	@mkdir -p $(LAYOUT_BUILD)
 	OUT_DIR=$(abspath $(LAYOUT_BUILD)) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
-	@grep '^unary_array:' $(LAYOUT_BUILD)/magic.log
+	@grep "^unary_array:" $(LAYOUT_BUILD)/magic.log
 	@test -s $@
 
 # Picture of the drawn array for the documents
