@@ -55,15 +55,14 @@ proc row_y {row} { return [expr {($row - 15.5) * $::site_y}] }
 # Switching order k = 0..30, from the hierarchical symmetrical switching
 # sequence of "Realization of 12-b, 80 MHz Sample/s CMOS Current Steering D/A
 # Converter with Gradient Error Compensation", section 4. Each quadrant holds
-# one quarter of every cell. Its two columns play the two sides of that
-# sequence and its rows the distance d from the array centre. Each group of
-# four cells takes the inner column near and far from the centre, then the
-# outer column near and far, so that the symmetric error of every pair and
-# the graded error of every group of four cancel. Every cell's four quarters
-# sit at the mirror images (column, 16 + d), (3 - column, 16 + d),
-# (column, 15 - d) and (3 - column, 15 - d), so its centroid is the array
-# centre. The 32nd place of the sequence is the spare site, which the paper
-# also leaves to a dummy cell.
+# one quarter of every cell, at the mirror images (column, 16 + d),
+# (3 - column, 16 + d), (column, 15 - d) and (3 - column, 15 - d), so every
+# cell's centroid is the array centre and gradients across the array cancel
+# within each cell. What remains grows with the distance from the centre,
+# and the order cancels it as that section does: each pair of cells takes
+# one row near the centre and one far from it, and each group of four puts
+# one pair in the inner column and one in the outer. The 32nd place of the
+# sequence is the spare site, which the paper also leaves to a dummy cell.
 # cell side d
 set placement {
      0 inner  0     1 inner 15     2 outer  0     3 outer 15
