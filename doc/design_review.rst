@@ -108,7 +108,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - One AVDD star point for the replica and both arrays, unshared feeds below 0.2 ohm, and the feed resistances in the DC linearity runs.
      - ``dnl`` and ``predict`` with the 0.2 ohm feeds of ``idac_analog``
-     - Partly run. The 0.2 ohm feeds are in every run of ``idac_array``, ``dnl`` included. The drawn array and its AVDD resistance are not built yet.
+     - Partly run. The 0.2 ohm feeds are in every run of ``idac_array``, ``dnl`` included. The drawn unary array has one TopMetal2 star point, and its worst strap path to a quarter is 0.113 ohm (``make layout``, from the strap geometry at the kit's nominal sheet resistance). ``layout/unary_array_feed.sp`` lists every quarter's feed, and no DC bench includes it yet.
    * - R17
      - A level-sensitive start re-enters step 0 while TEST_EN is still high, and the output stays at negative full scale.
      - serious
