@@ -38,6 +38,7 @@ set device_options {m 1 guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 via
 set quarter [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1.5 l 3 nf 8 {*}$device_options]
 set cascode [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 0.5 nf 4 {*}$device_options]
 set end_dummy [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1.5 l 3 nf 2 {*}$device_options]
+puts "unary_array: devices $quarter $cascode $end_dummy"
 load unary_array
 select top cell
 edit
@@ -155,6 +156,8 @@ foreach {cell side d} $placement {
     }
 }
 
+puts "unary_array: [llength $cells] cells placed"
+
 # Spare sites
 # Their Metal1 goes down before the vias of the site, which keep their cuts.
 lassign $spare spare_columns spare_rows
@@ -226,6 +229,8 @@ for {set row 0} {$row <= 32} {incr row} {
     rect metal1 [expr {-$ring_inner - 0.25}] [expr {$y - 0.13}] [expr {-$ring_inner + 0.25}] [expr {$y + 0.13}]
     rect metal1 [expr {$ring_inner - 0.25}] [expr {$y - 0.13}] [expr {$ring_inner + 0.25}] [expr {$y + 0.13}]
 }
+
+puts "unary_array: sites, gate bars, dummies and ties drawn"
 
 # Drain tracks on Metal3
 # Each cell has one track over each of its two columns, at the place given
@@ -356,6 +361,8 @@ foreach x {-50 -25 25 50} {
     rect metal1 [expr {$x - 1.2}] [expr {$ring_top - 0.25}] [expr {$x + 1.2}] [expr {$ring_top + 2.0}]
     stack_up [expr {$x - 1.2}] [expr {$ring_top + 0.0}] [expr {$x + 1.2}] [expr {$ring_top + 2.0}] via1
 }
+
+puts "unary_array: tracks, cascodes and supply straps drawn"
 
 # AVDD feed of every quarter, from the straps above
 # The sheet resistance is the kit's nominal TopMetal2 value in Magic's
