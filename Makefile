@@ -9,9 +9,10 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists stimulus arrays clean test check demo
 
-all: netlists logic stimulus
+all: netlists logic stimulus layout
 
 include mk/logic.mk
+include mk/layout.mk
 
 STIMULUS := $(foreach bench,function sine step glitch,$(BUILD)/benches/stim_$(bench).sp)
 

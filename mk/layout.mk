@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-plot
 
-layout: $(LAYOUT_BUILD)/unary_array.gds
+layout: $(LAYOUT_BUILD)/unary_array.gds $(LAYOUT_BUILD)/unary_array_lvs.spice
 
 $(LAYOUT_BUILD)/unary_array_feed.sp: $(LAYOUT_BUILD)/unary_array.gds
 
@@ -19,6 +19,12 @@ $(LAYOUT_BUILD)/unary_array.gds: layout/unary_array.tcl
 	OUT_DIR=$(abspath $(LAYOUT_BUILD)) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 || { tail -20 $(LAYOUT_BUILD)/magic.log; exit 1; }
 	@grep "^unary_array:" $(LAYOUT_BUILD)/magic.log
 	@test -s $@
+
+# Leave the wire estimates out of the netlist that LVS compares
+# The schematic keeps them for the runs that still simulate it, and the
+# drawn array brings its own wiring.
+$(LAYOUT_BUILD)/unary_array_lvs.spice: build/xschem/unary_array.spice $(LAYOUT_BUILD)/unary_array.gds
+	grep -v ' cparasitic ' $< > $@
 
 # Picture of the drawn array for the documents
 layout-plot: $(LAYOUT_BUILD)/unary_array.gds

@@ -17,8 +17,9 @@ UNIT_L = 3
 QUARTER_FINGERS = 8
 CASCODE = {"w": 16.0, "l": 0.5, "ng": 4}
 
-# Wire estimates of the binary array, which is not drawn yet
+# Wire estimates until the array is drawn
 OUT_WIRE_FF = 10
+GATE_LINE_FF = 200
 
 
 class Sheet:
@@ -80,9 +81,10 @@ def unary(path):
                        "quarter: 8 unit fingers, 16 uA" if quarter == 0 else "quarter")
         sheet.pmos(x0 + 300, y0 + 150, f"MC{cell}", f"OUT{cell}", "VBC", middle, "AVDD",
                    CASCODE["w"], CASCODE["l"], CASCODE["ng"], "cascode: 64 uA, Vdsat near 0.3 V, 0.12 V margin at fast_hot")
+        sheet.wire(x0 + 700, y0 + 150, f"CW{cell}", f"OUT{cell}", "AVDD", OUT_WIRE_FF, "wire to switch, estimate")
 
-    # The drawn array (layout/unary_array.tcl) brings its own wiring, so this
-    # schematic carries no wire estimates.
+    sheet.wire(-200, 300, "CWP", "VBP", "AVDD", GATE_LINE_FF, "VBP gate line over the array, estimate")
+    sheet.wire(-200, 450, "CWC", "VBC", "AVDD", GATE_LINE_FF, "VBC gate line over the array, estimate")
     sheet.write(path)
 
 
