@@ -70,7 +70,7 @@ The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| LVS refused the schematic: ideal elements XCW0 to XCW30, XCWP and XCWC | the schematic's wire estimates (cparasitic) cannot be drawn | `tools/gen_arrays.py` no longer writes them for unary_array, since the drawn array brings its own wiring; the binary array keeps its estimates until it is drawn |
+| LVS refused the schematic: ideal elements XCW0 to XCW30, XCWP and XCWC | the schematic's wire estimates (cparasitic) cannot be drawn | LVS compares `build/layout/unary_array_lvs.spice`, the schematic netlist without its cparasitic lines (`mk/layout.mk`); the schematic keeps them for the rows that still simulate it |
 | DRC V1.c and V1.c1 at the VBP and VBC gate-bar vias | a Via1 area of Magic's 0.2 um minimum leaves only 5 nm of Metal1 around the cut | Via1 areas of 0.4 um there |
 | DRC LU.a at 120 places | the centre of the grid lay more than 20 um from the tie ring | a tie strip in every row gap, joined to the side rings |
 | resistance extraction did not finish | `extresist` on the whole flattened array ran for 40 minutes without writing a netlist | extraction stays at `"c"`, and the AVDD feed comes from the strap geometry |
@@ -78,6 +78,5 @@ The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each 
 
 ## What the level above needs
 
-- The main Makefile must include `mk/layout.mk` (`include mk/layout.mk`), so that `make layout` works from the root.
-- `signoff/idac.toml` must give unary_array its `layout = "build/layout/unary_array.gds"`, or the whole-DAC benches keep simulating the schematic, which now carries no wire estimates on VBP, VBC and the outputs.
+- `signoff/idac.toml` must give unary_array its `layout = "build/layout/unary_array.gds"`. Until then every row of idac simulates the schematic array with its wire estimates.
 - The dnl and predict benches must include `layout/unary_array_feed.sp` and apply the feed of each quarter, and `signoff/unary_array.toml` needs the dnl bench for its `dnl_major_carries` row.
