@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of fagsteer_idac was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases by hand. No simulation was run in the review itself. R1 to R13 come from the first reading, R14 to R17 from a second one. Each fix is part of the plan, and the last two columns give the run that must show it and what that run has shown so far. Figures are from the schematic with estimated wire loads unless the row says otherwise.
+The plan of fagsteer_idac was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases by hand. No simulation was run in the review itself. R1 to R13 come from the first reading, R14 to R17 from a second one, and R18 to R27 from a third reading of the circuit as built. Each fix is part of the plan, and the last two columns give the run that must show it and what that run has shown so far. Figures are from the schematic with estimated wire loads unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,82 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - Run. The logic bench leaves TEST_EN high past step 36 and checks that normal mode holds. A planted level-sensitive start gives 5,640 errors.
 
 R14 to R17 are the four cases of the second reading. Each held on checking against the plan, so each is fixed in the plan and in the design as the table says.
+
+Third reading
+-------------
+
+R18 to R27 come from a review of the whole circuit once it converted at every corner. The reviewers read the netlists and benches and ran the DC benches with the fixed seeds. The fixes below are in the design, and the last column gives what the runs show. "CI" is the run of ``bash .ci/run`` on a clean clone of the commit that added this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Status
+   * - R18
+     - A whole-DAC transient costs 3.5 to 4.4 s of CPU for each simulated ns and every DC point falls back to gmin stepping, so sine, dnl, predict and full scale run outside CI.
+     - fatal
+     - The cell driver has 24 devices instead of 38 (2,734 in the whole DAC instead of 3,238). The whole-DAC decks put trtol back to 7, which halves their Newton iterations. The function bench keeps its end points, walking ones, mid-scale and four carries (22 codes instead of 76). The DC benches move the gates gently between codes and start from nodesets on the SRC nodes.
+     - CI, every bench's CPU time in the README
+     - Run, partly met. Every row now runs in ``signoff run``. dnl takes about 20 s and predict 168 s at tt and 190 s at slow_cold, against 1 and 3 minutes. A whole-DAC transient still costs about 4 s for each simulated ns with the machine loaded (``run_time`` in ``signoff/pending``).
+   * - R19
+     - The whole-DAC decks run at reltol 1e-3 and no run shows that this leaves SFDR where a tighter setting puts it.
+     - serious
+     - One sine at reltol 1e-4 beside the CI setting.
+     - ``sine`` at tt, twice
+     - Not run to the end. At reltol 1e-4 and trtol 1 the sine reached 196 ns of its 1,386 ns in 85 minutes of wall time and was stopped (``tolerance_check``). For trtol the step bench at tt moved settle_ns by 5 ps between 1 and 7 (``doc/notes/whole_dac_run_time.md``).
+   * - R20
+     - The thin-oxide follower of the low rail sees 1.36 to 1.46 V from source to drain at fast_hot.
+     - serious
+     - A second lv PMOS (MC) in the follower's drain, with its gate one hv NMOS gate-source voltage below VLOB, shares VLO with the follower.
+     - ``step`` (``lv_stress_max_v``) at every corner, ``low_rail_kick``
+     - Run. At most 0.824 V across any lv terminal pair at fast_hot in ``low_rail_kick``, 0.60 and 0.77 V at slow_cold and fast_hot in ``step``. Project row ``lv_rating``.
+   * - R21
+     - With the seeds at slow_cold the least margin beyond Vdsat at code 1023 falls to 0.070 V, and VBUF's trend over the corners runs the wrong way.
+     - serious
+     - VBUF comes from a switch and buffer replica. The dnl bench reads every cell with VLO at its clocked level.
+     - ``dnl`` with its 10 seeds at every corner, project row ``stack_margin``
+     - Run, not met. Switches and buffers keep at least 0.15 V. A cascode of sample 10 keeps 0.052 V at fast_hot and 0.070 V at slow_cold, which VBUF cannot move (``doc/notes/stack_clocked_vlo.md``).
+   * - R22
+     - VLO kicks by about 54 mV at each update and drifts by 11 mV over a sine record.
+     - serious
+     - The output error 4 ns after an update and VLO's drift over the record are printed and held by project rows.
+     - ``step`` (``kick_error_lsb``), ``sine`` (``vlo_drift_mv``)
+     - Run, not met. 0.33 to 0.39 LSB 4 ns after an update over the corners, and three attempts on the low rail are recorded in ``doc/notes/low_rail_follower.md``.
+   * - R23
+     - The planted circuit fault ran only at a release.
+     - serious
+     - The function bench is short enough to run twice in CI, and the swapped enables fault runs on it.
+     - the fault in CI
+     - Run in CI.
+   * - R24
+     - The whole netlist lacks the wire loads of the switch gates, CLKA, CLKAB, T and TB, and AVSS and VSS are ideal.
+     - serious
+     - 10 fF on each of the 72 gate nets, 360 fF on each clock and toggle line, and 0.2 ohm in each return.
+     - every whole-DAC bench
+     - Run in every whole-DAC bench.
+   * - R25
+     - Hold was taken from CLKA alone, while CLKAB closes the latch up to 0.4 ns later.
+     - serious
+     - Hold from the later of CLKA rising and CLKAB falling, setup from the earlier opening edge.
+     - ``function`` at every corner
+     - Run. Hold 0.75, 1.01 and 0.54 ns at tt, slow_cold and fast_hot, before the driver and low-rail changes (``function``, schematic). Met.
+   * - R26
+     - The whole-DAC operating point is not the reset state.
+     - serious
+     - The toggle stage is set with ``.ic``, every node has a 1e12 ohm shunt, and the bias and SRC nodes get nodesets. The bridges start at 0 V. The bench prints how far VLO and the supply power move before the first clock edge.
+     - every whole-DAC bench, project row ``reset_state``
+     - Run. 0.004 and 0.005 mV of VLO movement at slow_cold and fast_hot (``step``), against 42 to 54 mV before (``doc/notes/reset_operating_point.md``).
+   * - R27
+     - The block benches behind R4 to R6 returned the clock tree to VLO.
+     - serious
+     - cell_path, clock_path and low_rail_kick use the tree as built.
+     - ``cell_path``, ``clock_path``, ``low_rail_kick``
+     - Run. R4 to R6 and R20 above are restated from the reruns. CLK to CLKA takes 1.028 ns at slow_cold against the 1.0 ns budget (``clock_path_delay``).
 
 Changes after the review
 ------------------------

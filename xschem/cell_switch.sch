@@ -24,7 +24,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=np}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=SRC}
-T {switch pair: VSG 1.25 V at 66 uA, 0.15 V margin slow_cold} 240 50 0 0 0.2 0.2 {}
+T {switch pair: VSG 1.25 V at 66 uA, 0.24 V margin at slow_cold with the seeds} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=MSN
 l=0.45u
 w=4u
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=VBUF}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=np}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=np}
-T {buffer pair: 2x switch W, source 1.39 V, mid-window at tt} 1080 50 0 0 0.2 0.2 {}
+T {buffer pair: 2x switch W, source about 0.7 V below SRC, set by the VBUF replica} 1080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 0 0 0 {name=MBN
 l=0.45u
 w=8u

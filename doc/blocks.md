@@ -12,7 +12,7 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | source drain | AVDD - 0.6 V or lower at AVDD 3.0 V, so the source keeps 0.1 V beyond Vdsat | VBC |
 | SRC, switches' common node | AVDD - 1.0 V, never above AVDD - 0.9 V | VLO plus the ON switch's source-gate voltage |
 | VLO | about 1.0 V at tt, tracking AVDD and the switch threshold | low_rail, from VLOB |
-| VBUF | 0.3 V, low impedance | bias_gen |
+| VBUF | 0.17 to 0.92 V over the corners, low impedance, from a switch and buffer replica | bias_gen |
 | VKA | the gate voltage at which one unit source carries 2 uA, on a line of its own | bias_gen |
 | buffer source | between IOUT + 0.4 V and SRC - 0.4 V | VBUF |
 | IOUTP, IOUTN | 0 to 0.56 V | 250 ohm rppd load |
