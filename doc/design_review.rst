@@ -36,13 +36,13 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - fatal
      - A keep-alive unit source on each side of every cell, equal at every code, so the node between switch and buffer never floats.
      - ``step`` (``settle_ns``) at every corner
-     - Run. ``step``: 6.02, 5.87 and 6.09 ns at tt, slow_cold and fast_hot, before the 24-device driver. ``cell_path`` with the clock tree as built: 1.90, 2.02 and 1.96 ns for one cell, to 1 % of its 64 uA. Met.
+     - Run. ``step`` in CI: 5.97, 5.91 and 6.06 ns at tt, slow_cold and fast_hot. ``cell_path`` with the clock tree as built: 1.90, 2.02 and 1.96 ns for one cell, to 1 % of its 64 uA. Met.
    * - R5
      - Every falling switch gate dumps charge into VLO, so the output error depends on how many cells switched (1 to 2 LSB after a full-scale step, a third harmonic near -63 dBc).
      - serious
      - Each driver toggles a matched dummy load when its cell holds, and VLO's decoupling and follower are sized for 0.1 LSB of error 4 ns after any update.
      - ``step`` (``vlo_kick_mv``), ``sine``, ``benches/blocks/cell_path.sp``
-     - Run, open. With the clock tree as built (``cell_path``), the driver draws 69.4 fC on a switching update and 69.6 fC on a hold at tt, 0.3 % apart (4.0 % at slow_cold and 1.8 % at fast_hot), and the latch 67 against 29 fC, so the cell as a whole is 38 to 43 % apart. VLO kicks by 54, 49 and 57 mV at tt, slow_cold and fast_hot (``step`` in CI, before the 24-device driver), 45.9 mV at tt with it (``step`` run outside CI), and an earlier step run at tt showed the full-scale output dipping by 5.6 LSB for about 1 ns at every update. Listed as ``vlo_kick``.
+     - Run, open. With the clock tree as built (``cell_path``), the driver draws 69.4 fC on a switching update and 69.6 fC on a hold at tt, 0.3 % apart (4.0 % at slow_cold and 1.8 % at fast_hot), and the latch 67 against 29 fC, so the cell as a whole is 38 to 43 % apart. VLO kicks by 51.9, 46.1 and 54.0 mV at tt, slow_cold and fast_hot, and the output is 0.330, 0.351 and 0.285 LSB off 4 ns after an update that holds its code (``step`` in CI). Project row ``vlo_kick``, open.
    * - R6
      - A gate crossing far above VLO cuts the source off on every transition.
      - serious
@@ -54,19 +54,19 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - CLKD trails CLKA at the latches by at least 0.5 ns at fast_hot with no logic delay. Setup adds the Liberty clock-to-enable delay. Hold and setup margins are project rows at every corner.
      - ``function`` (``hold_margin_ns``, ``setup_margin_ns``)
-     - Run. ``function``: hold 0.99, 1.28 and 0.78 ns and setup 4.09, 3.69 and 4.21 ns at tt, slow_cold and fast_hot, with the Liberty clock-to-enable delay of the corner's logic supply. Met.
+     - Run. ``function`` in CI: hold 0.747, 1.012 and 0.543 ns from the later latch edge (R25) and setup 3.94, 3.52 and 4.05 ns at tt, slow_cold and fast_hot, with the Liberty clock-to-enable delay of the corner's logic supply. Met.
    * - R8
      - The settling budget left out the clock path and came to 7.1 to 7.5 ns from the CLK edge.
      - serious
      - Settling is taken from the start of the output transition, and the latency from the CLK edge is printed beside it.
      - ``step`` (``settle_ns``, ``latency_ns``)
-     - Run. ``step``: settling 6.02, 5.87 and 6.09 ns from the start of the transition and latency 1.74, 2.06 and 1.63 ns from the CLK edge at tt, slow_cold and fast_hot.
+     - Run. ``step`` in CI: settling 5.97, 5.91 and 6.06 ns from the start of the transition and latency 1.77, 2.11 and 1.68 ns from the CLK edge at tt, slow_cold and fast_hot. Met.
    * - R9
      - Rounding the 13-in-128 sine to 10 bits leaves a spur at -70.0 dBc, so the 66 dBc stretch leaves 4 dB for dynamic errors.
      - serious
      - Dynamic spurs budgeted at -72 dBc at tt, unary-to-binary skew at most 10 ps, binary drivers carry the unary switch's gate load.
      - ``sine`` at every corner, ``glitch`` at tt
-     - Run at tt. ``sine``: 71.6 dBc at tt, from ``benches/long.toml`` (``make demo``); not run at the other corners. Its period-averaged samples fit 0.907 of each code plus 0.093 of the previous one within 0.38 LSB, a linear mix that alone moves the rounding spur from -70.0 to -71.4 dBc. ``glitch`` at tt: 5.0 pV*s against the 1 pV*s stretch goal.
+     - Run. ``sine`` in CI: 71.52, 71.61 and 71.53 dBc at tt, slow_cold and fast_hot. ``glitch`` at tt: 6.04 pV*s against the 1 pV*s stretch goal.
    * - R10
      - The run as planned needs about 195 CPU-minutes.
      - serious
@@ -121,7 +121,7 @@ R14 to R17 are the four cases of the second reading. Each held on checking again
 Third reading
 -------------
 
-R18 to R27 come from a review of the whole circuit once it converted at every corner. The reviewers read the netlists and benches and ran the DC benches with the fixed seeds. The fixes below are in the design, and the last column gives what the runs show. "CI" is the run of ``bash .ci/run`` on a clean clone of the commit that added this section.
+R18 to R27 come from a review of the whole circuit once it converted at every corner. The reviewers read the netlists and benches and ran the DC benches with the fixed seeds. The fixes below are in the design, and the last column gives what the runs show. "CI" is the run of ``bash .ci/run`` on a clean clone of commit 6a6a389, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ R18 to R27 come from a review of the whole circuit once it converted at every co
      - fatal
      - The cell driver has 24 devices instead of 38 (2,734 in the whole DAC instead of 3,238). The whole-DAC decks put trtol back to 7, which halves their Newton iterations. The function bench keeps its end points, walking ones, mid-scale and four carries (22 codes instead of 76). The DC benches move the gates gently between codes and start from nodesets on the SRC nodes.
      - CI, every bench's CPU time in the README
-     - Run, partly met. Every row now runs in ``signoff run``. dnl takes about 20 s and predict 168 s at tt and 190 s at slow_cold, against 1 and 3 minutes. A whole-DAC transient still costs about 4 s for each simulated ns with the machine loaded (``run_time`` in ``signoff/pending``).
+     - Run, partly met. Every row now runs in ``signoff run``, and CI took 92.5 minutes of wall time on eight cores. dnl takes 18 to 29 s and predict 184 to 197 s in CI, against 1 and 3 minutes. A whole-DAC transient still costs 2.5 to 3.3 s for each simulated ns with the machine loaded (``run_time`` and ``predict_time`` in ``signoff/pending``).
    * - R19
      - The whole-DAC decks run at reltol 1e-3 and no run shows that this leaves SFDR where a tighter setting puts it.
      - serious
@@ -150,25 +150,25 @@ R18 to R27 come from a review of the whole circuit once it converted at every co
      - serious
      - A second lv PMOS (MC) in the follower's drain, with its gate one hv NMOS gate-source voltage below VLOB, shares VLO with the follower.
      - ``step`` (``lv_stress_max_v``) at every corner, ``low_rail_kick``
-     - Run. At most 0.824 V across any lv terminal pair at fast_hot in ``low_rail_kick``, 0.60 and 0.77 V at slow_cold and fast_hot in ``step``. Project row ``lv_rating``.
+     - Run. At most 0.824 V across any lv terminal pair at fast_hot in ``low_rail_kick``, and 0.61, 0.59 and 0.77 V at tt, slow_cold and fast_hot in ``step`` in CI. Project row ``lv_rating``, met.
    * - R21
      - With the seeds at slow_cold the least margin beyond Vdsat at code 1023 falls to 0.070 V, and VBUF's trend over the corners runs the wrong way.
      - serious
      - VBUF comes from a switch and buffer replica. The dnl bench reads every cell with VLO at its clocked level.
      - ``dnl`` with its 10 seeds at every corner, project row ``stack_margin``
-     - Run, not met. Switches and buffers keep at least 0.15 V. A cascode of sample 10 keeps 0.052 V at fast_hot and 0.070 V at slow_cold, which VBUF cannot move (``doc/notes/stack_clocked_vlo.md``).
+     - Run, not met. Switches and buffers keep at least 0.15 V. A cascode of sample 10 keeps 0.085, 0.070 and 0.052 V at tt, slow_cold and fast_hot in CI, which VBUF cannot move (``doc/notes/stack_clocked_vlo.md``).
    * - R22
      - VLO kicks by about 54 mV at each update and drifts by 11 mV over a sine record.
      - serious
      - The output error 4 ns after an update and VLO's drift over the record are printed and held by project rows.
      - ``step`` (``kick_error_lsb``), ``sine`` (``vlo_drift_mv``)
-     - Run, not met. 0.33 to 0.39 LSB 4 ns after an update over the corners, and three attempts on the low rail are recorded in ``doc/notes/low_rail_follower.md``.
+     - Run, not met. 0.330, 0.351 and 0.285 LSB 4 ns after an update at tt, slow_cold and fast_hot, and VLO drifts by 4.13, 4.85 and 1.42 mV over the sine record (CI). Three attempts on the low rail are recorded in ``doc/notes/low_rail_follower.md``.
    * - R23
      - The planted circuit fault ran only at a release.
      - serious
      - The function bench is short enough to run twice in CI, and the swapped enables fault runs on it.
      - the fault in CI
-     - Run in CI.
+     - Run in CI: the patched copy fails ``function_typical``.
    * - R24
      - The whole netlist lacks the wire loads of the switch gates, CLKA, CLKAB, T and TB, and AVSS and VSS are ideal.
      - serious
@@ -180,13 +180,13 @@ R18 to R27 come from a review of the whole circuit once it converted at every co
      - serious
      - Hold from the later of CLKA rising and CLKAB falling, setup from the earlier opening edge.
      - ``function`` at every corner
-     - Run. Hold 0.75, 1.01 and 0.54 ns at tt, slow_cold and fast_hot, before the driver and low-rail changes (``function``, schematic). Met.
+     - Run. Hold 0.747, 1.012 and 0.543 ns and setup 3.94, 3.52 and 4.05 ns at tt, slow_cold and fast_hot (``function`` in CI). Met.
    * - R26
      - The whole-DAC operating point is not the reset state.
      - serious
      - The toggle stage is set with ``.ic``, every node has a 1e12 ohm shunt, and the bias and SRC nodes get nodesets. The bridges start at 0 V. The bench prints how far VLO and the supply power move before the first clock edge.
      - every whole-DAC bench, project row ``reset_state``
-     - Run. 0.004 and 0.005 mV of VLO movement at slow_cold and fast_hot (``step``), against 42 to 54 mV before (``doc/notes/reset_operating_point.md``).
+     - Run. 0.004, 0.003 and 0.004 mV of VLO movement at tt, slow_cold and fast_hot (``step`` in CI), against 42 to 54 mV before (``doc/notes/reset_operating_point.md``). Met.
    * - R27
      - The block benches behind R4 to R6 returned the clock tree to VLO.
      - serious

@@ -3,7 +3,7 @@
 fagsteer_idac is a 10-bit, 100 MS/s segmented current-steering DAC hard macro on IHP SG13G2. It is the sine excitation source of a resolver and LVDT interface chip. The upper five bits drive 31 thermometer-coded unit cells of 64 uA, the lower five bits drive binary cells of 2 to 32 uA, and full scale is 2.046 mA into 250 ohm of kit rppd on each output, so the differential output is (2 x code - 1023) x 2 uA x 250 ohm. A test mode switches one cell at a time to the output so that a tester can read the static linearity from 37 settled levels.
 
 ```
-CLK --> clk buffer --+--> clock_shifter --> clock_tree (AVDD/VLO) --------> CLKA to 36 latches
+CLK --> clk buffer --+--> clock_shifter --> clock_tree (AVDD/AVSS) -------> CLKA to 36 latches
                      +--> delay cells (stdcells) --> CLKD
 CODE[9:0], RST_N, TEST_EN, TEST_CLK (1.2 V)
         |
@@ -19,7 +19,7 @@ CODE[9:0], RST_N, TEST_EN, TEST_CLK (1.2 V)
 
 The bias generator is the process-variation-tolerant two-stage common-source loop of "10 Bits 100MS/s Digital to Analog Converter for IEEE 802.11a" (National Chiao Tung University master's thesis), section 3.2.2. A replica source and cascode carries IREF, and two common-source stages close the loop on VBP, so VBP follows the local threshold of the array. The replica drain carries no uncancelled DC load, so the loop sets the replica to IREF itself.
 
-Each cell is a sg13_hv PMOS source and cascode, a differential PMOS switch pair and a series buffer on each side with its gate at VBUF. A keep-alive unit source feeds each side's buffer node so that it never floats. The switch gates swing between AVDD and the low rail VLO and cross within a few millivolts of VLO, so a switch is never cut off during a transition. The driver toggles a dummy gate load when its cell holds, so that every update draws charge from VLO.
+Each cell is a sg13_hv PMOS source and cascode, a differential PMOS switch pair and a series buffer on each side with its gate at VBUF. VBUF comes from a replica of the switch and buffer, so the buffer's source follows the switch side over the corners. A keep-alive unit source feeds each side's buffer node so that it never floats. The switch gates swing between AVDD and the low rail VLO and cross within 60 mV of VLO, so a switch is never cut off during a transition. The driver is a cross-coupled NOR pair, and it toggles a smaller NOR pair with the same gate load when its cell holds, so that every update draws about the same charge from VLO. VLO is the source of a thin-oxide PMOS follower whose drain is split by a second thin-oxide PMOS, so that neither sees more than 1.2 V.
 
 ## Ports
 
@@ -46,33 +46,38 @@ Each reading is the settled differential output. The cell currents are (reading_
 
 ## Results
 
-The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from the schematic with estimated wire loads; no block is drawn yet. Rows not met yet, and parts not built yet, are listed in `signoff/pending`.
+The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from the schematic with estimated wire loads, from CI, the run of `bash .ci/run` on a clean clone of commit 6a6a389. The commits after it add the drawn array's own configuration and change no circuit or bench. The unary array is drawn (see Layout) but not yet simulated in these rows. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
 
-| Figure | Limit | Corner | View | Value | Run |
-|---|---|---|---|---|---|
-| function, worst settled code error | at most 0.5 LSB | tt, slow_cold, fast_hot | schematic | 0.276, 0.277, 0.350 LSB | CI, `function` |
-| hold margin of the enables at the latches | at least 0.5 ns | tt, slow_cold, fast_hot | schematic | 0.99, 1.28, 0.78 ns | CI, `function` |
-| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | schematic | 4.09, 3.69, 4.21 ns | CI, `function` |
-| full-scale step settling, from the start of the transition | at most 8 ns | tt, slow_cold, fast_hot | schematic | 6.02, 5.87, 6.09 ns | CI, `step` |
-| latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | schematic | 1.74, 2.06, 1.63 ns | CI, `step` |
-| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | schematic | 5.0 pV*s (unmet) | CI, `glitch` |
-| bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | schematic | 76.1, 71.0, 80.0 deg | CI, `bias_loop` |
-| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | schematic | 3.4, 3.6, 3.6 us | CI, `startup` |
-| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | schematic | 2.042, 2.042, 2.042 mA | `signoff sim`, `dnl` |
-| DNL at the 31 major carries, no mismatch | at most 0.5 LSB | tt, slow_cold, fast_hot | schematic | 0.047, 0.052, 0.043 LSB | `signoff sim`, `dnl` |
-| least margin beyond Vdsat at code 1023 (source, cascode, switch, buffer) | at least 0.1 V | tt, slow_cold, fast_hot | schematic | 0.20, 0.11, 0.15 V | `signoff sim`, `dnl` |
-| INL prediction from the 37 readings, no mismatch | at most 0.25 LSB | tt | schematic | 0.0002 LSB (ramp INL 0.045 LSB) | `signoff sim`, `predict` at tt |
-| SFDR, 13 cycles in 128 samples | at least 60 dBc (66 stretch) | tt | schematic | 71.6 dBc | `make demo` |
-| total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | schematic | 12.44 mW (logic 0.24 mW) | `make demo` |
-| logic bench, mismatches against the model | 0 | none | RTL and netlist | 0 in 54,458 cycles | CI, `logic` |
-| unknown outputs after reset | 0 | none | netlist | 0 | CI, `reset` |
-| flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | routed netlist | 0, 1.39 ns, 0.11 ns | CI, `flow` |
+| Figure | Limit | Corner | Seed | Value |
+|---|---|---|---|---|
+| function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | 0.130, 0.132, 0.139 LSB |
+| hold margin of the enables, from the later latch closing edge | at least 0.5 ns | tt, slow_cold, fast_hot | none | 0.747, 1.012, 0.543 ns |
+| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | none | 3.94, 3.52, 4.05 ns |
+| full-scale step settling, from the start of the transition | at most 8 ns | tt, slow_cold, fast_hot | none | 5.97, 5.91, 6.06 ns |
+| latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | none | 1.77, 2.11, 1.68 ns |
+| output error 4 ns after an update that holds its code | at most 0.1 LSB | tt, slow_cold, fast_hot | none | 0.330, 0.351, 0.285 LSB (unmet) |
+| VLO kick at the step | none | tt, slow_cold, fast_hot | none | 51.9, 46.1, 54.0 mV |
+| worst terminal voltage of any thin-oxide device on AVDD | at most 1.2 V | tt, slow_cold, fast_hot | none | 0.609, 0.590, 0.768 V |
+| VLO movement before the first clock edge (reset state) | at most 1 mV | tt, slow_cold, fast_hot | none | 0.004, 0.003, 0.004 mV |
+| SFDR, 13 cycles in 128 samples | at least 60 dBc (66 stretch at tt) | tt, slow_cold, fast_hot | none | 71.52, 71.61, 71.53 dBc |
+| total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | none | 13.49 mW (logic 0.24 mW) |
+| VLO drift over the sine record | at most 1 mV | tt, slow_cold, fast_hot | none | 4.13, 4.85, 1.42 mV (unmet) |
+| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | none | 6.04 pV*s (unmet) |
+| DNL at the 31 major carries | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds, worst 6 | 0.277, 0.308, 0.241 LSB |
+| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | none | 2.042, 2.042, 2.042 mA (2.029 to 2.049 over the seeds) |
+| least margin beyond Vdsat at code 1023, every source, cascode, switch and buffer | at least 0.1 V | tt, slow_cold, fast_hot | 10 seeds, worst 10 | 0.085, 0.070, 0.052 V (unmet, a cascode) |
+| INL prediction from the 37 readings against the ramp | at most 0.25 LSB | tt | 5 seeds, worst 4 | 0.00018 LSB (ramp INL up to 0.34 LSB) |
+| bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | none | 76.1, 71.1, 80.0 deg |
+| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | none | 3.42, 3.58, 3.59 us |
+| logic bench, mismatches against the model | 0 | none | none | 0 in 54,458 cycles (RTL and netlist) |
+| unknown outputs after reset | 0 | none | none | 0 (netlist) |
+| flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | none | 0, 1.39 ns, 0.11 ns (routed netlist) |
 
-CI is the run of `bash .ci/run` on a clean clone. The SFDR and power figures are from one run of the sine bench at tt with `signoff sim benches/long.toml sine`, as `make demo` runs it; the sine has not been run at slow_cold or fast_hot, and the SFDR row asks for every corner. The rows that run outside CI are listed in `signoff/pending`, with the model, the drawn array and the other parts not built yet.
+The three SFDR figures come from the period means of the differential output, each the mean of its update period, which still holds the end of the transition from the previous code. Rounding the 13-in-128 sine to 10 bits alone leaves 70.0 dBc.
 
 ![Sine at tt: differential output and its spectrum](doc/plots/sine_tt.png)
 
-The plot is written by `tools/plot_sine.py` from that sine run: the differential output over the 128 samples with their period means, and the spectrum of the means. Each sample is the mean of its update period, which still holds the end of the transition from the previous code. Fitted by hand to that run, the 128 samples are 0.907 of their code plus 0.093 of the previous one, within 0.38 LSB (0.092 LSB rms). That linear mix alone takes the rounded codes from 70.0 to 71.4 dBc, so the circuit's own spurs lie below the rounding's. An earlier run at tt, before the solver and start changes, gave 71.7 dBc and the same power.
+The plot is written by `tools/plot_sine.py` from the sine run at tt in CI: the differential output over the 128 samples with their period means, and the spectrum of the means.
 
 ## Set-up and use
 
@@ -84,7 +89,7 @@ Run the whole DAC converting the full-scale sine at typical, with all set-up, on
 bash tools/demo.sh
 ```
 
-It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. The run takes about 90 minutes of one core.
+It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. The run takes about an hour of one core.
 
 Run the tests and the sign-off, with all set-up:
 
@@ -96,36 +101,46 @@ This installs the packages, builds every netlist and the logic from source (`mak
 
 ## Verification
 
-Every sign-off row has an ngspice bench in `benches/`, or a command for the logic. The whole-DAC benches run `idac_top`: every analog block in transistors, the clock delay cells and enable buffers as kit stdcells in transistors, and the synthesised `idac_digital` in Icarus through d_cosim. The d_cosim bridge delays are stated in `spice/idac_digital_cosim.sp`, and the margins of the function bench add the difference between the bridge and the Liberty clock-to-enable delay of the corner's logic supply. Each whole-DAC record starts the latches with .ic and RST_N low, and the measurement refuses a record whose source gate drive or total output current at t = 0 differs from its mean over the last clock period. The DC benches drive the switch gates at their static levels and leave the drivers out, because 36 drivers in the operating point make every DC point a long Newton search (`doc/notes/dc_benches_convergence.md`).
+Every sign-off row has an ngspice bench in `benches/`, or a command for the logic, and every row runs in `signoff run`. The whole-DAC benches run `idac_top`: every analog block in transistors, the clock delay cells and enable buffers as kit stdcells in transistors, and the synthesised `idac_digital` in Icarus through d_cosim. The d_cosim bridge delays are stated in `spice/idac_digital_cosim.sp`, and the margins of the function bench add the difference between the bridge and the Liberty clock-to-enable delay of the corner's logic supply. Hold is taken from the later of CLKA rising and CLKAB falling, and setup to the earlier opening edge.
 
-| Bench | Simulates | Figures | Runs in | CPU at tt |
+Each whole-DAC record starts from the reset state: RST_N low, the toggle stage of the clock tree set with `.ic`, and the latches set on their high nodes (`benches/include/start.sp`). The measurement refuses a record whose source gate drive or total output current at t = 0 differs from its mean over the last clock period, and it prints how far VLO and the supply power move before the first clock edge. The gate nets carry 10 fF each and the clock and toggle lines 360 fF each, and every supply and return has 0.2 ohm. The DC benches drive the switch gates at their static levels, move them gently between codes and leave the drivers out (`doc/notes/dc_benches_convergence.md`). Their VLO carries a 280 uA bench current that stands for the charge the clocked latches and drivers return into it (`doc/notes/stack_clocked_vlo.md`).
+
+| Bench | Simulates | Figures | CPU at tt | CPU at slow_cold |
 |---|---|---|---|---|
-| function | whole DAC, codes 0, 1023, the 31 carry pairs and walking ones at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | CI | 51 min |
-| step | whole DAC, code 0 to 1023 | settle_ns, latency_ns, vlo_kick_mv | CI | 6.2 min |
-| glitch | whole DAC, code 511 to 512 | impulse_pvs | CI | 7.0 min (wall, in CI) |
-| bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | CI | 4 s |
-| startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | CI | 10 s |
-| logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | CI | 30 s |
-| flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | CI | 95 s on 2 cores |
-| dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, margins beyond Vdsat | `benches/long.toml` | 4.0 min |
-| predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | `benches/long.toml` | 36 min |
-| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, power_mw, logic_power_mw | `benches/long.toml` | 89 min |
-| sine_period | the sine bench's circuit and stimulus, timed over one sine period after the lead-in | lead_in_wall_s, period_wall_s | `benches/long.toml` | at slow_cold: 391 s to the end of the lead-in, 436 s for the period |
+| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, power_mw, logic_power_mw, vlo_drift_mv | 75 min | 77 min |
+| function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 13.7 min | 14.1 min |
+| step | whole DAC, code 0 to 1023 | settle_ns, latency_ns, vlo_kick_mv, kick_error_lsb, lv_stress_max_v, reset_vlo_move_mv | 5.5 min | 5.7 min |
+| glitch | whole DAC, code 511 to 512 | impulse_pvs | 5.6 min | not run |
+| dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 18 s | 22 s |
+| predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 186 s | not run |
+| bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 5 s | 6 s |
+| startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 36 s | 50 s |
+| logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 7 s | none |
+| flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 164 s | none |
 
-The times are single-thread ngspice runs on this project's build machine, with four to seven other runs sharing its eight cores: the function and step times are the transient and operating point of hand runs of the CI decks at tt, the sine time is the wall time of `make demo`'s run, and the slow_cold period is from `make long-sine_period CORNER=slow_cold SAMPLES=0`. One period of the sine (98.46 ns) at slow_cold takes 436 s of wall time. The whole-DAC decks use KLU, which also ends the operating point at slow_cold that SPARSE did not (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times are ngspice's own analysis times from `rusage all` in the whole-DAC decks, and signoff's run times elsewhere, all from CI with up to eight runs sharing the machine's eight cores. Under that load a whole-DAC transient costs 2.5 (step) to 3.3 (sine) s of CPU for each simulated nanosecond, against the plan's 2 s, and the whole sign-off sums to about 335 CPU-minutes, against the plan's aim of 220 (`run_time` in `signoff/pending`). CI on a clean clone of commit 6a6a389 took 92.5 minutes of wall time and 332 minutes of CPU on eight cores, within the 100 minutes budgeted, so a 2-core machine would need close to three hours. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1. The step bench moved by 5 ps between trtol 1 and 7 (`doc/notes/whole_dac_run_time.md`). A sine at reltol 1e-4 has not been run to the end (`tolerance_check`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
-Two faults are planted from `tests/faults/`, each a patch that signoff applies to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench, and does in CI. Two binary enables swapped in `idac_core` must fail `function_typical`. Because the function bench takes over an hour, that fault is planted only at a release. Run by hand at tt, the patched copy read code 2 at 0.978 LSB off the endpoint line, against 0.187 LSB without the patch.
+Three faults are planted from `tests/faults/`, each a patch that signoff applies to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. All three run in CI.
 
-Run a long bench at tt with `make long-dnl`, `make long-predict` or `make long-sine`, and a block bench of `benches/blocks/` the same way (`make long-cell_path`). The design review is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/notes/`.
+Run a block bench of `benches/blocks/` with `make long-cell_path` (or `long-clock_path`, `long-low_rail_kick`, `long-shifter_delay`, `long-bias_cell`, `long-logic_cosim`), at another corner with `CORNER=slow_cold`. The design review is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/notes/`.
+
+## Layout
+
+The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`, a Magic Tcl script with its own placement table and straps, and `make layout` writes it to `build/layout/`. Each cell's four quarter sources sit at mirror images about the array centre, in the order of the hierarchical symmetrical switching sequence of "Realization of 12-b, 80 MHz Sample/s CMOS Current Steering D/A Converter with Gradient Error Compensation", section 4. A ring of dummy devices closes the array, and AVDD comes from one TopMetal2 star point. The worst strap path to a quarter is 0.113 ohm, from the strap geometry at the kit's nominal sheet resistance, and the script writes every quarter's feed to `layout/unary_array_feed.sp`. The replica source of bias_gen sits beside the array at the star point, because bias_gen draws it as one device.
+
+`signoff/unary_array.toml` holds the drawn array to zero DRC errors and an LVS match, which it meets. Its DNL row on the extracted array has no bench yet, and the whole-DAC rows still simulate the schematic array (`signoff/pending`).
+
+![Unary array layout](doc/plots/unary_array_layout.png)
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf blocks, one schematic each |
+| `layout/` | the unary array's Magic Tcl script and its generated feed table |
 | `spice/` | hand-written levels above the leaves (`idac_slice`, `idac_analog`, `idac_core`, `idac_top`) and the logic's d_cosim wrapper |
 | `logic/` | `idac_digital` in SystemVerilog and its synthesis script |
-| `benches/` | ngspice benches of the sign-off rows, block benches in `benches/blocks/`, and `long.toml` for the sine bench |
+| `benches/` | ngspice benches of the sign-off rows, and block benches in `benches/blocks/` with `long.toml` |
 | `tools/` | stimulus writer, measurements, the logic power estimate, plots and set-up |
 | `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
 | `doc/` | block ports, the design review and design notes |
