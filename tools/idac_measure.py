@@ -350,11 +350,14 @@ def edges(time, value, level):
     return np.array(found)
 
 
+def directed_edges(time, value, level, rising):
+    """Instants where value crosses level in one direction."""
+    return np.array([t for t in edges(time, value, level) if (np.interp(t + 1e-12, time, value) > level) == rising])
+
+
 def clock_edges(time, clock, rising):
     """Instants where clock crosses its mid level in one direction."""
-    middle = (clock.max() + clock.min()) / 2
-    found = edges(time, clock, middle)
-    return np.array([t for t in found if (np.interp(t + 1e-12, time, clock) > middle) == rising])
+    return directed_edges(time, clock, (clock.max() + clock.min()) / 2, rising)
 
 
 def latch_events(time, clka, clkab):
@@ -411,8 +414,8 @@ def latch_margins(time, clka, clkab, inputs, level):
 
 def edge_delay(time, reference, delayed, level):
     """Mean delay from each falling edge of reference to the next falling edge of delayed."""
-    falls = [t for t in edges(time, reference, level) if np.interp(t + 1e-12, time, reference) < level]
-    late = [t for t in edges(time, delayed, level) if np.interp(t + 1e-12, time, delayed) < level]
+    falls = directed_edges(time, reference, level, False)
+    late = directed_edges(time, delayed, level, False)
     delays = []
     for instant in falls:
         after = [t for t in late if t > instant]
