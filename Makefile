@@ -49,9 +49,8 @@ clean:
 	rm -rf $(BUILD)
 
 # Whole DAC converting the full-scale sine at typical
-demo: all
-	signoff sim signoff/idac.toml sine --corner tt --samples 0 --out $(BUILD)/demo | tee $(BUILD)/demo.log
-	python3 tools/plot_sine.py $(BUILD)/demo/spec/sine/tt --png $(BUILD)/demo/sine_tt.png
+demo:
+	bash tools/demo.sh
 
 # Block benches, at typical unless told (make long-cell_path CORNER=slow_cold)
 CORNER ?= tt

@@ -382,17 +382,21 @@ def test_predict_fails_without_the_states(tmp_path, monkeypatch, capsys):
     assert "error_lsb" not in capsys.readouterr().out
 
 
-def square_clock(time, delay):
-    """CLK delayed by delay ns, at the analog swing."""
+def square_clock(time, delay, pulses=None):
+    """CLK delayed by delay ns, at the analog swing, stopped low after pulses when given."""
     phase = (time - stimulus.FIRST_EDGE_NS - delay) % stimulus.PERIOD_NS
-    return np.where((time > stimulus.FIRST_EDGE_NS + delay) & (phase < 5), 3.3, 1.0)
+    running = time > stimulus.FIRST_EDGE_NS + delay
+    if pulses:
+        running &= time < stimulus.FIRST_EDGE_NS + delay + (pulses - 0.5) * stimulus.PERIOD_NS
+    return np.where(running & (phase < 5), 3.3, 1.0)
 
 
 def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0, clkab_lag=0.0):
     """A whole-DAC record as the benches write it: CLKA trails CLK by 0.8 ns, CLKAB by clkab_lag more."""
     time = np.round(np.arange(0, stimulus.stop_ns(bench), 0.05), 6)
-    clka = square_clock(time, 0.8)
-    clkab = 4.3 - square_clock(time, 0.8 + clkab_lag)
+    pulses = stimulus.clock_pulses(bench)
+    clka = square_clock(time, 0.8, pulses)
+    clkab = 4.3 - square_clock(time, 0.8 + clkab_lag, pulses)
     codes = stimulus.sequences()[bench]
     vdiff = np.full_like(time, (2 * codes[0] - 1023) * LSB)
     sp0 = np.zeros_like(time)
@@ -564,20 +568,84 @@ def test_supply_drop_alone_is_not_an_unsettled_bias(tmp_path, monkeypatch, capsy
     assert float(capsys.readouterr().out.split("vbp_drift_mv = ")[1].split()[0]) < 1e-6
 
 
-def test_step_command_on_a_first_order_step(tmp_path, monkeypatch, capsys):
-    whole_record(tmp_path / "step.txt", "step")
-    table = m.read_table(tmp_path / "step.txt")
+def step_record_with(path, kick=0.0, tau=6e-9, tail=True):
+    """A first-order step from code 0 to 1023 whose held codes carry a VLO kick after each update.
+
+    The kick moves the output by kick LSB at each update and recovers with tau.
+    Without tail the clock runs to the end of the record.
+    """
+    whole_record(path, "step")
+    table = m.read_table(path)
     time = table["time"]
+    if not tail:
+        table["clka"] = square_clock(time * 1e9, 0.8)
+        table["clkab"] = 4.3 - table["clka"]
     opening = stimulus.opening_edge_ns(4) * 1e-9 + 0.8e-9
     step = np.where(time > opening, 1 - np.exp(-(time - opening) / 0.5e-9), 0)
     table["vdiff"] = -1023 * LSB + 2046 * LSB * step
-    write_table(tmp_path / "step.txt", list(table), list(table.values()))
+    for index in range(1, len(stimulus.sequences()["step"])):
+        update = stimulus.opening_edge_ns(index) * 1e-9 + 0.8e-9
+        after = time > update
+        table["vdiff"][after] += kick * 2 * LSB * np.exp(-(time[after] - update) / tau)
+    write_table(path, list(table), list(table.values()))
+
+
+def figure(out, name):
+    return float(out.split(f"{name} = ")[1].split()[0])
+
+
+def test_step_command_on_a_first_order_step(tmp_path, monkeypatch, capsys):
+    step_record_with(tmp_path / "step.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["step"]) == 0
     out = capsys.readouterr().out
     # From leaving the 0.5 LSB band to entering it for good: tau ln(2046)
-    assert float(out.split("settle_ns = ")[1].split()[0]) == pytest.approx(0.5 * math.log(2046), rel=0.01)
-    assert float(out.split("latency_ns = ")[1].split()[0]) == pytest.approx(0.8 + 0.5 * math.log(2), abs=0.02)
+    assert figure(out, "settle_ns") == pytest.approx(0.5 * math.log(2046), rel=0.01)
+    assert figure(out, "settle_static_ns") == pytest.approx(0.5 * math.log(2046), rel=0.01)
+    assert figure(out, "latency_ns") == pytest.approx(0.8 + 0.5 * math.log(2), abs=0.02)
+    assert figure(out, "kick_error_lsb") < 1e-3
+
+
+def test_step_command_reads_a_slow_tail_against_the_static_level(tmp_path, monkeypatch, capsys):
+    # A kick of 1 LSB at every update, recovering with 6 ns, so each one still
+    # holds exp(-10/6) = 0.19 of the one before: at 4 ns after the sixth update
+    # the sum is 0.635 LSB, while the period's end (8 to 9.5 ns) holds 0.28 LSB
+    step_record_with(tmp_path / "step.txt", kick=1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["step"]) == 0
+    out = capsys.readouterr().out
+    earlier = sum(math.exp(-10 * back / 6) for back in range(6))
+    kick = math.exp(-4 / 6) * earlier
+    late = 6 / 1.5 * (math.exp(-8 / 6) - math.exp(-9.5 / 6)) * earlier
+    assert figure(out, "kick_error_lsb") == pytest.approx(kick, rel=0.02)
+    assert figure(out, "period_offset_lsb") == pytest.approx(late, rel=0.02)
+    assert figure(out, "kick_error_period_lsb") == pytest.approx(kick - late, rel=0.03)
+    # The step approaches from below, so the static band, 0.28 LSB lower than
+    # the period's, is entered first
+    assert figure(out, "settle_static_ns") < figure(out, "settle_ns")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_command_sees_a_kick_of_either_sign(tmp_path, monkeypatch, capsys, sign):
+    step_record_with(tmp_path / "step.txt", kick=0.4 * sign, tau=2e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["step"]) == 0
+    assert figure(capsys.readouterr().out, "kick_error_lsb") == pytest.approx(0.4 * math.exp(-2), rel=0.03)
+
+
+def test_step_command_fails_without_a_static_tail(tmp_path, monkeypatch, capsys):
+    step_record_with(tmp_path / "step.txt", tail=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["step"]) == 1
+    assert "kick_error_lsb" not in capsys.readouterr().out
+
+
+def test_step_command_fails_while_the_output_still_moves(tmp_path, monkeypatch, capsys):
+    # A 30 ns recovery still moves the output at the record's end
+    step_record_with(tmp_path / "step.txt", kick=2.0, tau=30e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["step"]) == 1
+    assert "kick_error_lsb" not in capsys.readouterr().out
 
 
 def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, capsys):
@@ -588,6 +656,31 @@ def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, caps
     assert not any(line.startswith("power_mw") for line in out)
     sfdr = [float(line.split("=")[1]) for line in out if line.startswith("sfdr_dbc")]
     assert sfdr and sfdr[0] == pytest.approx(70.0, abs=0.2)
+    settled = [float(line.split("=")[1]) for line in out if line.startswith("sfdr_settled_dbc")]
+    assert settled and settled[0] == pytest.approx(70.0, abs=0.2)
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_settled_sfdr_reads_only_the_end_of_each_period(tmp_path, monkeypatch, capsys, early):
+    # A square-law error held for 7.5 ns of each period, early in it or in its
+    # last 1.5 ns, where the settled level is read
+    whole_record(tmp_path / "sine.txt", "sine")
+    table = m.read_table(tmp_path / "sine.txt")
+    time, vdiff = table["time"], table["vdiff"]
+    updates = [stimulus.opening_edge_ns(index) * 1e-9 + 0.8e-9 for index in range(len(stimulus.sequences()["sine"]))]
+    phase = (time - updates[0]) % 10e-9
+    window = (phase < 7.5e-9) if early else ((phase > 8e-9) & (phase < 9.5e-9))
+    table["vdiff"] = vdiff + np.where(window & (time > updates[0]), 0.05 * vdiff ** 2 / (1023 * LSB), 0.0)
+    write_table(tmp_path / "sine.txt", list(table), list(table.values()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    m.main(["sine"])
+    out = capsys.readouterr().out
+    period = float(out.split("sfdr_dbc = ")[1].split()[0])
+    settled = float(out.split("sfdr_settled_dbc = ")[1].split()[0])
+    if early:
+        assert settled == pytest.approx(70.0, abs=0.2) and period < 50
+    else:
+        assert settled < 40 and period > settled + 10
 
 
 def test_logic_power_command_names_the_window_and_every_input(tmp_path):
@@ -644,13 +737,23 @@ def test_kick_error_takes_the_worst_update(kicks):
     vdiff = np.zeros_like(time)
     for update, size in zip(updates, kicks):
         after = (time > update) & (time < update + 10e-9)
-        # Kick of size LSB at 4 ns, decaying with 1 ns to under 2 % of that by the settled window
+        # Kick of size LSB at 4 ns, decaying with 1 ns
         vdiff[after] += size * lsb * np.exp(-(time[after] - update - 4e-9) / 1e-9)
-    assert m.kick_error(time, vdiff, updates, lsb) == pytest.approx(0.3, rel=0.02)
-    assert m.kick_error(time, vdiff, updates, 2 * lsb) == pytest.approx(0.15, rel=0.02)
+    holds = [(update, 0.0) for update in updates]
+    assert m.kick_error(time, vdiff, holds, lsb) == pytest.approx(0.3, rel=0.02)
+    assert m.kick_error(time, vdiff, holds, 2 * lsb) == pytest.approx(0.15, rel=0.02)
+
+
+def test_kick_error_reads_against_each_hold_level():
+    time = np.linspace(0, 40e-9, 8001)
+    vdiff = np.where(time < 20e-9, 0.0, 1.0)
+    holds = [(10e-9, 0.0005), (25e-9, 1.0)]
+    assert m.kick_error(time, vdiff, holds, 1e-3) == pytest.approx(0.5, rel=1e-6)
 
 
 def test_kick_error_refuses_no_update():
     time = np.linspace(0, 40e-9, 801)
     with pytest.raises(m.MeasureError):
         m.kick_error(time, np.zeros_like(time), [], 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.period_offset(time, np.zeros_like(time), [], 1e-3)

@@ -94,13 +94,14 @@ def period_average(time, value, first, period, count):
                      for index in range(count)])
 
 
-def settle_time(time, value, start, band, tail=0.5e-9, stop=None):
+def settle_time(time, value, start, band, tail=0.5e-9, stop=None, final=None):
     """Settling time of a step that follows instant start.
 
     The transition starts when the output leaves the band about its value at
     start, and ends when it enters the band about its final value (the mean of
-    the last tail seconds before stop) for good. Without stop the record's end
-    is taken; with it, whatever follows stop (the next update) is left out.
+    the last tail seconds before stop, unless final is given) for good. Without
+    stop the record's end is taken; with it, whatever follows stop (the next
+    update) is left out.
     """
     check_time(time)
     if band <= 0:
@@ -115,7 +116,8 @@ def settle_time(time, value, start, band, tail=0.5e-9, stop=None):
         raise MeasureError("no record after the step")
     time, value = time[after], value[after]
     initial = value[0]
-    final = window_mean(time, value, time[-1] - tail, time[-1])
+    if final is None:
+        final = window_mean(time, value, time[-1] - tail, time[-1])
     if abs(final - initial) <= 2 * band:
         raise MeasureError("the output does not step")
     left = np.nonzero(np.abs(value - initial) > band)[0]
@@ -508,6 +510,9 @@ def main_sine(args):
     first = update_times(time, clka, "sine")[8]
     samples = period_average(time, vdiff, first, stimulus.PERIOD_NS * NS, 128)
     print_figure("sfdr_dbc", sfdr_dbc(samples, 13))
+    # The period mean still holds the end of the transition from the code before
+    levels = [settled(time, vdiff, update) for update in update_times(time, clka, "sine")[8:]]
+    print_figure("sfdr_settled_dbc", sfdr_dbc(levels, 13))
     analog = window_mean(time, column(table, "psupply"), first, first + 128 * stimulus.PERIOD_NS * NS) * 1e3
     print_figure("analog_power_mw", analog)
     logic = logic_power(first, first + 128 * stimulus.PERIOD_NS * NS)
@@ -551,40 +556,96 @@ def step_record(name, index):
 
 
 def main_step(args):
-    table, time, vdiff, update, before, after = step_record("step", 4)
-    band = 0.5 * abs(after - before) / 1023
-    # Settle within this update's period, against the level just before the next update
+    table, time = load_whole("step")
+    vdiff, clka = column(table, "vdiff"), column(table, "clka")
+    codes = stimulus.sequences()["step"]
+    updates = update_times(time, clka, "step")
+    update = updates[STEP_UPDATE]
+    static = static_levels(time, vdiff, clka)
+    lsb = abs(static[codes[-1]] - static[codes[0]]) / 1023
+    before = window_mean(time, vdiff, update - 2 * NS, update - 0.5 * NS)
+    after = static[codes[-1]]
+    band = 0.5 * lsb
+
+    # Settle within this update's period, against the level just before the
+    # next update, and against the held code's static level
     begin, settle = settle_time(time, vdiff, update - 1 * NS, band, tail=1.5 * NS, stop=update + 9.5 * NS)
     print_figure("settle_ns", settle / NS)
+    begin, settle = settle_time(time, vdiff, update - 1 * NS, band, stop=update + 9.5 * NS, final=after)
+    print_figure("settle_static_ns", settle / NS)
     middle = first_crossing(time, vdiff, (before + after) / 2, update - 1 * NS, after > before)
-    print_figure("latency_ns", middle / NS - stimulus.opening_edge_ns(4))
+    print_figure("latency_ns", middle / NS - stimulus.opening_edge_ns(STEP_UPDATE))
+
     vlo = column(table, "vlo")
     quiet = window_mean(time, vlo, update - 2 * NS, update - 0.5 * NS)
     inside = (time > update) & (time < update + 10 * NS)
     print_figure("vlo_kick_mv", float(np.max(np.abs(vlo[inside] - quiet))) * 1e3)
-    updates = update_times(time, column(table, "clka"), "step")
-    holds = [updates[index] for index in HOLD_UPDATES]
-    print_figure("kick_error_lsb", kick_error(time, vdiff, holds, abs(after - before) / 1023))
+
+    # Updates that hold their code, against the static level and the period's end
+    holds = [(updates[index], static[codes[index]]) for index in HOLD_UPDATES]
+    print_figure("kick_error_lsb", kick_error(time, vdiff, holds, lsb))
+    print_figure("kick_error_period_lsb",
+                 kick_error(time, vdiff, [(moment, settled(time, vdiff, moment)) for moment, _ in holds], lsb))
+    print_figure("period_offset_lsb", period_offset(time, vdiff, holds, lsb))
 
 
-# Updates of the step bench that hold their code, the first after reset left out
+# Update of the step bench from code 0 to 1023, and those that hold their
+# code, the first after reset left out
+STEP_UPDATE = 4
 HOLD_UPDATES = (1, 2, 3, 5, 6)
 KICK_READ_NS = 4.0
+# Static windows: before the first clock edge, and at the end of the record
+STATIC_WINDOW_NS = 2.0
+STATIC_CHECK_NS = 10.0
+STATIC_DRIFT_MAX_LSB = 0.02
 
 
-def kick_error(time, vdiff, updates, lsb):
+def static_levels(time, vdiff, clka):
+    """The output with the clock stopped: {first code: before the first clock edge, last code: record's end}.
+
+    The first code is the reset state's, read before the clock first rises.
+    The last is read after the clock has stopped, and the output must have
+    stopped moving by then.
+    """
+    codes = stimulus.sequences()["step"]
+    opening = (stimulus.FIRST_EDGE_NS - QUIET_MARGIN_NS) * NS
+    first = window_mean(time, vdiff, opening - STATIC_WINDOW_NS * NS, opening)
+    crossings = edges(time, clka, (clka.max() + clka.min()) / 2)
+    if not len(crossings) or time[-1] - crossings[-1] < STATIC_CHECK_NS * NS + STATIC_WINDOW_NS * NS:
+        raise MeasureError("the clock runs into the record's end, so no static level can be read")
+    end = time[-1]
+    last = window_mean(time, vdiff, end - STATIC_WINDOW_NS * NS, end)
+    earlier = window_mean(time, vdiff, end - (STATIC_CHECK_NS + STATIC_WINDOW_NS) * NS, end - STATIC_CHECK_NS * NS)
+    lsb = abs(last - first) / 1023
+    if lsb == 0:
+        raise MeasureError("the first and last codes give the same static output")
+    if abs(last - earlier) > STATIC_DRIFT_MAX_LSB * lsb:
+        raise MeasureError(f"the output still moves by {abs(last - earlier) / lsb:.3g} LSB at the record's end")
+    return {codes[0]: first, codes[-1]: last}
+
+
+def kick_error(time, vdiff, holds, lsb):
     """Worst output error 4 ns after an update that holds its code, in LSB.
 
-    The error is read against the level settled at the end of the same period
-    (8 to 9.5 ns after the update), so it is what the VLO kick leaves.
+    Each hold is (update instant, reference level). Against the held code's
+    static level the error is what the VLO kick leaves; against the level at
+    the end of the same period it is only the part that recovers within it.
     """
     if lsb <= 0:
         raise MeasureError("the LSB must be positive")
-    errors = [abs(float(np.interp(update + KICK_READ_NS * NS, time, vdiff)) - settled(time, vdiff, update))
-              for update in updates]
+    errors = [abs(float(np.interp(update + KICK_READ_NS * NS, time, vdiff)) - level) for update, level in holds]
     if not errors:
         raise MeasureError("no update to read the kick from")
     return max(errors) / lsb
+
+
+def period_offset(time, vdiff, holds, lsb):
+    """Worst offset of the end-of-period level from the held code's static level, in LSB."""
+    if lsb <= 0:
+        raise MeasureError("the LSB must be positive")
+    if not holds:
+        raise MeasureError("no update to read the offset from")
+    return max(abs(settled(time, vdiff, update) - level) for update, level in holds) / lsb
 
 
 def main_glitch(args):
