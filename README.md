@@ -3,8 +3,8 @@
 fagsteer_idac is a 10-bit, 100 MS/s segmented current-steering DAC hard macro on IHP SG13G2. It is the sine excitation source of a resolver and LVDT interface chip. The upper five bits drive 31 thermometer-coded unit cells of 64 uA, the lower five bits drive binary cells of 2 to 32 uA, and full scale is 2.046 mA into 250 ohm of kit rppd on each output, so the differential output is (2 x code - 1023) x 2 uA x 250 ohm. A test mode switches one cell at a time to the output so that a tester can read the static linearity from 37 settled levels.
 
 ```
-CLK --> clk buffer --+--> clock_shifter --> clock_tree (AVDD/AVSS) -------> CLKA to 36 latches
-                     +--> delay cells (stdcells) --> CLKD
+CLK --+--> clk buffer --> clock_shifter --> clock_tree (AVDD/AVSS) --> CLKA to 36 latches
+      +--> delay cells (stdcells) --> CLKD
 CODE[9:0], RST_N, TEST_EN, TEST_CLK (1.2 V)
         |
   idac_digital on CLKD: input register (falling edge), decoder, output register (rising edge)
@@ -34,7 +34,7 @@ Each cell is a sg13_hv PMOS source and cascode, a differential PMOS switch pair 
 | TEST_CLK | in | VDD | tester clock; each rising edge advances one step |
 | TEST_BUSY | out | VDD | high while the test sequence runs |
 | IREF | in | | 20 uA reference current, sunk by the user |
-| IOUTP, IOUTN | out | 0 to 0.6 V | differential current outputs |
+| IOUTP, IOUTN | out | 0 to 0.56 V | differential current outputs, 0.56 V at full scale with the rppd load at its high corner |
 
 CODE is sampled by the falling edge of CLKD, which is CLK delayed by two kit delay cells, so the sampling instant lies about 5 ns plus the CLK-to-CLKD delay after the rising edge of CLK that launched the code. A code takes effect at the output on the falling edge of CLKA after the next rising edge of CLKD.
 
@@ -89,7 +89,7 @@ Run the whole DAC converting the full-scale sine at typical, with all set-up, on
 bash tools/demo.sh
 ```
 
-It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. The run takes about an hour of one core.
+It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. It shows the simulated time every three minutes, and it fails when the simulation or its measurement fails. The sine at tt took 54 minutes of one core here, with seven other simulations sharing the machine's eight cores.
 
 Run the tests and the sign-off, with all set-up:
 
@@ -118,7 +118,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 7 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 164 s | none |
 
-The CPU times are ngspice's own analysis times from `rusage all` in the whole-DAC decks, and signoff's run times elsewhere, all from CI with up to eight runs sharing the machine's eight cores. Under that load a whole-DAC transient costs 2.5 (step) to 3.3 (sine) s of CPU for each simulated nanosecond, against the plan's 2 s, and the whole sign-off sums to about 335 CPU-minutes, against the plan's aim of 220 (`run_time` in `signoff/pending`). CI on a clean clone of commit 6a6a389 took 92.5 minutes of wall time and 332 minutes of CPU on eight cores, within the 100 minutes budgeted, so a 2-core machine would need close to three hours. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1. The step bench moved by 5 ps between trtol 1 and 7 (`doc/notes/whole_dac_run_time.md`). A sine at reltol 1e-4 has not been run to the end (`tolerance_check`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times are ngspice's own analysis times from `rusage all` in the whole-DAC decks, and signoff's run times elsewhere. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
 Three faults are planted from `tests/faults/`, each a patch that signoff applies to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. All three run in CI.
 
