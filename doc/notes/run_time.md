@@ -13,6 +13,6 @@ Under eight parallel runs a whole-DAC transient cost 2.5 (step) to 3.3 (sine) s 
 | sine at tt, reltol 1e-3 | `signoff sim signoff/idac.toml sine --corner tt --samples 0` on commit 6676f80 | 54.1 min | 3,238 s |
 | step at tt, before the static tail | `signoff sim signoff/idac.toml step --corner tt --samples 0` on commit 6676f80 | 3.5 min | 203 s |
 | step at tt, 80 ns static tail | the same on commit 4fa615d | 4.3 min | 251 s |
-| function at slow_cold | `signoff sim signoff/idac.toml function --corner slow_cold --samples 0` on commit 6676f80 | 12.5 min | |
+| function at slow_cold | `signoff sim signoff/idac.toml function --corner slow_cold --samples 0` on commit 6676f80 | 12.5 min | 739 s |
 
 Each of these ran with six to eight other simulations on the machine's eight cores. The sine costs 2.3 s of CPU for each simulated nanosecond at tt here.
