@@ -388,24 +388,31 @@ def square_clock(time, delay):
     return np.where((time > stimulus.FIRST_EDGE_NS + delay) & (phase < 5), 3.3, 1.0)
 
 
-def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0, clkab_lag=0.0):
-    """A whole-DAC record as the benches write it: CLKA trails CLK by 0.8 ns, CLKAB by clkab_lag more."""
+def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0, clkab_lag=0.0, sn_lead=0.0, columns=None):
+    """A whole-DAC record as the benches write it: CLKA trails CLK by 0.8 ns, CLKAB by clkab_lag more.
+
+    SN is the complement of SP and changes sn_lead ns before it.
+    """
     time = np.round(np.arange(0, stimulus.stop_ns(bench), 0.05), 6)
     clka = square_clock(time, 0.8)
     clkab = 4.3 - square_clock(time, 0.8 + clkab_lag)
     codes = stimulus.sequences()[bench]
     vdiff = np.full_like(time, (2 * codes[0] - 1023) * LSB)
     sp0 = np.zeros_like(time)
+    sn0 = np.full_like(time, 3.3)
     for index, code in enumerate(codes):
         opening = stimulus.opening_edge_ns(index)
         level = values[code] if values else (2 * code - 1023) * LSB
         vdiff[time >= opening + 0.8] = level
         sp0[time >= opening - 5 + enable_delay] = 3.3 if code >= 32 else 0.0
+        sn0[time >= opening - 5 + enable_delay - sn_lead] = 0.0 if code >= 32 else 3.3
     vbp = np.linspace(1.2, vbp_end, len(time))
     ones = np.ones_like(time)
-    names = ["time", "vdiff", "clka", "clkab", "vlo", "vbp", "itot", "psupply", "sp0", "sp15", "sp31", "avdd"]
-    write_table(path, names, [time * 1e-9, vdiff, clka, clkab, ones, vbp, 2.2e-3 * ones, 15e-3 * ones,
-                              sp0, sp0, sp0, 3.3 * ones])
+    found = {"time": time * 1e-9, "vdiff": vdiff, "clka": clka, "clkab": clkab, "vlo": ones, "vbp": vbp,
+             "itot": 2.2e-3 * ones, "psupply": 15e-3 * ones, "sp0": sp0, "sp15": sp0, "sp31": sp0,
+             "sn0": sn0, "sn15": sn0, "sn31": sn0, "avdd": 3.3 * ones}
+    names = columns or list(found)
+    write_table(path, names, [found[name] for name in names])
 
 
 def test_function_command_on_an_ideal_record(tmp_path, monkeypatch, capsys):
@@ -447,6 +454,25 @@ def test_hold_runs_from_the_later_closing_edge(tmp_path, monkeypatch, capsys, la
     out = capsys.readouterr().out
     assert float(out.split("hold_margin_ns = ")[1].split()[0]) == pytest.approx(1.2 - max(lag, 0), abs=0.02)
     assert float(out.split("setup_margin_ns = ")[1].split()[0]) == pytest.approx(3.8 + min(lag, 0), abs=0.02)
+
+
+@pytest.mark.parametrize("lead", [0.4, -0.4])
+def test_margins_read_the_earlier_and_the_later_latch_input(tmp_path, monkeypatch, capsys, lead):
+    # SN changing early takes from hold, and SN changing late takes from setup
+    whole_record(tmp_path / "function.txt", "function", sn_lead=lead)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("hold_margin_ns = ")[1].split()[0]) == pytest.approx(1.2 - max(lead, 0), abs=0.02)
+    assert float(out.split("setup_margin_ns = ")[1].split()[0]) == pytest.approx(3.8 + min(lead, 0), abs=0.02)
+
+
+def test_function_command_fails_without_sn(tmp_path, monkeypatch, capsys):
+    names = ["time", "vdiff", "clka", "clkab", "vlo", "vbp", "itot", "psupply", "sp0", "sp15", "sp31", "avdd"]
+    whole_record(tmp_path / "function.txt", "function", columns=names)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["function"]) == 1
+    assert "hold_margin_ns" not in capsys.readouterr().out
 
 
 def test_change_while_the_latch_is_open_fails_both_margins():

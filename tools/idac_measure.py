@@ -470,6 +470,10 @@ def corner_liberty(supply):
     return root / f"sg13g2_stdcell_{LIBERTY_BY_SUPPLY[key]}.lib"
 
 
+# Latch inputs of the first, a middle and the first binary slice
+LATCH_INPUTS = ("sp0", "sn0", "sp15", "sn15", "sp31", "sn31")
+
+
 def main_function(args):
     table, time = load_whole("function")
     vdiff, clka = column(table, "vdiff"), column(table, "clka")
@@ -486,7 +490,8 @@ def main_function(args):
     print_figure("code_error_lsb", max(abs(value), spread))
     print_figure("code_error_worst", where)
     level = float(np.median(column(table, "avdd"))) / 2
-    inputs = [column(table, name) for name in ("sp0", "sp15", "sp31")]
+    # Read both latch inputs, because a falling enable reaches SN before SP
+    inputs = [column(table, name) for name in LATCH_INPUTS]
     hold, setup, changes = latch_margins(time, clka, column(table, "clkab"), inputs, level)
     print_figure("latch_input_changes", changes)
     later, earlier = args.logic_extra_ns, 0.0
