@@ -14,7 +14,7 @@ C {iopin.sym} -200 240 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=VLO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MADP1
 l=0.4u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -24,10 +24,10 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=MA_dp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-T {write P stack: 2x the N width for even edges} 240 50 0 0 0.2 0.2 {}
+T {write P stack: data device 3u, clock device 0.5u, so CLKA couples little into the held output} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=MADP2
 l=0.4u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -46,10 +46,10 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=CLKAB}
+C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=MA_dn}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=VLO}
-T {write N stack: latch and driver 0.68 ns at slow_cold} 1080 50 0 0 0.2 0.2 {}
+T {write N stack on KG: 1u} 1080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=MADN1
 l=0.45u
 w=1u
@@ -64,7 +64,7 @@ C {lab_pin.sym} 1480 30 0 1 {name=l15 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=VLO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 260 0 0 {name=MAKP1
 l=0.4u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -74,17 +74,17 @@ C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=MA_kp}
 C {lab_pin.sym} 180 260 0 0 {name=l18 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 260 0 1 {name=l20 sig_type=std_logic lab=AVDD}
-T {keeper P and N: 0.5u, clocked off while writing} 240 310 0 0 0.2 0.2 {}
+T {keeper P 1u on KG, holds the high output through the CLKA edge; keeper N 0.5u} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 260 0 0 {name=MAKP2
 l=0.4u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 640 290 0 1 {name=l21 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 600 260 0 0 {name=l22 sig_type=std_logic lab=CLKAB}
+C {lab_pin.sym} 600 260 0 0 {name=l22 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 640 230 0 1 {name=l23 sig_type=std_logic lab=MA_kp}
 C {lab_pin.sym} 640 260 0 1 {name=l24 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 260 0 0 {name=MAKN2
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1480 290 0 1 {name=l31 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1480 260 0 1 {name=l32 sig_type=std_logic lab=VLO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 520 0 0 {name=MBDP1
 l=0.4u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -126,7 +126,7 @@ C {lab_pin.sym} 220 520 0 1 {name=l36 sig_type=std_logic lab=AVDD}
 T {QB half: same sizes as the Q half} 240 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 520 0 0 {name=MBDP2
 l=0.4u
-w=2u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -145,7 +145,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1060 490 0 1 {name=l41 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1020 520 0 0 {name=l42 sig_type=std_logic lab=CLKAB}
+C {lab_pin.sym} 1020 520 0 0 {name=l42 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 1060 550 0 1 {name=l43 sig_type=std_logic lab=MB_dn}
 C {lab_pin.sym} 1060 520 0 1 {name=l44 sig_type=std_logic lab=VLO}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 520 0 0 {name=MBDN1
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1480 550 0 1 {name=l47 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 1480 520 0 1 {name=l48 sig_type=std_logic lab=VLO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 780 0 0 {name=MBKP1
 l=0.4u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -174,14 +174,14 @@ C {lab_pin.sym} 220 750 0 1 {name=l51 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 780 0 1 {name=l52 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 780 0 0 {name=MBKP2
 l=0.4u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 640 810 0 1 {name=l53 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 600 780 0 0 {name=l54 sig_type=std_logic lab=CLKAB}
+C {lab_pin.sym} 600 780 0 0 {name=l54 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 640 750 0 1 {name=l55 sig_type=std_logic lab=MB_kp}
 C {lab_pin.sym} 640 780 0 1 {name=l56 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 780 0 0 {name=MBKN2
@@ -218,3 +218,29 @@ C {lab_pin.sym} 200 980 0 1 {name=l65 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 200 1040 0 1 {name=l66 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 200 1100 0 1 {name=l67 sig_type=std_logic lab=sub!}
 T {isolated p-well on VLO, sized to hold the block NMOS} 240 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1040 0 0 {name=MKP
+l=0.4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1070 0 1 {name=l68 sig_type=std_logic lab=KG}
+C {lab_pin.sym} 600 1040 0 0 {name=l69 sig_type=std_logic lab=CLKA}
+C {lab_pin.sym} 640 1010 0 1 {name=l70 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 640 1040 0 1 {name=l71 sig_type=std_logic lab=AVDD}
+T {local CLKA inverter: KG follows CLKA within one small gate, so the keeper P is on before the write P is off} 660 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1040 0 0 {name=MKN
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1010 0 1 {name=l72 sig_type=std_logic lab=KG}
+C {lab_pin.sym} 1020 1040 0 0 {name=l73 sig_type=std_logic lab=CLKA}
+C {lab_pin.sym} 1060 1070 0 1 {name=l74 sig_type=std_logic lab=VLO}
+C {lab_pin.sym} 1060 1040 0 1 {name=l75 sig_type=std_logic lab=VLO}
+T {KG inverter: P 1u and N 0.5u drive the 3u of gate on KG in about 50 ps} 1080 1090 0 0 0.2 0.2 {}

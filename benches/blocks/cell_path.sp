@@ -156,7 +156,7 @@ xlat34 avdd 0 clka clkab lq34 lqb34 avdd vlo cell_latch
 set num_threads=1
 option method=gear reltol=1e-4
 save v(avdd) v(vddl) v(vlo) v(vlo_drv) v(en) v(d) v(db) v(clk) v(clka) v(clkab) v(t) v(q)
-save v(gp) v(gn) v(src) v(sd) v(xsw.np) v(xsw.nn) v(outp)
+save v(gp) v(gn) v(src) v(sd) v(xsw.np) v(xsw.nn) v(outp) v(qb)
 save i(vsp) i(vsn) i(vslat) i(vsdrv) i(vslow)
 save @n.xsw.xmsp.nsg13_hv_pmos[vdss] @n.xcas.nsg13_hv_pmos[vdss] @n.xq1.nsg13_hv_pmos[vdss]
 save @n.xq1.nsg13_hv_pmos[vds]
@@ -386,6 +386,14 @@ let cascode_margin_switching_v = cas_worst
 echo "src_rise_mv = $&src_rise_mv"
 echo "src_dip_mv = $&src_dip_mv"
 echo "cascode_margin_switching_v = $&cascode_margin_switching_v"
+
+* latch outputs against AVDD and VLO
+* A latch output left floating while CLKA and CLKAB change is pushed past
+* AVDD or VLO by the clock edges, so both excursions are printed.
+let latch_over_avdd_mv = max(vecmax(v(q) - v(avdd)), vecmax(v(qb) - v(avdd))) * 1e3
+let latch_under_vlo_mv = max(vecmax(v(vlo) - v(q)), vecmax(v(vlo) - v(qb))) * 1e3
+echo "latch_over_avdd_mv = $&latch_over_avdd_mv"
+echo "latch_under_vlo_mv = $&latch_under_vlo_mv"
 
 * charge drawn from VLO by latch and driver, transparent half period of each update
 let q_switch = 0

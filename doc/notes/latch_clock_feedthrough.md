@@ -1,0 +1,35 @@
+# Cell latch: clock feedthrough into the held output
+
+cell_latch is a clocked-inverter latch between AVDD and VLO. Each output has a write stack (data device at the rail, clock device at the output) and a keeper stack (cross-coupled data device at the rail, clock device at the output). The latch is transparent while CLKA is low.
+
+## Failure
+
+In the step bench at fast_hot the high latch output rose to 3.79 V with AVDD at 3.60 V at every closing edge, and the low output fell 71 mV below VLO at every opening edge. The high output drives the transmission gates of cell_driver, whose NMOS gate sits at 0 V, so that device saw 3.79 V.
+
+The lift is not only the float between CLKA rising and CLKAB falling (about 190 ps). A record of one latch at fast_hot shows the output already 60 mV above AVDD while CLKA is at 1 V and both write PMOS are still fully on. The rising CLKA couples through the channel of the write clock PMOS (2u by 0.4u) into the output and into the node behind it, and the series write stack returns that current to AVDD through a few kohm. As the clock PMOS turns off, the output is left on its own until the keeper PMOS, gated by the late CLKAB, turns on.
+
+## Attempts
+
+Each attempt is the same latch in the cell bench at fast_hot. The bench was run once as `signoff sim benches/long.toml cell_path --corner fast_hot --samples 0 --out /tmp/runs/latch/cell_fast_hot_orig`, and its deck was then rerun with ngspice in that folder with the latch netlist edited and Q and QB written out (schematic). The charge columns are the latch's charge from VLO on a switching and on a holding update.
+
+| Latch | Q above AVDD (mV) | below VLO (mV) | latch switch fC | latch hold fC | switch minus hold fC | latch and driver delay (ns) |
+|---|---|---|---|---|---|---|
+| as before | 192.4 | 70.9 | 71.5 | 30.3 | 41.2 | 0.408 |
+| weak unclocked keepers added, 0.5u by 1u | 159.5 | 56.4 | 87.6 | 31.4 | 56.2 | 0.456 |
+| local CLKA inverter (KG) in place of CLKAB | 177.3 | 111.5 | 57.0 | 21.9 | 35.1 | 0.405 |
+| clock devices moved to the rails | 426.9 | 194.3 | 74.3 | 34.9 | 39.4 | 0.419 |
+| write PMOS 4u data, 1u clock | 158.8 | 77.4 | 71.2 | 30.4 | 40.8 | 0.438 |
+| KG, write PMOS 3u data, 1u clock, keeper PMOS 1u | 121.0 | 89.9 | 57.2 | 22.4 | 34.8 | 0.449 |
+| KG, write PMOS 3u data, 0.5u clock, keeper PMOS 1u (built) | 88.6 | 81.0 | 50.5 | 20.9 | 29.7 | 0.548 |
+
+The weak keeper that is never clocked off fights every write, which added 16 fC to each switching update and made the charge into VLO more data-dependent. It was not kept. Moving the clock devices to the rails leaves a floating node behind each clock device that shares its charge with the output.
+
+## Fix
+
+The latch as built has a local inverter from CLKA (MKP 1u, MKN 0.5u, between AVDD and VLO) whose output KG gates the write NMOS and the keeper PMOS in place of CLKAB. KG falls within about 50 ps of CLKA crossing mid-swing, so the keeper PMOS is on before the write clock PMOS turns off. The write clock PMOS is 0.5u and the data PMOS behind it 3u, so the clock couples less charge into the output and the data device returns it to AVDD through a lower resistance. The latch no longer uses CLKAB. The hold margin of the function bench is still taken from the later of CLKA and CLKAB, which is now later than the latch closes, so it reads low.
+
+The KG inverter draws the same charge from VLO on every update. The latch's switching charge in excess of its hold charge fell from 41.2 to 29.7 fC at fast_hot.
+
+## Open
+
+The high output still rises 89 mV above AVDD in the cell bench at fast_hot. The clock lines themselves overshoot AVDD by 43 to 48 mV in the step bench, and the toggle latch of clock_tree, the driver's internal nodes and the clock shifter leave the rails by more than the cell latch (see `hv_stress_max_v` in the step bench), so the hv rating rows are not met.
