@@ -30,6 +30,23 @@ The latch as built has a local inverter from CLKA (MKP 1u, MKN 0.5u, between AVD
 
 The KG inverter draws the same charge from VLO on every update. The latch's switching charge in excess of its hold charge fell from 41.2 to 29.7 fC at fast_hot.
 
+## Figures of the latch as built
+
+In the cell bench at slow_cold (`signoff sim benches/long.toml cell_path --corner slow_cold --samples 0 --out /tmp/runs/latch/cell_slow_cold_after`, schematic) the latch and driver take 0.554 ns against 1.2 ns, the outputs go 64 mV above AVDD and 91 mV below VLO, and the latch draws 45.5 fC on a switching update and 21.4 fC on a hold. The driver drew 59.2 fC on a switch and 69.5 fC on a hold there, so the cell as a whole is 15 % out against 38 % before.
+
+The step bench at fast_hot (`signoff sim signoff/idac.toml step --corner fast_hot --samples 0 --out /tmp/runs/latch/step_fast_hot_before` and `..._after`, schematic):
+
+| Figure | before | after |
+|---|---|---|
+| settle_ns | 6.061 | 5.828 |
+| vlo_kick_mv | 54.0 | 44.5 |
+| kick_error_lsb | 0.285 | 0.246 |
+| vlo_drift_mv | 6.32 | 4.57 |
+| lv_stress_max_v | 0.768 | 0.770 |
+| hv_stress_max_v | 4.185 | 4.212 |
+| hv_over_avdd_mv | 360 | 388 |
+| hv_under_avss_mv | 300 | 301 |
+
 ## Open
 
-The high output still rises 89 mV above AVDD in the cell bench at fast_hot. The clock lines themselves overshoot AVDD by 43 to 48 mV in the step bench, and the toggle latch of clock_tree, the driver's internal nodes and the clock shifter leave the rails by more than the cell latch (see `hv_stress_max_v` in the step bench), so the hv rating rows are not met.
+The high output still rises 89 mV above AVDD in the cell bench at fast_hot. The worst node above AVDD in the step bench rose from 360 to 388 mV. Before the change it was the node between the data and clock PMOS of a write stack (MB_dp), which floats while both are off and is lifted by CLKA. The node behind the narrower clock PMOS is the likely cause of the rise, which a rerun with each node printed must confirm. The clock lines themselves overshoot AVDD by 43 to 48 mV in the step bench, and the toggle latch of clock_tree, the driver's internal nodes and the clock shifter leave the rails by more than the cell latch (see `hv_stress_max_v` in the step bench), so the hv rating rows are not met.
