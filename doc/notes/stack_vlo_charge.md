@@ -28,5 +28,5 @@ The dummy gates dgp and dgn once lacked the 10 fF of wire that each real switch 
 
 The VLO period mean moved by 4.13, 4.85 and 1.42 mV over the sine record at tt, slow_cold and fast_hot (sine bench in CI, schematic) against 1 mV. Each attempt is judged first on `vlo_drift_mv` of the step bench, which was 3.56 mV at tt (`signoff sim signoff/idac.toml step --corner tt --samples 0`, schematic) and 6.32 mV at fast_hot (`--out /tmp/runs/latch/step_fast_hot_before`).
 
-1. The latch of `latch_clock_feedthrough.md` (KG inverter, narrow write clock PMOS) draws 29.7 fC more on a switch than on a hold at fast_hot in the cell bench, against 41.2 fC. The step bench at fast_hot gave 4.57 mV (`--out /tmp/runs/latch/step_fast_hot_after`), with settle_ns, kick_error_lsb and lv_stress_max_v no worse. The step bench at tt was started for it (`--out /tmp/runs/latch/step_tt_after`). The latch is kept. The sine has not been rerun with it, so the `vlo_settled` row stays open.
+1. The latch of `latch_clock_feedthrough.md` (KG inverter, narrow write clock PMOS) draws 29.7 fC more on a switch than on a hold at fast_hot in the cell bench, against 41.2 fC. The step bench at fast_hot gave 4.57 mV (`--out /tmp/runs/latch/step_fast_hot_after`), with settle_ns, kick_error_lsb and lv_stress_max_v no worse. At tt the step bench gave 2.41 mV against 3.56 mV, with settle_ns 5.78 (5.97 before), kick_error_lsb 0.286 (0.330) and lv_stress_max_v 0.606 V (0.609) (`--out /tmp/runs/latch/step_tt_after`). The latch is kept. The sine has not been rerun with it, so the `vlo_settled` row stays open.
 2. A separate follower for the latches from the same VLOB (a second low_rail on its own rail VLOL), so that only the drivers' matched charge reaches VLO, was prepared but not simulated.
