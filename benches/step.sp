@@ -11,6 +11,29 @@ option numdgt=10
 save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.xarray.vbp) v(avdds) v(avdd) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
 save v(avss) v(xdut.xcore.xanalog.xarray.xlow.fd) v(xdut.xcore.xanalog.xarray.xlow.cg) v(xdut.xcore.xanalog.xarray.vlob) v(xdut.xcore.xanalog.xarray.xbias.vlor)
 
+* Cell stacks over the record
+* Save VDS and Vdsat of every source quarter, cascode, switch and buffer, and
+* both switch gates of each cell, from which the measurement tells the ON side.
+* The 690 vectors make a table of about 28 MB at tt.
+set stack = ( )
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  foreach quarter 0 1 2 3
+    set stack = ( $stack @n.xdut.xcore.xanalog.xarray.xunary.xmq{$cell}_{$quarter}.nsg13_hv_pmos[vds] @n.xdut.xcore.xanalog.xarray.xunary.xmq{$cell}_{$quarter}.nsg13_hv_pmos[vdss] )
+  end
+  set stack = ( $stack @n.xdut.xcore.xanalog.xarray.xunary.xmc{$cell}.nsg13_hv_pmos[vds] @n.xdut.xcore.xanalog.xarray.xunary.xmc{$cell}.nsg13_hv_pmos[vdss] )
+end
+foreach cell 0 1 2 3 4
+  set stack = ( $stack @n.xdut.xcore.xanalog.xarray.xbinary.xms{$cell}.nsg13_hv_pmos[vds] @n.xdut.xcore.xanalog.xarray.xbinary.xms{$cell}.nsg13_hv_pmos[vdss] )
+  set stack = ( $stack @n.xdut.xcore.xanalog.xarray.xbinary.xmc{$cell}.nsg13_hv_pmos[vds] @n.xdut.xcore.xanalog.xarray.xbinary.xmc{$cell}.nsg13_hv_pmos[vdss] )
+end
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35
+  set stack = ( $stack v(xdut.xcore.xanalog.gp{$cell}) v(xdut.xcore.xanalog.gn{$cell}) )
+  foreach device xmsp xmsn xmbp xmbn
+    set stack = ( $stack @n.xdut.xcore.xanalog.xarray.xsw{$cell}.{$device}.nsg13_hv_pmos[vds] @n.xdut.xcore.xanalog.xarray.xsw{$cell}.{$device}.nsg13_hv_pmos[vdss] )
+  end
+end
+save $stack
+
 * Run and keep what the measurement reads
 * XSPICE cuts trtol from 7 to 1 for the whole circuit once d_cosim is in it,
 * which doubles the Newton iterations and moves no figure of the step bench
@@ -25,6 +48,9 @@ let vbp = v(xdut.xcore.xanalog.xarray.vbp)
 let itot = i(vsensep) + i(vsensen)
 let psupply = -v(avdds) * i(vavdd) - v(vdds) * i(vvdd)
 wrdata step.txt vdiff clka vlo vbp itot psupply avdd
+
+* Write the cell stacks
+wrdata stack.txt $stack
 
 * Report the worst terminal voltages of the thin-oxide devices on AVDD
 * MF and MC share VLO in the low rail, and the replica follower MFR in the

@@ -328,6 +328,103 @@ def test_stack_margins_refuse_a_device_in_reverse(tmp_path):
         m.stack_margins(m.read_table(tmp_path / "stack.txt"))
 
 
+# Stack over a whole-DAC record
+
+RECORD_SWITCH_NS = 50.0
+
+
+def stack_record(path, dips=None, skip=()):
+    """A stack record of 0 to 100 ns: every cell on IOUTN, then on IOUTP from 50 ns.
+
+    Every device keeps 0.3 V beyond a Vdsat of 0.25 V. dips maps (kind, cell,
+    side) to (margin, start ns, stop ns), a lower margin over that window.
+    Columns whose names contain a string in skip are left out.
+    """
+    dips = dips or {}
+    time = np.linspace(0, 100, 401)
+    prefix = "@n.xdut.xcore.xanalog.xarray."
+    names, columns = ["time"], [time * 1e-9]
+
+    def device(path, kind, cell, side=None):
+        margin = np.full_like(time, 0.3)
+        if (kind, cell, side) in dips:
+            low, start, stop = dips[(kind, cell, side)]
+            margin[(time >= start) & (time <= stop)] = low
+        names.extend([f"{prefix}{path}.nsg13_hv_pmos[vds]", f"{prefix}{path}.nsg13_hv_pmos[vdss]"])
+        columns.extend([0.25 + margin, np.full_like(time, 0.25)])
+
+    for cell in range(31):
+        for quarter in range(4):
+            device(f"xunary.xmq{cell}_{quarter}", "source", cell)
+        device(f"xunary.xmc{cell}", "cascode", cell)
+    for bit in range(5):
+        device(f"xbinary.xms{bit}", "source", 31 + bit)
+        device(f"xbinary.xmc{bit}", "cascode", 31 + bit)
+    steered = time >= RECORD_SWITCH_NS
+    for cell in range(36):
+        names.extend([f"v(xdut.xcore.xanalog.gp{cell})", f"v(xdut.xcore.xanalog.gn{cell})"])
+        columns.extend([np.where(steered, 1.0, 3.3), np.where(steered, 3.3, 1.0)])
+        for side in "pn":
+            device(f"xsw{cell}.xms{side}", "switch", cell, side)
+            device(f"xsw{cell}.xmb{side}", "buffer", cell, side)
+    keep = [index for index, name in enumerate(names) if not any(text in name for text in skip)]
+    write_table(path / "stack.txt", [names[i] for i in keep], [columns[i] for i in keep])
+
+
+def read_stack_record(path):
+    return m.stack_over_record(m.read_table(path / "stack.txt"))
+
+
+def test_stack_record_of_a_known_dip(tmp_path):
+    stack_record(tmp_path, {("cascode", 5, None): (0.07, 60, 62)})
+    margins = read_stack_record(tmp_path)
+    assert margins["cascode"] == pytest.approx((0.07, 5, 60e-9))
+    assert margins["source"][0] == pytest.approx(0.3)
+    assert margins["switch"][0] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("kind", ["switch", "buffer"])
+@pytest.mark.parametrize("side, start, counted", [("p", 60, True), ("p", 20, False), ("n", 20, True), ("n", 60, False)])
+def test_stack_record_counts_a_switch_side_only_while_on(tmp_path, kind, side, start, counted):
+    # IOUTN is steered until 50 ns and IOUTP after, so a dip of the OFF side is no margin
+    stack_record(tmp_path, {(kind, 9, side): (-0.4, start, start + 1)})
+    margin, cell, when = read_stack_record(tmp_path)[kind]
+    if counted:
+        assert (margin, cell, when) == pytest.approx((-0.4, 9, start * 1e-9))
+    else:
+        assert margin == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.15), (0.15, 0.08)])
+def test_stack_record_finds_the_worst_cell_in_either_order(tmp_path, first, second):
+    stack_record(tmp_path, {("cascode", 2, None): (first, 30, 31), ("cascode", 30, None): (second, 70, 71)})
+    margin, cell, when = read_stack_record(tmp_path)["cascode"]
+    assert margin == pytest.approx(0.08)
+    assert (cell, when) == ((2, 30e-9) if first < second else (30, 70e-9))
+
+
+def test_stack_record_reads_a_binary_cell_as_its_own_cell(tmp_path):
+    stack_record(tmp_path, {("source", 33, None): (0.05, 10, 12), ("buffer", 34, "n"): (0.06, 10, 12)})
+    margins = read_stack_record(tmp_path)
+    assert margins["source"][:2] == pytest.approx((0.05, 33))
+    assert margins["buffer"][:2] == pytest.approx((0.06, 34))
+
+
+@pytest.mark.parametrize("skip", ["xsw12.xmbn", "xunary.xmq4_2", "xdut.xcore.xanalog.gn7", "xmc3.nsg13_hv_pmos[vdss]"])
+def test_stack_record_refuses_a_missing_column(tmp_path, skip):
+    stack_record(tmp_path, skip=(skip,))
+    with pytest.raises(m.MeasureError):
+        read_stack_record(tmp_path)
+
+
+def test_stack_record_refuses_a_vdsat_that_is_not_positive(tmp_path):
+    stack_record(tmp_path)
+    table = m.read_table(tmp_path / "stack.txt")
+    table["@n.xdut.xcore.xanalog.xarray.xsw3.xmsp.nsg13_hv_pmos[vdss]"][300] = -0.1
+    with pytest.raises(m.MeasureError):
+        m.stack_over_record(table)
+
+
 def test_dnl_command_prints_the_least_stack_margin(tmp_path, monkeypatch, capsys):
     values = ideal_values()
     codes = dnl_codes()
@@ -572,12 +669,24 @@ def test_step_command_on_a_first_order_step(tmp_path, monkeypatch, capsys):
     step = np.where(time > opening, 1 - np.exp(-(time - opening) / 0.5e-9), 0)
     table["vdiff"] = -1023 * LSB + 2046 * LSB * step
     write_table(tmp_path / "step.txt", list(table), list(table.values()))
+    stack_record(tmp_path, {("switch", 4, "n"): (0.09, 20, 21), ("cascode", 17, None): (0.06, 80, 81)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["step"]) == 0
     out = capsys.readouterr().out
+    assert "stack_margin_min_v = 0.06\n" in out
+    assert "stack_margin_cell = 17\n" in out
+    assert "stack_margin_ns = 80\n" in out
+    assert "switch_margin_v = 0.09\n" in out
     # From leaving the 0.5 LSB band to entering it for good: tau ln(2046)
     assert float(out.split("settle_ns = ")[1].split()[0]) == pytest.approx(0.5 * math.log(2046), rel=0.01)
     assert float(out.split("latency_ns = ")[1].split()[0]) == pytest.approx(0.8 + 0.5 * math.log(2), abs=0.02)
+
+
+def test_step_command_fails_without_the_stack(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "step.txt", "step")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["step"]) == 1
+    assert "stack_margin_min_v" not in capsys.readouterr().out
 
 
 def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, capsys):

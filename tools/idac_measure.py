@@ -565,6 +565,18 @@ def main_step(args):
     updates = update_times(time, column(table, "clka"), "step")
     holds = [updates[index] for index in HOLD_UPDATES]
     print_figure("kick_error_lsb", kick_error(time, vdiff, holds, abs(after - before) / 1023))
+    print_figure("vlo_peak_v", float(np.max(vlo[time >= update])))
+
+    # Cell stacks over the record
+    margins = stack_over_record(read_table(_folder() / "stack.txt"))
+    least, cell, when = min(margins.values())
+    kind = next(kind for kind in RECORD_DEVICES if margins[kind] == (least, cell, when))
+    print(f"stack margin: least at the {kind} of cell {cell}, {when / NS:.3f} ns")
+    print_figure("stack_margin_min_v", least)
+    print_figure("stack_margin_cell", cell)
+    print_figure("stack_margin_ns", when / NS)
+    for kind in RECORD_DEVICES:
+        print_figure(f"{kind}_margin_v", margins[kind][0])
 
 
 # Updates of the step bench that hold their code, the first after reset left out
@@ -662,6 +674,71 @@ def stack_margins(table):
             result["source_vds"] = min(drains.values())
     headroom = [(avdd - column(table, f"v(xdut.src{cell})")[0], cell) for cell in range(UNARY + BINARY)]
     result["src_headroom"] = min(headroom)
+    return result
+
+
+# Cell stacks in a whole-DAC record, both sides of every switch pair
+RECORD_PREFIX = "@n.xdut.xcore.xanalog.xarray."
+RECORD_DEVICES = {
+    "source": STACK_DEVICES["source"],
+    "cascode": STACK_DEVICES["cascode"],
+    "switch": [r"xsw(\d+)\.xms([pn])\."],
+    "buffer": [r"xsw(\d+)\.xmb([pn])\."],
+}
+RECORD_COUNTS = {"source": 4 * UNARY + BINARY, "cascode": UNARY + BINARY,
+                 "switch": 2 * (UNARY + BINARY), "buffer": 2 * (UNARY + BINARY)}
+
+
+def _record_device(name, kind):
+    """(cell, side) of a device column in a whole-DAC record, side None for a source or cascode."""
+    for index, pattern in enumerate(RECORD_DEVICES[kind]):
+        found = re.search("^" + re.escape(RECORD_PREFIX) + pattern + r"nsg13_hv_pmos\[vds\]$", name)
+        if found:
+            side = found.group(2) if found.re.groups == 2 else None
+            return int(found.group(1)) + (UNARY if index else 0), side
+    return None
+
+
+def switch_gate(cell, side):
+    return f"v(xdut.xcore.xanalog.g{side}{cell})"
+
+
+def stack_over_record(table):
+    """Least margin beyond Vdsat of each device kind over a whole-DAC record.
+
+    Returns {kind: (margin in V, cell, time in s)}. Sources and cascodes carry
+    their cell's current throughout. A switch or buffer counts only while its
+    side is ON, that is while its switch gate is at or below the other one.
+    """
+    time = column(table, "time")
+    check_time(time)
+    result = {}
+    for kind in RECORD_DEVICES:
+        found, least = 0, None
+        for name in table:
+            device = _record_device(name, kind)
+            if device is None:
+                continue
+            found += 1
+            cell, side = device
+            vds = table[name]
+            vdss = column(table, name[:-len("[vds]")] + "[vdss]")
+            on = np.ones(len(time), dtype=bool)
+            if side is not None:
+                other = "n" if side == "p" else "p"
+                on = column(table, switch_gate(cell, side)) <= column(table, switch_gate(cell, other))
+            if not np.any(on):
+                continue
+            if np.any(vdss[on] <= 0):
+                raise MeasureError(f"{name} reads a Vdsat of {np.min(vdss[on]):g} V while ON")
+            margin = np.where(on, vds - vdss, np.inf)
+            index = int(np.argmin(margin))
+            candidate = (float(margin[index]), cell, float(time[index]))
+            if least is None or candidate < least:
+                least = candidate
+        if found != RECORD_COUNTS[kind]:
+            raise MeasureError(f"{found} {kind} devices in the record, not {RECORD_COUNTS[kind]}")
+        result[kind] = least
     return result
 
 
