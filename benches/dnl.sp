@@ -12,13 +12,16 @@ iref IREF AVSS 20u
 rref IREF AVSS 100meg
 
 * Clocked load on VLO
-* The latches, drivers and clock tree return their gate charge into VLO at
-* every update. Its mean over a clock period is modelled by a DC current from
-* AVDD. 280 uA puts VLO at code 1023 on 1.031 V at tt, the mean over the last
-* settled clock period of the whole-DAC step bench at code 1023, against
-* 0.995 V without it. The gate swing from VLO to AVDD is 2.2 to 2.3 V at every
-* corner, so the charge and the current stay the same.
-ivlo AVDD VLO 280u
+* The latches and drivers return their gate charge into VLO at every update,
+* and each update kicks VLO above its clocked mean. A DC current from AVDD
+* lifts VLO at code 1023 to its peak over the step bench's record at the same
+* corner, so that every device is read where the clocked circuit leaves the
+* cascode least margin. The step bench's vlo_peak_v on the schematic is 1.072,
+* 0.750 and 1.445 V at tt, slow_cold and fast_hot (doc/notes/stack_clocked_vlo.md),
+* which these currents reach within 1 mV. The corners differ in AVDD, which
+* picks the current.
+.param vlo_load = {vdd < 3.15 ? 1150u : vdd > 3.45 ? 1000u : 1170u}
+ivlo AVDD VLO {vlo_load}
 
 * Code path
 * Step 2k reads code 32k and step 2k + 1 reads code 32k + 31. From 32k to
