@@ -187,10 +187,10 @@ C {lab_pin.sym} 1380 750 0 1 {name=l_MX_G sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1420 720 0 0 {name=l_MX_S sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1420 750 0 0 {name=l_MX_B sig_type=std_logic lab=TX}
 T {TX near the cell source drain} 1440 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 750 0 0 {name=RT w=1u l=55u model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 750 0 0 {name=RT w=1u l=64u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 720 0 1 {name=l_RT_P sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1680 780 0 1 {name=l_RT_M sig_type=std_logic lab=T}
-T {14.6 kohm: centres SRC between cascode and switch margins at slow_cold} 1720 790 0 0 0.2 0.2 {}
+T {16.9 kohm: SRC low enough for the cascode at peak VLO, the buffer takes the drop} 1720 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 750 0 0 {name=MSW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 780 0 0 {name=l_MSW_D sig_type=std_logic lab=VLOR}
 C {lab_pin.sym} 1940 750 0 1 {name=l_MSW_G sig_type=std_logic lab=VLOR}
