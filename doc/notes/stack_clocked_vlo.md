@@ -13,7 +13,9 @@ Every cell stacks its source, cascode, ON switch and ON buffer between AVDD and 
 
 ## Clocked VLO
 
-The latches, drivers and clock tree return their gate charge into VLO at every update, so VLO runs above its idle level while the DAC is clocked. The dnl bench models the mean of that charge with a DC current of 280 uA from AVDD into VLO. The figure comes from the whole-DAC step bench at tt (`signoff sim signoff/idac.toml step --corner tt`, schematic, decks before this change), whose VLO averaged 1.0314 V over the last settled clock period at code 1023. The dnl bench without the current put VLO at 0.9946 V at code 1023 (`/tmp/runs/dcbench/base_dnl_tt`), and a sweep of the current in a hand deck derived from `benches/dnl.sp` at tt gave 1.0230 V at 200 uA and 1.0334 V at 300 uA. The gate swing from VLO to AVDD is 2.2 to 2.3 V at every corner, so the same current serves all three. At slow_cold it puts VLO at 0.706 V. Note that the clocked level is above idle, so it takes margin from the cascode and gives it to the switch.
+Superseded: the dnl bench now lifts VLO to its peak in the step bench at each corner, and the figures of this note with 280 uA are replaced by those in `doc/notes/stack_clocked_margin.md`.
+
+The latches, drivers and clock tree return their gate charge into VLO at every update, so VLO runs above its idle level while the DAC is clocked. The dnl bench modelled the mean of that charge with a DC current of 280 uA from AVDD into VLO. The figure comes from the whole-DAC step bench at tt (`signoff sim signoff/idac.toml step --corner tt`, schematic, decks before this change), whose VLO averaged 1.0314 V over the last settled clock period at code 1023. The dnl bench without the current put VLO at 0.9946 V at code 1023 (`/tmp/runs/dcbench/base_dnl_tt`), and a sweep of the current in a hand deck derived from `benches/dnl.sp` at tt gave 1.0230 V at 200 uA and 1.0334 V at 300 uA. The gate swing from VLO to AVDD is 2.2 to 2.3 V at every corner, so the same current serves all three. At slow_cold it puts VLO at 0.706 V. Note that the clocked level is above idle, so it takes margin from the cascode and gives it to the switch.
 
 ## Failure
 

@@ -1,0 +1,65 @@
+# Cell stack in the clocked circuit
+
+Every device of the cell stack must keep 0.1 V beyond Vdsat while the DAC is clocked, not only at DC. The step bench therefore reads the stack over its whole record, and the dnl bench reads it at DC with VLO lifted to its clocked peak.
+
+## Step bench
+
+`benches/step.sp` saves VDS and Vdsat of every source quarter, cascode, switch and buffer, and both switch gates of each cell. `idac_measure.py step` takes the least VDS minus Vdsat over the record. The sources and cascodes always count. A switch or buffer counts only while its side is ON, that is while its switch gate is at or below the other gate of the pair, so the side that a cell is steered away from never counts.
+
+| Figure | Meaning |
+|---|---|
+| stack_margin_min_v | least margin of any ON device over the record, held by the project row `stack_margin_clocked` (at least 0.1 V) |
+| stack_margin_cell | its cell (unary 0 to 30, then binary 0 to 4 as 31 to 35) |
+| stack_margin_ns | when it occurs |
+| source_margin_v, cascode_margin_v, switch_margin_v, buffer_margin_v | least margin of each kind |
+| vlo_peak_v | highest VLO from the full-scale step to the end of the record |
+
+The 690 extra vectors write a 28 MB table at tt. The run at tt took 229 s of CPU against 209 s for the same deck without them, earlier on the same shared machine, and no figure of the bench moved.
+
+## Figures before the repair
+
+From `signoff sim signoff/idac.toml step --corner CORNER --samples 0` on the schematic, RT at 55 um, run folders `/tmp/runs/stack/step_tt_probe`, `step_sc_probe` and `step_fh_probe`:
+
+| Corner | vlo_peak_v | stack_margin_min_v | source | cascode | switch | buffer |
+|---|---|---|---|---|---|---|
+| tt | 1.072 | -0.048 (switch, cell 31, 81.30 ns) | 0.199 | 0.095 (81.91 ns) | -0.048 | 0.511 |
+| slow_cold | 0.750 | 0.044 (switch, cell 31, 81.61 ns) | 0.238 | 0.063 (82.29 ns) | 0.044 | 0.284 |
+| fast_hot | 1.445 | -0.126 (switch, cell 31, 81.17 ns) | 0.141 | 0.065 (81.88 ns) | -0.126 | 0.757 |
+
+The cascodes reach their least margin at the full-scale step (the update at about 80.8 ns), all 31 unary cells alike. Cell 0's cascode keeps 0.172, 0.130 and 0.144 V just before the step at tt, slow_cold and fast_hot, and 0.140, 0.101 and 0.114 V at the updates that hold code 1023.
+
+The least figure at every corner is the switch of binary cell 0 on the side that is being turned off, in the last picoseconds before its gates cross. The falling gate of the other side pulls that cell's SRC node down (the R30 mechanism), and at 2 uA the node cannot follow, so the switch that still carries the current drops to 0.06 V of VDS against a Vdsat of 0.10 V at tt. This is a fault of the binary switch pair, which is the unary pair at 1/32 of the current, and not of the cascode. Scaling each binary switch pair and buffer to its current removes it.
+
+## DC bench at the clocked peak
+
+The dnl bench lifts VLO with a DC current from AVDD to the step bench's `vlo_peak_v` at the same corner. The current was found by running the dnl bench at tt with 280, 600, 1000, 1170 and 1500 uA (VLO at code 1023 of 1.0188, 1.0429, 1.0646, 1.0723 and 1.0855 V), at slow_cold with 1000 and 1150 uA (0.7441 and 0.7503 V) and at fast_hot with 1000 uA (1.4454 V), `signoff sim signoff/idac.toml dnl --corner CORNER --samples 0`, schematic, RT at 55 um, run folders `/tmp/runs/stack/cal_*`. The deck uses 1170, 1150 and 1000 uA at tt, slow_cold and fast_hot, and picks them by AVDD.
+
+Note that the DC figure at the peak still reads above the step bench's least cascode margin (0.122 against 0.095 V at tt, 0.086 against 0.063 V at slow_cold, 0.093 against 0.065 V at fast_hot), because SRC moves during the full-scale transition as well. The step row therefore binds the cascode without mismatch, and the dnl row binds it with mismatch.
+
+With the CI seeds (`signoff sim signoff/idac.toml dnl --corner CORNER --samples 10`, schematic, RT at 55 um, `/tmp/runs/stack/dnl_peak_sc_s10` and `/tmp/runs/stack/dnl_peak_fh_s10`):
+
+| Corner | vlo_v | stack_margin_min_v | samples below 0.1 V | buffer_margin_v | source_vds_v | carry_max_lsb | full_scale_ma |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0.707 to 0.840 | 0.026 to 0.096 | 10 | 0.250 to 0.417 | 0.504 to 0.583 | 0.111 to 0.309 | 2.029 to 2.049 |
+| fast_hot | 1.375 to 1.558 | 0.001 to 0.120 | 8 | 0.703 to 0.929 | 0.519 to 0.587 | 0.082 to 0.243 | 2.031 to 2.047 |
+
+The nominal run at tt (`/tmp/runs/stack/dnl_peak_tt`) gave a least margin of 0.122 V, a cascode, with VLO at 1.0723 V. These figures supersede the 280 uA figures in `doc/notes/stack_clocked_vlo.md`, which read VLO 11 to 12 mV below its clocked mean and without the kick.
+
+## Finding the margin for the cascode
+
+The cascode's VDS is its source node, one cascode source-gate voltage above VBC, minus SRC, one switch source-gate voltage above VLO. VBC cannot rise, because the unit source VDS falls to 0.504 V with the seeds at slow_cold against its 0.5 V floor. VLO can fall, because the VBUF replica carries every buffer source down with it. The switch keeps its margin and the buffer gives up the same amount, and the buffer has 0.25 V at slow_cold and 0.70 V at fast_hot.
+
+### Attempt 1: RT from 55 to 64 um (kept)
+
+A longer RT drops the VLOB replica node T by about 80 mV more at slow_cold, and VLO, SRC and VBUF follow. Runs as above with `--samples 10` (`/tmp/runs/stack/a1_dnl_sc_s10`, `/tmp/runs/stack/a1_dnl_fh_s10`) and the step at slow_cold (`/tmp/runs/stack/a1_step_sc`), schematic:
+
+| Corner | vlo_v, nominal | cascode, nominal | stack_margin_min_v, seeds | samples below 0.1 V | buffer_margin_v | carry_max_lsb | full_scale_ma |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0.750 to 0.710 | 0.086 to 0.126 | 0.077 to 0.128 | 1 (sample 10) | 0.236 to 0.371 | 0.111 to 0.308 | 2.029 to 2.049 |
+| fast_hot | 1.445 to 1.383 | 0.093 to 0.155 | 0.061 to 0.176 | 1 (sample 10) | 0.644 to 0.870 | 0.082 to 0.241 | 2.031 to 2.047 |
+
+The step bench at slow_cold gave a cascode margin of 0.099 V (0.063 before), vlo_peak_v 0.711 V, a buffer margin of 0.254 V, settle_ns 5.89 ns (5.91 before) and kick_error_lsb 0.350 (0.351 before). The binary-0 switch at its crossing fell from 0.044 to 0.021 V.
+
+VLO fell by only 40 mV at slow_cold against 63 mV at fast_hot. An operating point of the dnl deck at code 1023 shows why: VLOB sits at 0.134 V (0.177 V before), where the 32 uA sink MLN keeps 14 mV beyond its Vdsat of 0.120 V, and TX rose by 15 mV because MX carries the current that RT gives up. VLOB is now the floor at slow_cold, so RT cannot lower VLO further there. The follower MF keeps 0.189 V of VDS against 0.123 V of Vdsat at the bench's peak current.
+
+In sample 10, the worst at both corners, VLO sits 113 mV above nominal at fast_hot while VBC sits only about 39 mV higher, so the cascode margin is lost to the spread of the VLOB replica chain and not to a single cell. Reducing that spread is the remaining lever.
