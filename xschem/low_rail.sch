@@ -9,12 +9,12 @@ C {iopin.sym} -400 0 0 1 {name=p1 lab=VLOB}
 C {iopin.sym} -400 40 0 1 {name=p2 lab=VLO}
 C {iopin.sym} -400 80 0 1 {name=p3 lab=AVDD}
 C {iopin.sym} -400 120 0 1 {name=p4 lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MF l=0.15u w=680u ng=68 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MF l=0.15u w=1360u ng=136 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_MF_D sig_type=std_logic lab=FD}
 C {lab_pin.sym} -20 0 0 1 {name=l_MF_G sig_type=std_logic lab=VLOB}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MF_S sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 20 0 0 0 {name=l_MF_B sig_type=std_logic lab=VLO}
-T {lv follower: an hv follower would need VLOB below AVSS at slow_cold; 680u keeps VLO at slow_cold with its drain at FD} 40 50 0 0 0.2 0.2 {}
+T {lv follower: an hv follower would need VLOB below AVSS at slow_cold; 1360u runs below the replica density, so VLO sits about 30 mV under VLOR for the cascode at peak VLO} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MC l=0.15u w=1600u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 280 0 0 {name=l_MC_D sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -20 250 0 1 {name=l_MC_G sig_type=std_logic lab=CG}

@@ -63,3 +63,18 @@ The step bench at slow_cold gave a cascode margin of 0.099 V (0.063 before), vlo
 VLO fell by only 40 mV at slow_cold against 63 mV at fast_hot. An operating point of the dnl deck at code 1023 shows why: VLOB sits at 0.134 V (0.177 V before), where the 32 uA sink MLN keeps 14 mV beyond its Vdsat of 0.120 V, and TX rose by 15 mV because MX carries the current that RT gives up. VLOB is now the floor at slow_cold, so RT cannot lower VLO further there. The follower MF keeps 0.189 V of VDS against 0.123 V of Vdsat at the bench's peak current.
 
 In sample 10, the worst at both corners, VLO sits 113 mV above nominal at fast_hot while VBC sits only about 39 mV higher, so the cascode margin is lost to the spread of the VLOB replica chain and not to a single cell. Reducing that spread is the remaining lever.
+
+### Attempt 2: follower MF from 680 to 1360 um (kept)
+
+A wider follower runs at a lower current density than its replica MFR, so VLO sits below VLOR by the difference in source-gate voltage, while VLOB, VBUF and the buffer sources stay where they were. The switch gives up the margin that the cascode gains, and the switch has 0.25 V or more. VLOB does not move, so the slow_cold floor of attempt 1 does not apply. Runs as above, with RT at 64 um (`/tmp/runs/stack/a2_dnl_sc_s10`, `/tmp/runs/stack/a2_dnl_fh_s10`, `/tmp/runs/stack/a2_step_sc`), schematic, with the dnl bench's currents still those found for the circuit before attempt 1:
+
+| Corner | vlo_v, nominal | cascode, nominal | stack_margin_min_v, seeds | samples below 0.1 V | switch_margin_v | buffer_margin_v | carry_max_lsb | full_scale_ma |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.678 | 0.156 | 0.108 to 0.159 | 0 | 0.247 to 0.306 | 0.236 to 0.371 | 0.111 to 0.308 | 2.029 to 2.049 |
+| fast_hot | 1.339 | 0.195 | 0.100 to 0.176 | 0 | 0.150 to 0.229 | 0.644 to 0.869 | 0.083 to 0.240 | 2.031 to 2.047 |
+
+At fast_hot the least figure of most samples is now the source (0.110 to 0.176 V), and the least cascode is 0.100 V in sample 10.
+
+The step bench at slow_cold gave a cascode margin of 0.119 V, vlo_peak_v 0.688 V, a buffer margin of 0.254 V, settle_ns 5.89 ns, kick_error_lsb 0.356 (0.350 in attempt 1) and vlo_drift_mv 1.33 mV (2.57 mV in attempt 1). The binary-0 switch at its crossing fell to -0.008 V, which is the R30 fault described above.
+
+Note that the step's vlo_peak_v at slow_cold (0.688 V) is now 10 mV above the level at which the dnl bench's current holds VLO (0.678 V), so the dnl currents must be found again from the step bench at every corner for the circuit of attempt 2.
