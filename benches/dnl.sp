@@ -16,11 +16,11 @@ rref IREF AVSS 100meg
 * and each update kicks VLO above its clocked mean. A DC current from AVDD
 * lifts VLO at code 1023 to its peak over the step bench's record at the same
 * corner, so that every device is read where the clocked circuit leaves the
-* cascode least margin. The step bench's vlo_peak_v on the schematic is 1.072,
-* 0.750 and 1.445 V at tt, slow_cold and fast_hot (doc/notes/stack_clocked_vlo.md),
-* which these currents reach within 1 mV. The corners differ in AVDD, which
+* cascode least margin. The step bench's vlo_peak_v on the schematic is 0.986,
+* 0.688 and 1.352 V at tt, slow_cold and fast_hot (doc/notes/stack_clocked_margin.md),
+* which these currents reach within 1.5 mV. The corners differ in AVDD, which
 * picks the current.
-.param vlo_load = {vdd < 3.15 ? 1150u : vdd > 3.45 ? 1000u : 1170u}
+.param vlo_load = {vdd < 3.15 ? 1490u : vdd > 3.45 ? 1300u : 1600u}
 ivlo AVDD VLO {vlo_load}
 
 * Code path
