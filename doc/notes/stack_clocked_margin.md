@@ -32,7 +32,7 @@ The least figure at every corner is the switch of binary cell 0 on the side that
 
 ## DC bench at the clocked peak
 
-The dnl bench lifts VLO with a DC current from AVDD to the step bench's `vlo_peak_v` at the same corner. The current was found by running the dnl bench at tt with 280, 600, 1000, 1170 and 1500 uA (VLO at code 1023 of 1.0188, 1.0429, 1.0646, 1.0723 and 1.0855 V), at slow_cold with 1000 and 1150 uA (0.7441 and 0.7503 V) and at fast_hot with 1000 uA (1.4454 V), `signoff sim signoff/idac.toml dnl --corner CORNER --samples 0`, schematic, RT at 55 um, run folders `/tmp/runs/stack/cal_*`. The deck uses 1170, 1150 and 1000 uA at tt, slow_cold and fast_hot, and picks them by AVDD.
+The dnl bench lifts VLO with a DC current from AVDD to the step bench's `vlo_peak_v` at the same corner. The current was found by running the dnl bench at tt with 280, 600, 1000, 1170 and 1500 uA (VLO at code 1023 of 1.0188, 1.0429, 1.0646, 1.0723 and 1.0855 V), at slow_cold with 1000 and 1150 uA (0.7441 and 0.7503 V) and at fast_hot with 1000 uA (1.4454 V), `signoff sim signoff/idac.toml dnl --corner CORNER --samples 0`, schematic, RT at 55 um, run folders `/tmp/runs/stack/cal_*`. The deck used 1170, 1150 and 1000 uA at tt, slow_cold and fast_hot for the circuit before attempt 1 (superseded, see attempt 2), and picks the current by AVDD.
 
 Note that the DC figure at the peak still reads above the step bench's least cascode margin (0.122 against 0.095 V at tt, 0.086 against 0.063 V at slow_cold, 0.093 against 0.065 V at fast_hot), because SRC moves during the full-scale transition as well. The step row therefore binds the cascode without mismatch, and the dnl row binds it with mismatch.
 
@@ -78,3 +78,24 @@ At fast_hot the least figure of most samples is now the source (0.110 to 0.176 V
 The step bench at slow_cold gave a cascode margin of 0.119 V, vlo_peak_v 0.688 V, a buffer margin of 0.254 V, settle_ns 5.89 ns, kick_error_lsb 0.356 (0.350 in attempt 1) and vlo_drift_mv 1.33 mV (2.57 mV in attempt 1). The binary-0 switch at its crossing fell to -0.008 V, which is the R30 fault described above.
 
 Note that the step's vlo_peak_v at slow_cold (0.688 V) is now 10 mV above the level at which the dnl bench's current holds VLO (0.678 V), so the dnl currents must be found again from the step bench at every corner for the circuit of attempt 2.
+
+The step bench on the circuit of attempt 2 (`signoff sim signoff/idac.toml step --corner CORNER --samples 0`, schematic, `/tmp/runs/stack/a2_step_tt`, `a2_step_sc`, `a2_step_fh`):
+
+| Corner | vlo_peak_v | cascode_margin_v | source_margin_v | switch_margin_v | buffer_margin_v | settle_ns | kick_error_lsb | vlo_drift_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.986 | 0.173 | 0.202 | -0.099 (cell 31) | 0.453 | 5.95 | 0.339 | 2.65 |
+| slow_cold | 0.688 | 0.119 | 0.242 | -0.008 (cell 31) | 0.254 | 5.89 | 0.356 | 1.33 |
+| fast_hot | 1.352 | 0.147 | 0.145 | -0.125 (cell 32) | 0.696 | 6.04 | 0.297 | 5.01 |
+
+Every cascode keeps 0.1 V over the step record at every corner. The row `stack_margin_clocked` still misses at every corner, on the binary switches at their gate crossing. The kick error rose by 0.005 to 0.012 LSB against the circuit before these changes.
+
+The dnl bench's currents were then found again from these peaks (`signoff sim signoff/idac.toml dnl --corner CORNER --samples 0`, schematic): 1400 and 1600 uA at tt gave 0.9816 and 0.9877 V, 1400 and 1490 uA at slow_cold gave 0.6853 and 0.6879 V, and 1300 uA at fast_hot gave 1.3528 V (`/tmp/runs/stack/a2_cal_CORNER`, `/tmp/runs/stack/a2_cal2_CORNER`). The deck now uses 1600, 1490 and 1300 uA.
+
+With these currents and the CI seeds (`signoff sim signoff/idac.toml dnl --corner CORNER --samples 10`, schematic, `/tmp/runs/stack/a2r_dnl_sc_s10` and `/tmp/runs/stack/a2r_dnl_fh_s10`), which supersede the attempt 2 table above:
+
+| Corner | stack_margin_min_v | cascode_margin_v | source_margin_v | switch_margin_v | buffer_margin_v | carry_max_lsb | full_scale_ma |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0.098 to 0.149 | 0.098 to 0.149 | 0.200 to 0.278 | 0.257 to 0.316 | 0.236 to 0.371 | 0.111 to 0.308 | 2.029 to 2.049 |
+| fast_hot | 0.088 to 0.176 | 0.088 to 0.210 | 0.110 to 0.176 | 0.162 to 0.242 | 0.644 to 0.869 | 0.083 to 0.240 | 2.031 to 2.047 |
+
+The `stack_margin` row still misses in one sample at each corner, by 2 mV at slow_cold and 12 mV at fast_hot. The cascode now lacks about 12 mV, not 80. The remaining part is the spread of VLO over the seeds (sigma 29 mV at slow_cold and 50 mV at fast_hot), so the VLOB replica chain is the place to look next.
