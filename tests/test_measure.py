@@ -328,6 +328,103 @@ def test_stack_margins_refuse_a_device_in_reverse(tmp_path):
         m.stack_margins(m.read_table(tmp_path / "stack.txt"))
 
 
+# Stack over a whole-DAC record
+
+RECORD_SWITCH_NS = 50.0
+
+
+def stack_record(path, dips=None, skip=()):
+    """A stack record of 0 to 100 ns: every cell on IOUTN, then on IOUTP from 50 ns.
+
+    Every device keeps 0.3 V beyond a Vdsat of 0.25 V. dips maps (kind, cell,
+    side) to (margin, start ns, stop ns), a lower margin over that window.
+    Columns whose names contain a string in skip are left out.
+    """
+    dips = dips or {}
+    time = np.linspace(0, 100, 401)
+    prefix = "@n.xdut.xcore.xanalog.xarray."
+    names, columns = ["time"], [time * 1e-9]
+
+    def device(path, kind, cell, side=None):
+        margin = np.full_like(time, 0.3)
+        if (kind, cell, side) in dips:
+            low, start, stop = dips[(kind, cell, side)]
+            margin[(time >= start) & (time <= stop)] = low
+        names.extend([f"{prefix}{path}.nsg13_hv_pmos[vds]", f"{prefix}{path}.nsg13_hv_pmos[vdss]"])
+        columns.extend([0.25 + margin, np.full_like(time, 0.25)])
+
+    for cell in range(31):
+        for quarter in range(4):
+            device(f"xunary.xmq{cell}_{quarter}", "source", cell)
+        device(f"xunary.xmc{cell}", "cascode", cell)
+    for bit in range(5):
+        device(f"xbinary.xms{bit}", "source", 31 + bit)
+        device(f"xbinary.xmc{bit}", "cascode", 31 + bit)
+    steered = time >= RECORD_SWITCH_NS
+    for cell in range(36):
+        names.extend([f"v(xdut.xcore.xanalog.gp{cell})", f"v(xdut.xcore.xanalog.gn{cell})"])
+        columns.extend([np.where(steered, 1.0, 3.3), np.where(steered, 3.3, 1.0)])
+        for side in "pn":
+            device(f"xsw{cell}.xms{side}", "switch", cell, side)
+            device(f"xsw{cell}.xmb{side}", "buffer", cell, side)
+    keep = [index for index, name in enumerate(names) if not any(text in name for text in skip)]
+    write_table(path / "stack.txt", [names[i] for i in keep], [columns[i] for i in keep])
+
+
+def read_stack_record(path):
+    return m.stack_over_record(m.read_table(path / "stack.txt"))
+
+
+def test_stack_record_of_a_known_dip(tmp_path):
+    stack_record(tmp_path, {("cascode", 5, None): (0.07, 60, 62)})
+    margins = read_stack_record(tmp_path)
+    assert margins["cascode"] == pytest.approx((0.07, 5, 60e-9))
+    assert margins["source"][0] == pytest.approx(0.3)
+    assert margins["switch"][0] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("kind", ["switch", "buffer"])
+@pytest.mark.parametrize("side, start, counted", [("p", 60, True), ("p", 20, False), ("n", 20, True), ("n", 60, False)])
+def test_stack_record_counts_a_switch_side_only_while_on(tmp_path, kind, side, start, counted):
+    # IOUTN is steered until 50 ns and IOUTP after, so a dip of the OFF side is no margin
+    stack_record(tmp_path, {(kind, 9, side): (-0.4, start, start + 1)})
+    margin, cell, when = read_stack_record(tmp_path)[kind]
+    if counted:
+        assert (margin, cell, when) == pytest.approx((-0.4, 9, start * 1e-9))
+    else:
+        assert margin == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.15), (0.15, 0.08)])
+def test_stack_record_finds_the_worst_cell_in_either_order(tmp_path, first, second):
+    stack_record(tmp_path, {("cascode", 2, None): (first, 30, 31), ("cascode", 30, None): (second, 70, 71)})
+    margin, cell, when = read_stack_record(tmp_path)["cascode"]
+    assert margin == pytest.approx(0.08)
+    assert (cell, when) == ((2, 30e-9) if first < second else (30, 70e-9))
+
+
+def test_stack_record_reads_a_binary_cell_as_its_own_cell(tmp_path):
+    stack_record(tmp_path, {("source", 33, None): (0.05, 10, 12), ("buffer", 34, "n"): (0.06, 10, 12)})
+    margins = read_stack_record(tmp_path)
+    assert margins["source"][:2] == pytest.approx((0.05, 33))
+    assert margins["buffer"][:2] == pytest.approx((0.06, 34))
+
+
+@pytest.mark.parametrize("skip", ["xsw12.xmbn", "xunary.xmq4_2", "xdut.xcore.xanalog.gn7", "xmc3.nsg13_hv_pmos[vdss]"])
+def test_stack_record_refuses_a_missing_column(tmp_path, skip):
+    stack_record(tmp_path, skip=(skip,))
+    with pytest.raises(m.MeasureError):
+        read_stack_record(tmp_path)
+
+
+def test_stack_record_refuses_a_vdsat_that_is_not_positive(tmp_path):
+    stack_record(tmp_path)
+    table = m.read_table(tmp_path / "stack.txt")
+    table["@n.xdut.xcore.xanalog.xarray.xsw3.xmsp.nsg13_hv_pmos[vdss]"][300] = -0.1
+    with pytest.raises(m.MeasureError):
+        m.stack_over_record(table)
+
+
 def test_dnl_command_prints_the_least_stack_margin(tmp_path, monkeypatch, capsys):
     values = ideal_values()
     codes = dnl_codes()
@@ -594,11 +691,12 @@ def test_supply_drop_alone_is_not_an_unsettled_bias(tmp_path, monkeypatch, capsy
     assert float(capsys.readouterr().out.split("vbp_drift_mv = ")[1].split()[0]) < 1e-6
 
 
-def step_record_with(path, kick=0.0, tau=6e-9, tail=True):
+def step_record_with(path, kick=0.0, tau=6e-9, tail=True, dips=None):
     """A first-order step from code 0 to 1023 whose held codes carry a VLO kick after each update.
 
     The kick moves the output by kick LSB at each update and recovers with tau.
-    Without tail the clock runs to the end of the record.
+    Without tail the clock runs to the end of the record. A stack record is
+    written beside it with the given dips, without one when dips is None.
     """
     whole_record(path, "step")
     table = m.read_table(path)
@@ -614,6 +712,8 @@ def step_record_with(path, kick=0.0, tau=6e-9, tail=True):
         after = time > update
         table["vdiff"][after] += kick * 2 * LSB * np.exp(-(time[after] - update) / tau)
     write_table(path, list(table), list(table.values()))
+    if dips is not None:
+        stack_record(path.parent, dips)
 
 
 def figure(out, name):
@@ -621,22 +721,31 @@ def figure(out, name):
 
 
 def test_step_command_on_a_first_order_step(tmp_path, monkeypatch, capsys):
-    step_record_with(tmp_path / "step.txt")
+    step_record_with(tmp_path / "step.txt",
+                     dips={("switch", 4, "n"): (0.09, 20, 21), ("cascode", 17, None): (0.06, 80, 81)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["step"]) == 0
     out = capsys.readouterr().out
+    assert "stack_margin_min_v = 0.06\n" in out
+    assert "stack_margin_cell = 17\n" in out
+    assert "stack_margin_ns = 80\n" in out
+    assert "switch_margin_v = 0.09\n" in out
     # From leaving the 0.5 LSB band to entering it for good: tau ln(2046)
     assert figure(out, "settle_ns") == pytest.approx(0.5 * math.log(2046), rel=0.01)
     assert figure(out, "settle_static_ns") == pytest.approx(0.5 * math.log(2046), rel=0.01)
     assert figure(out, "latency_ns") == pytest.approx(0.8 + 0.5 * math.log(2), abs=0.02)
     assert figure(out, "kick_error_lsb") < 1e-3
+    assert "stack_margin_min_v = 0.06\n" in out
+    assert "stack_margin_cell = 17\n" in out
+    assert "stack_margin_ns = 80\n" in out
+    assert "switch_margin_v = 0.09\n" in out
 
 
 def test_step_command_reads_a_slow_tail_against_the_static_level(tmp_path, monkeypatch, capsys):
     # A kick of 1 LSB at every update, recovering with 6 ns, so each one still
     # holds exp(-10/6) = 0.19 of the one before: at 4 ns after the sixth update
     # the sum is 0.635 LSB, while the period's end (8 to 9.5 ns) holds 0.28 LSB
-    step_record_with(tmp_path / "step.txt", kick=1.0)
+    step_record_with(tmp_path / "step.txt", kick=1.0, dips={})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["step"]) == 0
     out = capsys.readouterr().out
@@ -653,14 +762,14 @@ def test_step_command_reads_a_slow_tail_against_the_static_level(tmp_path, monke
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_step_command_sees_a_kick_of_either_sign(tmp_path, monkeypatch, capsys, sign):
-    step_record_with(tmp_path / "step.txt", kick=0.4 * sign, tau=2e-9)
+    step_record_with(tmp_path / "step.txt", kick=0.4 * sign, tau=2e-9, dips={})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["step"]) == 0
     assert figure(capsys.readouterr().out, "kick_error_lsb") == pytest.approx(0.4 * math.exp(-2), rel=0.03)
 
 
 def test_step_command_fails_without_a_static_tail(tmp_path, monkeypatch, capsys):
-    step_record_with(tmp_path / "step.txt", tail=False)
+    step_record_with(tmp_path / "step.txt", tail=False, dips={})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["step"]) == 1
     assert "kick_error_lsb" not in capsys.readouterr().out
@@ -668,10 +777,17 @@ def test_step_command_fails_without_a_static_tail(tmp_path, monkeypatch, capsys)
 
 def test_step_command_fails_while_the_output_still_moves(tmp_path, monkeypatch, capsys):
     # A 30 ns recovery still moves the output at the record's end
-    step_record_with(tmp_path / "step.txt", kick=2.0, tau=30e-9)
+    step_record_with(tmp_path / "step.txt", kick=2.0, tau=30e-9, dips={})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["step"]) == 1
     assert "kick_error_lsb" not in capsys.readouterr().out
+
+
+def test_step_command_fails_without_the_stack(tmp_path, monkeypatch, capsys):
+    step_record_with(tmp_path / "step.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["step"]) == 1
+    assert "stack_margin_min_v" not in capsys.readouterr().out
 
 
 def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, capsys):
