@@ -580,6 +580,73 @@ def test_step_command_on_a_first_order_step(tmp_path, monkeypatch, capsys):
     assert float(out.split("latency_ns = ")[1].split()[0]) == pytest.approx(0.8 + 0.5 * math.log(2), abs=0.02)
 
 
+@pytest.mark.parametrize("height", [1e-3, -1e-3, 2e-3])
+def test_hold_area_of_a_kick_on_a_level(height):
+    time = np.linspace(0, 30e-9, 30001)
+    update = 12e-9
+    kick = np.clip(1 - np.abs(time - (update + 1e-9)) / 0.5e-9, 0, None)
+    value = 0.3 + height * kick
+    assert m.hold_area(time, value, update) == pytest.approx(abs(height) * 0.5e-9, rel=0.01)
+
+
+def test_hold_area_reads_the_level_before_the_update():
+    time = np.linspace(0, 30e-9, 30001)
+    update = 12e-9
+    # A level that moves by 1 mV at the update counts over the 9 ns after it
+    value = 0.3 + np.where(time > update, 1e-3, 0.0)
+    assert m.hold_area(time, value, update) == pytest.approx(9e-12, rel=0.01)
+
+
+def test_hold_area_refuses_an_update_near_the_end():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(m.MeasureError):
+        m.hold_area(time, np.zeros_like(time), 25e-9)
+
+
+def glitch_record(path, kick_step=0.0, kick_hold=0.0):
+    """The ideal glitch record with a 1 ns triangle of the given heights 1 ns after the step and the hold."""
+    whole_record(path, "glitch")
+    table = m.read_table(path)
+    time = table["time"]
+    for index, height in ((m.GLITCH_STEP, kick_step), (m.GLITCH_HOLD, kick_hold)):
+        peak = stimulus.opening_edge_ns(index) * 1e-9 + 1.8e-9
+        table["vdiff"] = table["vdiff"] + height * np.clip(1 - np.abs(time - peak) / 0.5e-9, 0, None)
+    write_table(path, list(table), list(table.values()))
+
+
+@pytest.mark.parametrize("kicks", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_glitch_command_reads_the_step_and_the_hold_apart(tmp_path, monkeypatch, capsys, kicks):
+    glitch_record(tmp_path / "glitch.txt", *kicks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["glitch"]) == 0
+    out = capsys.readouterr().out
+    # The ideal step leaves about 0.05 ns x 1 mV of its own
+    impulse = float(out.split("impulse_pvs = ")[1].split()[0])
+    assert impulse == pytest.approx(kicks[0] * 0.5e-9 * 1e12, abs=0.03)
+    hold = float(out.split("hold_area_pvs = ")[1].split()[0])
+    assert hold == pytest.approx(kicks[1] * 0.5e-9 * 1e12, rel=0.01)
+
+
+def test_glitch_command_fails_on_a_short_record(tmp_path, monkeypatch, capsys):
+    glitch_record(tmp_path / "glitch.txt")
+    table = m.read_table(tmp_path / "glitch.txt")
+    kept = table["time"] < stimulus.opening_edge_ns(m.GLITCH_HOLD) * 1e-9
+    write_table(tmp_path / "glitch.txt", list(table), [value[kept] for value in table.values()])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["glitch"]) == 1
+    assert "hold_area_pvs" not in capsys.readouterr().out
+
+
+def test_glitch_command_refuses_a_sequence_without_the_hold(tmp_path, monkeypatch, capsys):
+    glitch_record(tmp_path / "glitch.txt")
+    codes = stimulus.sequences()
+    codes["glitch"] = codes["glitch"][:-1] + [0]
+    monkeypatch.setattr(stimulus, "sequences", lambda: codes)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert m.main(["glitch"]) == 1
+    assert "impulse_pvs" not in capsys.readouterr().out
+
+
 def test_sine_command_fails_without_the_logic_record(tmp_path, monkeypatch, capsys):
     whole_record(tmp_path / "sine.txt", "sine")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -587,11 +587,46 @@ def kick_error(time, vdiff, updates, lsb):
     return max(errors) / lsb
 
 
+# Updates of the glitch bench: 511 to 512, the first that no longer holds 512,
+# and an update that holds full scale after one that already held it
+GLITCH_STEP = 4
+GLITCH_STEP_END = 7
+GLITCH_HOLD = 9
+
+
+def level_before(time, value, update):
+    """The output settled just before an update."""
+    return window_mean(time, value, update - 2 * NS, update - 0.5 * NS)
+
+
+def glitch_window(update):
+    return update - 1 * NS, update + 9 * NS
+
+
+def hold_area(time, value, update):
+    """Area of the output against its level just before an update that holds its code, in V*s."""
+    level = level_before(time, value, update)
+    return glitch_area(time, value, *glitch_window(update), level, level, update)
+
+
 def main_glitch(args):
-    table, time, vdiff, update, before, after = step_record("glitch", 4)
+    codes = stimulus.sequences()["glitch"]
+    if not codes[GLITCH_HOLD - 2] == codes[GLITCH_HOLD - 1] == codes[GLITCH_HOLD] == CODES - 1:
+        raise MeasureError("the glitch sequence does not hold full scale where the hold is read")
+    table, time = load_whole("glitch")
+    vdiff = column(table, "vdiff")
+    updates = update_times(time, column(table, "clka"), "glitch")
+
+    # Mid-scale transition against the ideal step
+    update = updates[GLITCH_STEP]
+    before = level_before(time, vdiff, update)
+    after = level_before(time, vdiff, updates[GLITCH_STEP_END])
     step_time = first_crossing(time, vdiff, (before + after) / 2, update - 1 * NS, after > before)
-    area = glitch_area(time, vdiff, update - 1 * NS, update + 9 * NS, before, after, step_time)
+    area = glitch_area(time, vdiff, *glitch_window(update), before, after, step_time)
     print_figure("impulse_pvs", area * 1e12)
+
+    # Full-scale update that holds its code
+    print_figure("hold_area_pvs", hold_area(time, vdiff, updates[GLITCH_HOLD]) * 1e12)
 
 
 # A code read twice in one sweep must agree to this, or the sweep did not converge

@@ -34,7 +34,7 @@ def sequences():
         "function": [0, 1023, 0] + walking + carries + [1023],
         "sine": sine[-8:] + sine,
         "step": [0] * 4 + [1023] * 3,
-        "glitch": [511] * 4 + [512] * 3,
+        "glitch": [511] * 4 + [512] * 3 + [1023] * 3,
     }
 
 
