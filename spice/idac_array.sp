@@ -22,6 +22,8 @@ xunary AVDDU VBP VBC SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 SRC6 SRC7 SRC8 SRC9 SRC10 SRC
 xbinary AVDDB VBP VBC SRC31 SRC32 SRC33 SRC34 SRC35 binary_array
 
 * Switches, unary 0 to 30 then binary 0 to 4
+* Each binary cell has its own switch sizes, scaled to its current, so its
+* SRC node recovers from the gate edge as fast as a unary cell's.
 xsw0 SRC0 GP0 GN0 IOUTP IOUTN VBUF VKA AVDD cell_switch
 xsw1 SRC1 GP1 GN1 IOUTP IOUTN VBUF VKA AVDD cell_switch
 xsw2 SRC2 GP2 GN2 IOUTP IOUTN VBUF VKA AVDD cell_switch
@@ -53,11 +55,11 @@ xsw27 SRC27 GP27 GN27 IOUTP IOUTN VBUF VKA AVDD cell_switch
 xsw28 SRC28 GP28 GN28 IOUTP IOUTN VBUF VKA AVDD cell_switch
 xsw29 SRC29 GP29 GN29 IOUTP IOUTN VBUF VKA AVDD cell_switch
 xsw30 SRC30 GP30 GN30 IOUTP IOUTN VBUF VKA AVDD cell_switch
-xsw31 SRC31 GP31 GN31 IOUTP IOUTN VBUF VKA AVDD cell_switch
-xsw32 SRC32 GP32 GN32 IOUTP IOUTN VBUF VKA AVDD cell_switch
-xsw33 SRC33 GP33 GN33 IOUTP IOUTN VBUF VKA AVDD cell_switch
-xsw34 SRC34 GP34 GN34 IOUTP IOUTN VBUF VKA AVDD cell_switch
-xsw35 SRC35 GP35 GN35 IOUTP IOUTN VBUF VKA AVDD cell_switch
+xsw31 SRC31 GP31 GN31 IOUTP IOUTN VBUF VKA AVDD binary_switch0
+xsw32 SRC32 GP32 GN32 IOUTP IOUTN VBUF VKA AVDD binary_switch1
+xsw33 SRC33 GP33 GN33 IOUTP IOUTN VBUF VKA AVDD binary_switch2
+xsw34 SRC34 GP34 GN34 IOUTP IOUTN VBUF VKA AVDD binary_switch3
+xsw35 SRC35 GP35 GN35 IOUTP IOUTN VBUF VKA AVDD binary_switch4
 
 * Output bus inside the macro, wire estimate
 xbusp IOUTP AVSS cparasitic C=100f
