@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of fagsteer_idac was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases by hand. No simulation was run in the review itself. R1 to R13 come from the first reading, R14 to R17 from a second one, and R18 to R27 from a third reading of the circuit as built. Each fix is part of the plan, and the last two columns give the run that must show it and what that run has shown so far. Figures are from the schematic with estimated wire loads unless the row says otherwise.
+The plan of fagsteer_idac was reviewed before any circuit was designed, by reading the specification and the plan and working concrete cases by hand. No simulation was run in the review itself. R1 to R13 come from the first reading, R14 to R17 from a second one, R18 to R27 from a third reading of the circuit as built, and R28 to R35 from a fourth reading of the repaired circuit and the drawn array. Each fix is part of the plan, and the last two columns give the run that must show it and what that run has shown so far. Figures are from the schematic with estimated wire loads unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
      - serious
      - The whole run is budgeted at 120 CPU-minutes. DC benches drive cell_driver from the bench, ``predict`` uses one .dc sweep, and faults aim at short benches.
      - CI wall time, recorded for each bench in the README
-     - Measured, open. A whole-DAC record costs about 3 to 4 s of CPU for each simulated nanosecond at every corner with KLU. slow_cold had looked three times slower because SPARSE never ended its first Newton pass of the operating point there (``doc/notes/whole_dac_run_time.md``). The function bench takes 48 to 55 minutes a corner, CI took 50 minutes on 8 cores, and the sine, dnl and predict benches run outside CI. Listed as ``ci_time``.
+     - Measured, open. A whole-DAC record costs about 3 to 4 s of CPU for each simulated nanosecond at every corner with KLU. slow_cold had looked three times slower because SPARSE never ended its first Newton pass of the operating point there (``doc/notes/whole_dac_run_time.md``). The function bench takes 48 to 55 minutes a corner, CI took 50 minutes on 8 cores, and the sine, dnl and predict benches run outside CI. Superseded by R18, under which every row runs in CI.
    * - R11
      - A failed operating point silently becomes a transient one, and a missed measure keeps an old value.
      - serious
@@ -144,7 +144,7 @@ R18 to R27 come from a review of the whole circuit once it converted at every co
      - serious
      - One sine at reltol 1e-4 beside the CI setting.
      - ``sine`` at tt, twice
-     - Not run to the end. At reltol 1e-4 and trtol 1 the sine reached 196 ns of its 1,386 ns in 85 minutes of wall time and was stopped (``tolerance_check``). For trtol the step bench at tt moved settle_ns by 5 ps between 1 and 7 (``doc/notes/whole_dac_run_time.md``).
+     - Run. On commit 6676f80 the sine at tt gave 71.518 dBc at reltol 1e-3 and 71.551 dBc at reltol 1e-4 (period means), and 70.100 dBc on the settled levels at both. The runs took 3,238 and 6,190 s of ngspice analysis CPU (``signoff sim signoff/idac.toml sine --corner tt --samples 0``, the second with the reltol of ``benches/include/whole.sp`` set to 1e-4). For trtol the step bench at tt moved settle_ns by 5 ps between 1 and 7 (``doc/notes/whole_dac_run_time.md``).
    * - R20
      - The thin-oxide follower of the low rail sees 1.36 to 1.46 V from source to drain at fast_hot.
      - serious
@@ -193,6 +193,70 @@ R18 to R27 come from a review of the whole circuit once it converted at every co
      - cell_path, clock_path and low_rail_kick use the tree as built.
      - ``cell_path``, ``clock_path``, ``low_rail_kick``
      - Run. R4 to R6 and R20 above are restated from the reruns. CLK to CLKA takes 1.028 ns at slow_cold against the 1.0 ns budget (``clock_path_delay``).
+
+Fourth reading
+--------------
+
+R28 to R35 come from a reading of the repaired circuit and the drawn array. Figures are from the schematic, from ``signoff sim signoff/idac.toml BENCH --corner C`` on the merged design, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+     - Status
+   * - R28
+     - ``kick_error_lsb`` compared the output 4 ns after a hold update with the same period's end, which still holds most of VLO's slow recovery, so it read about half the error.
+     - serious
+     - The step bench stops its clock after the last update and runs 80 ns on. The error is read against the held code's static level, and the offset of the period's end and the settling against that level are printed beside it (``doc/notes/kick_static_level.md``).
+     - ``step`` at every corner
+     - Run, not met. 0.652, 0.681 and 0.590 LSB at tt, slow_cold and fast_hot, with the period's end 0.39, 0.40 and 0.36 LSB from the static level. settle_ns 5.75, 5.38 and 5.80 ns against the period's end, and 7.65, 7.40 and 7.45 ns against the static level (``vlo_kick`` in ``signoff/pending``).
+   * - R29
+     - The stack margin was read at DC with VLO below its clocked level, and the cascode kept 0.065 V at the full-scale step.
+     - serious
+     - The step bench prints the least margin of every ON source, cascode, switch and buffer over its record (row ``stack_margin_clocked``). The dnl bench sets VLO at its clocked peak. RT in bias_gen went to 64 um and the low-rail follower to 1360 um (``doc/notes/stack_clocked_margin.md``).
+     - ``step`` at every corner, ``dnl`` with its 10 seeds
+     - Run, partly met. Over the step record 0.172, 0.122 and 0.095 V, the last a binary switch at fast_hot. With the seeds at DC 0.116, 0.098 and 0.088 V, each a cascode of sample 10.
+   * - R30
+     - Every binary cell used the unary switch pair, so binary cell 0's SRC node recovered in 1.8 ns and made most of a 6.0 pV*s mid-scale glitch.
+     - serious
+     - Each binary cell has its own switch pair and buffer at the unary current density (``binary_switch0`` to ``binary_switch4``), with a dummy gate that keeps its gate crossing within 1 ps of a unary cell's. The glitch bench also prints the area of a full-scale hold (``doc/notes/binary_switch_glitch.md``).
+     - ``glitch`` at tt
+     - Run. 1.014 pV*s at tt against 6.09 before, so the stretch goal of 1 pV*s is missed by 0.014. The full-scale hold gives 8.52 pV*s, which is the VLO kick that every update shares (R28).
+   * - R31
+     - The latch output floated between CLKA rising and CLKAB falling and rose to 3.79 V with AVDD at 3.60 V at fast_hot. No row read the hv devices' stress.
+     - serious
+     - The latch's write NMOS and keeper PMOS take a local inverter of CLKA, and the write clock PMOS is narrower. The step bench prints a bound on every hv device's terminal voltage, and three project rows hold it within the corner's AVDD. Hold is read from both latch inputs.
+     - ``step`` at every corner, ``cell_path`` at fast_hot
+     - Run, partly met. The latch output now rises 89 mV above AVDD in ``cell_path`` at fast_hot, against 192 mV. The bound reads 4.12, 3.96 and 4.21 V, because nodes of the clock tree, drivers and latches leave the rails by up to 0.63 V at clock edges (``hv_rating_*`` in ``signoff/pending``).
+   * - R32
+     - The d_cosim bridges ran at 1.2 V at every corner, because the subcircuit's default won over the corner's parameter.
+     - serious
+     - ``idac_top`` passes ``vdd_logic`` to ``xlogic``.
+     - ``function`` at every corner
+     - Run. function at slow_cold gave 0.133 LSB, hold 1.029 ns and setup 3.52 ns, against 0.132, 1.012 and 3.52 before.
+   * - R33
+     - Magic's flat extraction of the array names each finger apart and costs up to 25 times the schematic's CPU.
+     - serious
+     - A merged netlist with the schematic's names and Magic's capacitance.
+     - ``step`` and ``dnl`` on the extracted array
+     - Not built (``extracted_netlist`` and ``drawn_array`` in ``signoff/pending``).
+   * - R34
+     - Nothing checks the common centroid of the drawn array.
+     - serious
+     - Compute each quarter's place once and assert every centroid in the script.
+     - ``make layout``
+     - Not built (``layout_centroid``).
+   * - R35
+     - The binary cells lie outside the drawn array.
+     - moderate
+     - Place them in the spare site, or record why not.
+     - layout note
+     - Not built (``binary_cell_place``).
 
 Changes after the review
 ------------------------
