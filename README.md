@@ -19,7 +19,7 @@ CODE[9:0], RST_N, TEST_EN, TEST_CLK (1.2 V)
 
 The bias generator is the process-variation-tolerant two-stage common-source loop of "10 Bits 100MS/s Digital to Analog Converter for IEEE 802.11a" (National Chiao Tung University master's thesis), section 3.2.2. A replica source and cascode carries IREF, and two common-source stages close the loop on VBP, so VBP follows the local threshold of the array. The replica drain carries no uncancelled DC load, so the loop sets the replica to IREF itself.
 
-Each cell is a sg13_hv PMOS source and cascode, a differential PMOS switch pair and a series buffer on each side with its gate at VBUF. VBUF comes from a replica of the switch and buffer, so the buffer's source follows the switch side over the corners. A keep-alive unit source feeds each side's buffer node so that it never floats. The switch gates swing between AVDD and the low rail VLO and cross within 60 mV of VLO, so a switch is never cut off during a transition. The driver is a cross-coupled NOR pair, and it toggles a smaller NOR pair with the same gate load when its cell holds, so that every update draws about the same charge from VLO. VLO is the source of a thin-oxide PMOS follower whose drain is split by a second thin-oxide PMOS, so that neither sees more than 1.2 V.
+Each cell is a sg13_hv PMOS source and cascode, a differential PMOS switch pair and a series buffer on each side with its gate at VBUF. The binary cells have their own switch pairs and buffers, scaled to their current, with a dummy gate that keeps their gate crossing on time with the unary cells. VBUF comes from a replica of the switch and buffer, so the buffer's source follows the switch side over the corners. A keep-alive unit source feeds each side's buffer node so that it never floats. The switch gates swing between AVDD and the low rail VLO and cross within 60 mV of VLO, so a switch is never cut off during a transition. The driver is a cross-coupled NOR pair, and it toggles a smaller NOR pair with the same gate load when its cell holds, so that every update draws about the same charge from VLO. VLO is the source of a thin-oxide PMOS follower whose drain is split by a second thin-oxide PMOS, so that neither sees more than 1.2 V.
 
 ## Ports
 
@@ -46,34 +46,42 @@ Each reading is the settled differential output. The cell currents are (reading_
 
 ## Results
 
-The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from the schematic with estimated wire loads, from CI, the run of `bash .ci/run` on a clean clone of commit 6a6a389. The commits after it add the drawn array's own configuration and change no circuit or bench. The unary array is drawn (see Layout) but not yet simulated in these rows. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
+The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from the schematic with estimated wire loads. The unary array is drawn (see Layout) but not yet simulated in these rows. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
 
-| Figure | Limit | Corner | Seed | Value |
-|---|---|---|---|---|
-| function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | 0.130, 0.132, 0.139 LSB |
-| hold margin of the enables, from the later latch closing edge | at least 0.5 ns | tt, slow_cold, fast_hot | none | 0.747, 1.012, 0.543 ns |
-| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | none | 3.94, 3.52, 4.05 ns |
-| full-scale step settling, from the start of the transition | at most 8 ns | tt, slow_cold, fast_hot | none | 5.97, 5.91, 6.06 ns |
-| latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | none | 1.77, 2.11, 1.68 ns |
-| output error 4 ns after an update that holds its code | at most 0.1 LSB | tt, slow_cold, fast_hot | none | 0.330, 0.351, 0.285 LSB (unmet) |
-| VLO kick at the step | none | tt, slow_cold, fast_hot | none | 51.9, 46.1, 54.0 mV |
-| worst terminal voltage of any thin-oxide device on AVDD | at most 1.2 V | tt, slow_cold, fast_hot | none | 0.609, 0.590, 0.768 V |
-| VLO movement before the first clock edge (reset state) | at most 1 mV | tt, slow_cold, fast_hot | none | 0.004, 0.003, 0.004 mV |
-| SFDR, 13 cycles in 128 samples | at least 60 dBc (66 stretch at tt) | tt, slow_cold, fast_hot | none | 71.52, 71.61, 71.53 dBc |
-| total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | none | 13.49 mW (logic 0.24 mW) |
-| VLO drift over the sine record | at most 1 mV | tt, slow_cold, fast_hot | none | 4.13, 4.85, 1.42 mV (unmet) |
-| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | none | 6.04 pV*s (unmet) |
-| DNL at the 31 major carries | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds, worst 6 | 0.277, 0.308, 0.241 LSB |
-| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | none | 2.042, 2.042, 2.042 mA (2.029 to 2.049 over the seeds) |
-| least margin beyond Vdsat at code 1023, every source, cascode, switch and buffer | at least 0.1 V | tt, slow_cold, fast_hot | 10 seeds, worst 10 | 0.085, 0.070, 0.052 V (unmet, a cascode) |
-| INL prediction from the 37 readings against the ramp | at most 0.25 LSB | tt | 5 seeds, worst 4 | 0.00018 LSB (ramp INL up to 0.34 LSB) |
-| bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | none | 76.1, 71.1, 80.0 deg |
-| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | none | 3.42, 3.58, 3.59 us |
-| logic bench, mismatches against the model | 0 | none | none | 0 in 54,458 cycles (RTL and netlist) |
-| unknown outputs after reset | 0 | none | none | 0 (netlist) |
-| flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | none | 0, 1.39 ns, 0.11 ns (routed netlist) |
+The run column names where a figure comes from. "sim" is `signoff sim signoff/idac.toml BENCH --corner CORNER` on commit a1abf99, one bench at a time, with `--samples 10` for dnl and `--samples 5` for predict. "CI 6a6a389" is `bash .ci/run` on a clean clone of that earlier commit, before the latch, stack and binary switch changes. "tol 6676f80" is the sine at tt on that commit, also before those changes.
 
-The three SFDR figures come from the period means of the differential output, each the mean of its update period, which still holds the end of the transition from the previous code. Rounding the 13-in-128 sine to 10 bits alone leaves 70.0 dBc.
+| Figure | Limit | Corner | Seed | View | Run | Value |
+|---|---|---|---|---|---|---|
+| function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | schematic | sim | 0.085, 0.083, 0.107 LSB |
+| hold margin of the enables, from the later latch closing edge, both latch inputs | at least 0.5 ns | tt, slow_cold, fast_hot | none | schematic | sim | 0.776, 1.053, 0.562 ns |
+| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | none | schematic | sim | 3.88, 3.48, 4.01 ns |
+| full-scale step settling, from the start of the transition, against the period's end | at most 8 ns | tt, slow_cold, fast_hot | none | schematic | sim | 5.75, 5.38, 5.80 ns |
+| the same, against the static level of code 1023 | none | tt, slow_cold, fast_hot | none | schematic | sim | 7.65, 7.40, 7.45 ns |
+| latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | none | schematic | sim | 1.87, 2.21, 1.79 ns |
+| output error 4 ns after an update that holds its code, against its static level | at most 0.1 LSB | tt, slow_cold, fast_hot | none | schematic | sim | 0.652, 0.681, 0.590 LSB (unmet) |
+| VLO kick at the step | none | tt, slow_cold, fast_hot | none | schematic | sim | 44.8, 39.2, 47.0 mV |
+| least margin beyond Vdsat of any ON device over the step | at least 0.1 V | tt, slow_cold, fast_hot | none | schematic | sim | 0.172, 0.122, 0.095 V (unmet at fast_hot, a binary switch) |
+| worst terminal voltage of any thin-oxide device | at most 1.2 V | tt, slow_cold, fast_hot | none | schematic | sim | 0.546, 0.586, 0.716 V |
+| bound on the terminal voltage of any hv device | at most AVDD | tt, slow_cold, fast_hot | none | schematic | sim | 4.12, 3.96, 4.21 V (unmet) |
+| VLO movement before the first clock edge (reset state) | at most 1 mV | tt, slow_cold, fast_hot | none | schematic | sim | 0.003, 0.003, 0.004 mV |
+| SFDR of the period means, 13 cycles in 128 samples | at least 60 dBc (66 stretch at tt) | tt, slow_cold, fast_hot | none | schematic | CI 6a6a389 | 71.52, 71.61, 71.53 dBc |
+| SFDR at reltol 1e-3 and 1e-4, period means | none | tt | none | schematic | tol 6676f80 | 71.52, 71.55 dBc |
+| SFDR of the settled levels | none | tt | none | schematic | tol 6676f80 | 70.10 dBc |
+| total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | none | schematic | CI 6a6a389 | 13.49 mW (logic 0.24 mW) |
+| VLO drift over the sine record | at most 1 mV | tt, slow_cold, fast_hot | none | schematic | CI 6a6a389 | 4.13, 4.85, 1.42 mV (unmet) |
+| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | none | schematic | sim | 1.014 pV*s (unmet, 6.04 before the binary switches were scaled) |
+| area of an update that holds full scale | none | tt | none | schematic | sim | 8.52 pV*s |
+| DNL at the 31 major carries | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds, worst 6 | schematic | sim | 0.272, 0.305, 0.233 LSB |
+| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | none | schematic | sim | 2.042, 2.042, 2.042 mA (2.030 to 2.049 over the seeds at tt) |
+| least margin beyond Vdsat at code 1023, VLO at its clocked peak | at least 0.1 V | tt, slow_cold, fast_hot | 10 seeds, worst 10 | schematic | sim | 0.116, 0.098, 0.088 V (unmet, a cascode) |
+| INL prediction from the 37 readings against the ramp | at most 0.25 LSB | tt | 5 seeds, worst 4 | schematic | sim | 0.00017 LSB (ramp INL up to 0.34 LSB) |
+| bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | none | schematic | sim | 76.1, 71.1, 80.0 deg |
+| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | none | schematic | sim | 3.42, 3.58, 3.58 us |
+| logic bench, mismatches against the model | 0 | none | none | RTL and netlist | CI 6a6a389 | 0 in 54,458 cycles |
+| unknown outputs after reset | 0 | none | none | netlist | CI 6a6a389 | 0 |
+| flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | none | routed netlist | CI 6a6a389 | 0, 1.39 ns, 0.11 ns |
+
+SFDR is read two ways. `sfdr_dbc`, which the row holds, takes the mean of each update period. That mean still holds the end of the transition from the previous code, so it acts as a two-tap filter on the samples and moves each spur by up to about 1.5 dB, depending on the spur's frequency. `sfdr_settled_dbc` takes the output 8 to 9.5 ns after each update. Rounding the 13-in-128 sine to 10 bits alone leaves 70.0 dBc, which the settled levels reach.
 
 ![Sine at tt: differential output and its spectrum](doc/plots/sine_tt.png)
 
@@ -103,14 +111,14 @@ This installs the packages, builds every netlist and the logic from source (`mak
 
 Every sign-off row has an ngspice bench in `benches/`, or a command for the logic, and every row runs in `signoff run`. The whole-DAC benches run `idac_top`: every analog block in transistors, the clock delay cells and enable buffers as kit stdcells in transistors, and the synthesised `idac_digital` in Icarus through d_cosim. The d_cosim bridge delays are stated in `spice/idac_digital_cosim.sp`, and the margins of the function bench add the difference between the bridge and the Liberty clock-to-enable delay of the corner's logic supply. Hold is taken from the later of CLKA rising and CLKAB falling, and setup to the earlier opening edge.
 
-Each whole-DAC record starts from the reset state: RST_N low, the toggle stage of the clock tree set with `.ic`, and the latches set on their high nodes (`benches/include/start.sp`). The measurement refuses a record whose source gate drive or total output current at t = 0 differs from its mean over the last clock period, and it prints how far VLO and the supply power move before the first clock edge. The gate nets carry 10 fF each and the clock and toggle lines 360 fF each, and every supply and return has 0.2 ohm. The DC benches drive the switch gates at their static levels, move them gently between codes and leave the drivers out (`doc/notes/dc_benches_convergence.md`). Their VLO carries a 280 uA bench current that stands for the charge the clocked latches and drivers return into it (`doc/notes/stack_clocked_vlo.md`).
+Each whole-DAC record starts from the reset state: RST_N low, the toggle stage of the clock tree set with `.ic`, and the latches set on their high nodes (`benches/include/start.sp`). The measurement refuses a record whose source gate drive or total output current at t = 0 differs from its mean over the last clock period, and it prints how far VLO and the supply power move before the first clock edge. The gate nets carry 10 fF each and the clock and toggle lines 360 fF each, and every supply and return has 0.2 ohm. The DC benches drive the switch gates at their static levels, move them gently between codes and leave the drivers out (`doc/notes/dc_benches_convergence.md`). Their VLO carries a bench current, set for each corner, that puts VLO at its peak level in the clocked circuit, read from the step bench (`doc/notes/stack_clocked_margin.md`).
 
 | Bench | Simulates | Figures | CPU at tt | CPU at slow_cold |
 |---|---|---|---|---|
-| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, power_mw, logic_power_mw, vlo_drift_mv | 75 min | 77 min |
-| function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 13.7 min | 14.1 min |
-| step | whole DAC, code 0 to 1023 | settle_ns, latency_ns, vlo_kick_mv, kick_error_lsb, lv_stress_max_v, reset_vlo_move_mv | 5.5 min | 5.7 min |
-| glitch | whole DAC, code 511 to 512 | impulse_pvs | 5.6 min | not run |
+| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, sfdr_settled_dbc, power_mw, logic_power_mw, vlo_drift_mv | 54 min | 77 min |
+| function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 8.8 min | 9.1 min |
+| step | whole DAC, code 0 to 1023, then holds, then 80 ns with the clock stopped | settle_ns, settle_static_ns, latency_ns, vlo_kick_mv, kick_error_lsb, period_offset_lsb, stack_margin_min_v, lv_stress_max_v, hv_stress_max_v, reset_vlo_move_mv | 3.6 min | 4.4 min |
+| glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 4.0 min | not run |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 18 s | 22 s |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 186 s | not run |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 5 s | 6 s |
@@ -118,7 +126,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 7 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 164 s | none |
 
-The CPU times are ngspice's own analysis times from `rusage all` in the whole-DAC decks, and signoff's run times elsewhere. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times are ngspice's own analysis times from `rusage all` in the whole-DAC decks, and signoff's run times elsewhere. The whole-DAC times of step, glitch and function come from the "sim" runs of the results, the sine at tt from the tolerance run, and the rest from CI on 6a6a389. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
 Three faults are planted from `tests/faults/`, each a patch that signoff applies to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. All three run in CI.
 
