@@ -15,7 +15,7 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | VBUF | 0.17 to 0.92 V over the corners, low impedance, from a switch and buffer replica | bias_gen |
 | VKA | the gate voltage at which one unit source carries 2 uA, on a line of its own | bias_gen |
 | buffer source | between IOUT + 0.4 V and SRC - 0.4 V | VBUF |
-| IOUTP, IOUTN | 0 to 0.56 V | 250 ohm rppd load |
+| IOUTP, IOUTN | 0 to 0.56 V | 250 ohm rppd load, 0.56 V at full scale at the rppd's high corner |
 
 ## Devices shared by blocks
 
@@ -25,7 +25,8 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | unary quarter | sg13_hv_pmos w=12u l=3u ng=8 | eight unit fingers, 16 uA |
 | binary source b | sg13_hv_pmos w=1.5u*2^b l=3u ng=2^b | 2^b unit fingers |
 | unary cascode | sg13_hv_pmos w=16u l=0.5u ng=4 | 64 uA with about 0.11 V beyond Vdsat at slow_cold and 0.14 V at fast_hot, with the source at 0.55 V VDS |
-| switch | sg13_hv_pmos w=4u l=0.45u, n-well tied to SRC | 64 uA at a source-gate voltage near 1.27 V; one size for all 36 cells, so binary and unary gates load their drivers alike |
+| switch | sg13_hv_pmos w=4u l=0.45u, n-well tied to SRC | 64 uA at a source-gate voltage near 1.27 V in the unary cells |
+| binary switch and buffer b | scaled to the binary cell's current (binary_switch0 to binary_switch4), with l=0.6u and 0.5u in cells 0 and 1, and a dummy gate on AVDD at GP and GN | each SRC node recovers about as fast as a unary cell's, and the dummy keeps the gate crossing within 1 ps of a unary cell's (doc/notes/binary_switch_glitch.md) |
 | buffer | sg13_hv_pmos w=8u l=0.45u | first estimate, set by the cell_switch design |
 | keep-alive | one unit source, gate at VKA | 2 uA into each side's buffer node |
 | binary cascode b | the unary cascode scaled by 2^b/32 (w 0.5u, 1u, 2u, 4u and 8u with ng=2) | same current density as the unary cascode |
@@ -39,9 +40,10 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | bias_gen | IREF VBP VBC VBUF VKA VLOB AVDD AVSS | IREF is sunk by the bench, 20 uA |
 | low_rail | VLOB VLO AVDD AVSS | VLO is decoupled inside the block |
 | level_shifter | IN VDD VSS OUT OUTB AVDD AVSS | OUT follows IN, 0 to AVDD |
-| cell_latch | D DB CLKA CLKAB Q QB AVDD VLO | transparent while CLKA is low |
+| cell_latch | D DB CLKA CLKAB Q QB AVDD VLO | transparent while CLKA is low; its write NMOS and keeper take a local inverter of CLKA, so CLKAB is unused (doc/notes/latch_clock_feedthrough.md) |
 | cell_driver | D DB T TB GP GN AVDD VLO | D high pulls GP to VLO, so the cell steers to OUTP; T toggles on every update and drives the dummy load when D holds |
-| cell_switch | SRC GP GN OUTP OUTN VBUF VKA AVDD | SRC comes from one array output; the same block serves all 36 cells |
+| cell_switch | SRC GP GN OUTP OUTN VBUF VKA AVDD | SRC comes from one unary array output |
+| binary_switch0 to binary_switch4 | SRC GP GN OUTP OUTN VBUF VKA AVDD | cell_switch scaled to binary cell b |
 | clock_shifter | CLK VDD VSS OUT OUTB AVDD AVSS | CLK at 1.2 V, OUT 0 to AVDD |
 | clock_tree | IN INB CLKA CLKAB T TB AVDD VLO AVSS | CLKA, CLKAB and the toggle pair T, TB for the 36 cells |
 
