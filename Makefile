@@ -7,9 +7,9 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus arrays clean test check demo
+.PHONY: all netlists cells stimulus arrays clean test check demo
 
-all: netlists logic stimulus layout
+all: netlists cells logic stimulus layout extracted
 
 include mk/logic.mk
 include mk/layout.mk
@@ -38,6 +38,17 @@ check: test
 	done
 
 netlists: $(NETLISTS)
+
+# Subcircuits of the cells around the drawn array, for the decks of
+# signoff/unary_array.toml, which lists the array alone
+# xschem comments out the subcircuit lines of a top-level netlist.
+AROUND_ARRAY := bias_gen low_rail binary_array cell_switch $(foreach k,0 1 2 3 4,binary_switch$(k))
+cells: $(foreach cell,$(AROUND_ARRAY),$(BUILD)/cells/$(cell).spice)
+
+$(BUILD)/cells/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $*' $@ && grep -q '^\.ends' $@
 
 # Netlist each leaf schematic
 $(BUILD)/xschem/%.spice: xschem/%.sch

@@ -37,6 +37,8 @@ let dc_match_mv = abs(v(vbp) - v(vbpo))*1000
 set vbp_v = "$&vbp_v"
 set dc_match_mv = "$&dc_match_mv"
 ac dec 40 1 1g
+* CPU of the run, for the run-time budget (doc/notes/run_time.md)
+rusage all
 let loop = v(vbpo)/v(vbp) - 1
 let loop_db = vdb(loop)
 let loop_phase = 180*cph(loop)/pi

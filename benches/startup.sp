@@ -40,6 +40,8 @@ xloadb loadb avss avss rppd w=10u l=5.5u
 .control
 save v(vbpa) v(vbpb) v(avdd) i(vsensea) i(vsenseb) v(outa) v(outb) i(vsira) i(vsirb)
 tran 10n 40u 0 20n
+* CPU of the run, for the run-time budget (doc/notes/run_time.md)
+rusage all
 
 * final values, averaged over the last microsecond
 let ia = i(vsensea)*1e6

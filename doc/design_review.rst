@@ -244,19 +244,19 @@ R28 to R35 come from a reading of the repaired circuit and the drawn array. Figu
      - serious
      - A merged netlist with the schematic's names and Magic's capacitance.
      - ``step`` and ``dnl`` on the extracted array
-     - Not built (``extracted_netlist`` and ``drawn_array`` in ``signoff/pending``).
+     - Built: ``make extracted`` writes the merged netlist (155 devices, 923 capacitors, 132 AVDD strap resistors), and both configurations simulate it. ``step`` at tt (``signoff sim signoff/idac.toml step --corner tt``, with the CI run on the same machine) took 209 s of ngspice analysis time against 205 s for the schematic beside it, 1.02 times, and read kick_error_lsb 0.684 against 0.652, settle_ns 5.76 against 5.75; that netlist had not yet the strap resistors or the longer Metal3 tracks. The 10 fF output routes moved to ``spice/idac_array.sp``. The unary array's own dnl row runs on it (0.257 LSB worst at slow_cold, 10 seeds, ``signoff sim signoff/unary_array.toml dnl --corner slow_cold --samples 10``). The other corners come from CI.
    * - R34
      - Nothing checks the common centroid of the drawn array.
      - serious
      - Compute each quarter's place once and assert every centroid in the script.
      - ``make layout``
-     - Not built (``layout_centroid``).
+     - Built: the places are computed once, and the script stops before the GDS unless every cell's centroid is the grid's centre within 5 nm. The planted ``tests/faults/centroid_off_by_one.patch`` is caught (all 31 cells 2.2 um off) in ``tests/test_layout.py``.
    * - R35
      - The binary cells lie outside the drawn array.
      - moderate
      - Place them in the spare site, or record why not.
      - layout note
-     - Not built (``binary_cell_place``).
+     - Recorded why not in ``doc/notes/unary_array_layout.md`` (another cell's devices and five drains in the spare sites), with the carry error bound 31 g D LSB for a gradient g over a distance D; the binary array's place is not drawn. The Metal3 drain tracks now all run to the top row, so every quarter lies under the same 16 tracks.
 
 Changes after the review
 ------------------------

@@ -23,6 +23,7 @@ proc place {def name x y} {
     getcell $def child 0 0 parent [snap $x]um [snap $y]um
     identify $name
     select clear
+    set ::placed($name) [list [snap $x] [snap $y]]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -130,29 +131,30 @@ proc blob {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# Quarter places of every entry, computed here once
+# Entry e's quarters, in the order of their index, are (column, row) pairs;
+# the placement, the drain tracks and the feed table all read this list.
 set cells {}
-set spare {}
 foreach {cell side d} $placement {
     set columns [expr {$side eq "outer" ? {0 3} : {1 2}}]
-    set rows [list [expr {16 + $d}] [expr {15 - $d}]]
-    if {$cell eq "spare"} {
-        set spare [list $columns $rows]
-        continue
-    }
-    lappend cells $cell
-    set side_of($cell) $side
-    set d_of($cell) $d
-    set index 0
-    foreach column $columns {
-        foreach row $rows {
+    set places($cell) {}
+    foreach row [list [expr {16 + $d}] [expr {15 - $d}]] {
+        foreach column $columns {
+            lappend places($cell) [list $column $row]
             set owner($column,$row) $cell
         }
     }
-    foreach row $rows {
-        foreach column $columns {
-            place $quarter XMQ${cell}_$index [column_x $column] [row_y $row]
-            incr index
-        }
+    set columns_of($cell) $columns
+    set d_of($cell) $d
+    if {$cell ne "spare"} { lappend cells $cell }
+}
+
+foreach cell $cells {
+    set index 0
+    foreach place_at $places($cell) {
+        lassign $place_at column row
+        place $quarter XMQ${cell}_$index [column_x $column] [row_y $row]
+        incr index
     }
 }
 
@@ -160,18 +162,55 @@ puts "unary_array: [llength $cells] cells placed"
 
 # Spare sites
 # Their Metal1 goes down before the vias of the site, which keep their cuts.
-lassign $spare spare_columns spare_rows
 set spare_count 0
-foreach column $spare_columns {
-    foreach row $spare_rows {
-        set x [column_x $column]
-        set y [row_y $row]
-        place $quarter XDS$spare_count $x $y
-        incr spare_count
-        blob [expr {$x - 13.7}] [expr {$y - 0.8}] [expr {$x + 13.7}] [expr {$y + 0.96}]
-        set owner($column,$row) spare
+foreach place_at $places(spare) {
+    lassign $place_at column row
+    set x [column_x $column]
+    set y [row_y $row]
+    place $quarter XDS$spare_count $x $y
+    incr spare_count
+    blob [expr {$x - 13.7}] [expr {$y - 0.8}] [expr {$x + 13.7}] [expr {$y + 0.96}]
+}
+
+# Common centroid
+# Every cell's four quarters, as placed, must average to the centre of the
+# grid's 128 quarter sites, within the 5 nm grid, and the placement must
+# fill each site once; otherwise stop before the GDS is written, so that
+# make fails.
+set sum_x 0.0
+set sum_y 0.0
+set filled 0
+for {set row 0} {$row < 32} {incr row} {
+    for {set column 0} {$column < 4} {incr column} {
+        set sum_x [expr {$sum_x + [column_x $column]}]
+        set sum_y [expr {$sum_y + [row_y $row]}]
+        if {[info exists owner($column,$row)]} { incr filled }
     }
 }
+set centre_x [expr {$sum_x / 128.0}]
+set centre_y [expr {$sum_y / 128.0}]
+if {[llength [array names owner]] != 128} { set filled -1 }
+set off_centre 0
+foreach cell $cells {
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach index {0 1 2 3} {
+        lassign $placed(XMQ${cell}_$index) x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set dx [expr {$sum_x / 4.0 - $centre_x}]
+    set dy [expr {$sum_y / 4.0 - $centre_y}]
+    if {abs($dx) > 0.005 || abs($dy) > 0.005} {
+        puts [format "unary_array: cell %d centroid is %.3f, %.3f um from the centre" $cell $dx $dy]
+        incr off_centre
+    }
+}
+if {$filled != 128 || $off_centre > 0} {
+    puts "unary_array: common centroid fails for $off_centre cells, $filled of 128 quarter sites filled"
+    quit -noprompt
+}
+puts "unary_array: every cell's centroid within 5 nm of the array centre, 128 quarter sites filled"
 
 # Quarter sites, spares included
 for {set row 0} {$row < 32} {incr row} {
@@ -242,18 +281,26 @@ proc track_x {cell column} {
 }
 proc line_y {cell} { return [expr {$::channel_top - $cell * $::channel_pitch}] }
 
-foreach cell $cells {
-    set columns [expr {$side_of($cell) eq "outer" ? {0 3} : {1 2}}]
-    set rows [list [expr {16 + $d_of($cell)}] [expr {15 - $d_of($cell)}]]
-    foreach column $columns {
+# Every track runs on to the top row, so that each quarter site lies under
+# the same 16 tracks whatever its row; the spare's track ties to the spare
+# sites' drain straps, which sit at AVDD, and stops at the bottom row.
+set track_top [expr {[row_y 31] - 0.46}]
+foreach cell [concat $cells spare] {
+    foreach column $columns_of($cell) {
         set x [track_x $cell $column]
-        set y_line [line_y $cell]
-        rect metal3 [expr {$x - 0.2}] [expr {$y_line - 0.2}] [expr {$x + 0.2}] [expr {[row_y [lindex $rows 0]] - 0.46}]
-        foreach row $rows {
+        set bottom [expr {[row_y 0] - 1.65}]
+        foreach place_at $places($cell) {
+            lassign $place_at place_column row
+            if {$place_column != $column} continue
             set y [row_y $row]
             rect via2 [expr {$x - 0.2}] [expr {$y - 1.65}] [expr {$x + 0.2}] [expr {$y - 0.46}]
         }
-        rect via3 [expr {$x - 0.2}] [expr {$y_line - 0.2}] [expr {$x + 0.2}] [expr {$y_line + 0.2}]
+        if {$cell ne "spare"} {
+            set y_line [line_y $cell]
+            set bottom [expr {$y_line - 0.2}]
+            rect via3 [expr {$x - 0.2}] [expr {$y_line - 0.2}] [expr {$x + 0.2}] [expr {$y_line + 0.2}]
+        }
+        rect metal3 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $track_top
     }
 }
 
@@ -290,7 +337,7 @@ foreach cell $cells {
     set y_line [line_y $cell]
     set x_drop [expr {$x - 1.3}]
     set xs [list [track_x $cell 0] [track_x $cell 1] [track_x $cell 2] [track_x $cell 3]]
-    set columns [expr {$side_of($cell) eq "outer" ? {0 3} : {1 2}}]
+    set columns $columns_of($cell)
     set ends [list $x_drop [track_x $cell [lindex $columns 0]] [track_x $cell [lindex $columns 1]]]
     set left [tcl::mathfunc::min {*}$ends]
     set right [tcl::mathfunc::max {*}$ends]
@@ -387,13 +434,18 @@ for {set column 0} {$column < 4} {incr column} {
 }
 
 # Bus from the star point out to each column
+# Each segment also goes into the strap network, node by node.
+set straps {}
 foreach side {{1 0} {2 3}} {
     set resistance 0.0
     set drop 0.0
     set x 0.0
+    set node AVDD
     set beyond [expr {$load([lindex $side 0]) + $load([lindex $side 1])}]
     foreach column $side {
         set segment [expr {$sheet * abs($centre($column) - $x) / $bus_height}]
+        lappend straps [list $node AVDD__bus$column $segment]
+        set node AVDD__bus$column
         set resistance [expr {$resistance + $segment}]
         set drop [expr {$drop + $segment * $beyond * $quarter_current}]
         set bus_resistance($column) $resistance
@@ -410,9 +462,12 @@ for {set column 0} {$column < 4} {incr column} {
     set drop $bus_drop($column)
     set y $bus_bottom
     set above 0
+    set node AVDD__bus$column
     for {set row 31} {$row >= 0} {incr row -1} {
         set y_stack [expr {[row_y $row] + 0.6}]
         set segment [expr {$sheet * ($y - $y_stack) / $column_width}]
+        lappend straps [list $node AVDD__c${column}r$row $segment]
+        set node AVDD__c${column}r$row
         set below [expr {$load($column) - $above}]
         set resistance [expr {$resistance + $segment}]
         set drop [expr {$drop + $segment * $below * $quarter_current}]
@@ -433,17 +488,35 @@ puts $table "* [format %g $sheet_milliohm] mohm/sq. ravdd_qK_J is the strap resi
 puts $table "* vavdd_qK_J its drop with 16 uA in every quarter. Via stacks and source"
 puts $table "* straps, alike in every site, are not included."
 foreach cell $cells {
-    set columns [expr {$side_of($cell) eq "outer" ? {0 3} : {1 2}}]
     set index 0
-    foreach row [list [expr {16 + $d_of($cell)}] [expr {15 - $d_of($cell)}]] {
-        foreach column $columns {
-            puts $table [format ".param ravdd_q%d_%d = %.5f vavdd_q%d_%d = %.3e" $cell $index \
-                $feed_resistance($column,$row) $cell $index $feed_drop($column,$row)]
-            incr index
-        }
+    foreach place_at $places($cell) {
+        lassign $place_at column row
+        puts $table [format ".param ravdd_q%d_%d = %.5f vavdd_q%d_%d = %.3e" $cell $index \
+            $feed_resistance($column,$row) $cell $index $feed_drop($column,$row)]
+        incr index
     }
 }
 close $table
+
+# Write the strap network for the extracted netlist
+# tools/merge_extracted.py puts each quarter's source on its row node of
+# this network, so that every run of the extracted array carries the drop.
+set network [open unary_array_straps.txt w]
+puts $network "# Generated by layout/unary_array.tcl (make layout); do not edit"
+puts $network "# AVDD straps of unary_array on TopMetal2 at [format %g $sheet_milliohm] mohm/sq, from the star point:"
+puts $network "# 'strap NODE NODE OHM' is one segment, 'quarter DEVICE NODE' a quarter's source node."
+foreach strap $straps {
+    puts $network [format "strap %s %s %.6f" {*}$strap]
+}
+foreach cell $cells {
+    set index 0
+    foreach place_at $places($cell) {
+        lassign $place_at column row
+        puts $network "quarter XMQ${cell}_$index AVDD__c${column}r$row"
+        incr index
+    }
+}
+close $network
 puts [format "unary_array: worst AVDD strap path %.4f ohm" $worst]
 if {$worst >= 0.2} {
     # Stop before the GDS is written, so that make fails

@@ -21,6 +21,42 @@ xlow VLOB VLO AVDD AVSS low_rail
 xunary AVDDU VBP VBC SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 SRC6 SRC7 SRC8 SRC9 SRC10 SRC11 SRC12 SRC13 SRC14 SRC15 SRC16 SRC17 SRC18 SRC19 SRC20 SRC21 SRC22 SRC23 SRC24 SRC25 SRC26 SRC27 SRC28 SRC29 SRC30 unary_array
 xbinary AVDDB VBP VBC SRC31 SRC32 SRC33 SRC34 SRC35 binary_array
 
+* Route from each unary output pin to its switch, wire estimate
+* The drawn array ends each output in a stub of about 3.8 fF at its pin,
+* which its extraction carries; these 10 fF stand for the Metal3 route from
+* that pin to the switch, which no layout draws yet.
+xwsrc0 SRC0 AVDDU cparasitic C=10f
+xwsrc1 SRC1 AVDDU cparasitic C=10f
+xwsrc2 SRC2 AVDDU cparasitic C=10f
+xwsrc3 SRC3 AVDDU cparasitic C=10f
+xwsrc4 SRC4 AVDDU cparasitic C=10f
+xwsrc5 SRC5 AVDDU cparasitic C=10f
+xwsrc6 SRC6 AVDDU cparasitic C=10f
+xwsrc7 SRC7 AVDDU cparasitic C=10f
+xwsrc8 SRC8 AVDDU cparasitic C=10f
+xwsrc9 SRC9 AVDDU cparasitic C=10f
+xwsrc10 SRC10 AVDDU cparasitic C=10f
+xwsrc11 SRC11 AVDDU cparasitic C=10f
+xwsrc12 SRC12 AVDDU cparasitic C=10f
+xwsrc13 SRC13 AVDDU cparasitic C=10f
+xwsrc14 SRC14 AVDDU cparasitic C=10f
+xwsrc15 SRC15 AVDDU cparasitic C=10f
+xwsrc16 SRC16 AVDDU cparasitic C=10f
+xwsrc17 SRC17 AVDDU cparasitic C=10f
+xwsrc18 SRC18 AVDDU cparasitic C=10f
+xwsrc19 SRC19 AVDDU cparasitic C=10f
+xwsrc20 SRC20 AVDDU cparasitic C=10f
+xwsrc21 SRC21 AVDDU cparasitic C=10f
+xwsrc22 SRC22 AVDDU cparasitic C=10f
+xwsrc23 SRC23 AVDDU cparasitic C=10f
+xwsrc24 SRC24 AVDDU cparasitic C=10f
+xwsrc25 SRC25 AVDDU cparasitic C=10f
+xwsrc26 SRC26 AVDDU cparasitic C=10f
+xwsrc27 SRC27 AVDDU cparasitic C=10f
+xwsrc28 SRC28 AVDDU cparasitic C=10f
+xwsrc29 SRC29 AVDDU cparasitic C=10f
+xwsrc30 SRC30 AVDDU cparasitic C=10f
+
 * Switches, unary 0 to 30 then binary 0 to 4
 * Each binary cell has its own switch sizes, scaled to its current, so its
 * SRC node recovers from the gate edge as fast as a unary cell's.

@@ -36,9 +36,8 @@ NARROW_SWITCH_L = {0: 0.6, 1: 0.5}
 # to keep the gate crossing on time.
 DUMMY_SHARE = 0.7
 
-# Wire estimates until the array is drawn
+# Wire estimates of the binary cells, which are not drawn yet
 OUT_WIRE_FF = 10
-GATE_LINE_FF = 200
 
 
 class Sheet:
@@ -100,10 +99,10 @@ def unary(path):
                        "quarter: 8 unit fingers, 16 uA" if quarter == 0 else "quarter")
         sheet.pmos(x0 + 300, y0 + 150, f"MC{cell}", f"OUT{cell}", "VBC", middle, "AVDD",
                    CASCODE["w"], CASCODE["l"], CASCODE["ng"], "cascode: 64 uA, Vdsat near 0.3 V, 0.12 V margin at fast_hot")
-        sheet.wire(x0 + 700, y0 + 150, f"CW{cell}", f"OUT{cell}", "AVDD", OUT_WIRE_FF, "wire to switch, estimate")
 
-    sheet.wire(-200, 300, "CWP", "VBP", "AVDD", GATE_LINE_FF, "VBP gate line over the array, estimate")
-    sheet.wire(-200, 450, "CWC", "VBC", "AVDD", GATE_LINE_FF, "VBC gate line over the array, estimate")
+    # No wire estimates: the drawn array brings its own gate lines and output
+    # stubs, and the route from each output pin to its switch is estimated in
+    # spice/idac_array.sp, the level that draws that route.
     sheet.write(path)
 
 

@@ -16,3 +16,18 @@ Under eight parallel runs a whole-DAC transient cost 2.5 (step) to 3.3 (sine) s 
 | function at slow_cold | `signoff sim signoff/idac.toml function --corner slow_cold --samples 0` on commit 6676f80 | 12.5 min | 739 s |
 
 Each of these ran with six to eight other simulations on the machine's eight cores. The sine costs 2.3 s of CPU for each simulated nanosecond at tt here.
+
+## The extracted array against the schematic
+
+The plan holds each row on the extracted array to at most 1.2 times its schematic run's CPU, measured side by side on one machine. Both runs below started within a minute of each other, with a CI run of eight simulations on the same eight cores, on the working tree after commit e20572e.
+
+| Run | Command | ngspice analysis CPU | Ratio |
+|---|---|---|---|
+| step at tt, extracted array | `signoff sim signoff/idac.toml step --corner tt` | 209.2 s | 1.02 |
+| step at tt, schematic array | `signoff sim signoff/idac.toml step --corner tt --schematic` | 205.3 s | 1 |
+| bias_loop at tt, extracted and schematic | the same commands with `bias_loop` (its deck now prints rusage) | 1.59 s and 1.66 s | 0.96 |
+| startup at tt, extracted and schematic, three pairs | the same commands with `startup` | 15.0 and 11.7 s; 18.0 and 15.3 s; 17.5 and 14.8 s | 1.28, 1.18, 1.19 |
+
+The step pair ran on the merged netlist without the 132 AVDD strap resistors and before the Metal3 tracks were lengthened; both add no nodes that switch. Magic's flat netlist, 1,348 MOS instances, cost 1.5 to 25 times the schematic's CPU in an earlier trial (the design review's R33).
+
+Startup misses the 1.2 budget in one of its three pairs, and the pairs spread by more than the difference, because the machine was shared with CI. The extracted array couples the 31 drain nodes N0 to N30 to one another through their parallel Metal3 tracks, 465 capacitors and 0.99 pF in all, which the schematic does not have. A trial that moved those couplings to AVDD ran startup in 14.2 s against 14.1 s for the schematic run after it; it was not kept, since it drops a coupling that the layout draws. The budget stays open (`extracted_cpu` in signoff/pending).

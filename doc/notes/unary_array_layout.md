@@ -1,6 +1,6 @@
 # unary_array: drawn array
 
-The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`, a Magic script run in batch by `make layout` (rules in `mk/layout.mk`). It writes `build/layout/unary_array.gds`, the Magic views of the array and of the generated devices, and the AVDD feed table `build/layout/unary_array_feed.sp`. Devices come from the kit's own Magic generator, and every wire is a strap of the script. `make layout-plot` renders `doc/plots/unary_array_layout.png`.
+The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`, a Magic script run in batch by `make layout` (rules in `mk/layout.mk`). It writes `build/layout/unary_array.gds`, the Magic views of the array and of the generated devices, the AVDD feed table `build/layout/unary_array_feed.sp` and the strap network `build/layout/unary_array_straps.txt`. `make extracted` extracts it and merges the fingers back into the schematic's devices (see "Extraction" below). Devices come from the kit's own Magic generator, and every wire is a strap of the script. `make layout-plot` renders `doc/plots/unary_array_layout.png`.
 
 ![unary_array layout](../plots/unary_array_layout.png)
 
@@ -29,6 +29,21 @@ The switching order follows the hierarchical symmetrical switching sequence of "
 
 Cell k is switched on at every code whose upper five bits exceed k. The spare place, the 32nd of the sequence, holds a dummy quarter in each quadrant (rows 7 and 24 of the outer columns).
 
+The script computes each entry's four quarter places once, from the table, and the placement, the drain tracks and the feed table all read that one list. Before it writes the GDS it checks that the four quarters of every cell, as placed, average to the centre of the grid's 128 quarter sites within the 5 nm grid, and that every site is filled once; otherwise it stops and `make layout` fails. The `make layout` log prints "every cell's centroid within 5 nm of the array centre". `tests/test_layout.py` runs the script on a copy with `tests/faults/centroid_off_by_one.patch`, a deliberate bug that puts every lower quarter one row too low; the script then reports all 31 cells 2.2 um below the centre and writes no GDS.
+
+### The binary cells' place
+
+Every major carry compares one unary cell with the sum of the five binary cells, so a gradient between the array's centre and the binary cells' place shifts every carry alike. The spare place holds exactly 32 unit fingers, the binary cells' 31 units and a dummy, and would put that sum about the array's centre. It is not used for them yet, for these reasons:
+
+- The binary sources belong to `binary_array`, another cell, and a device of another cell inside this one fails this cell's LVS. Drawing them here means moving the binary sources (not their cascodes) into this cell's schematic, with five more ports, and changing every probe of `xbinary.xms*` in the benches.
+- A spare site is one 8-finger device with one drain strap. The binary sources need five separate drains in the four sites: bit 4 takes 4 fingers in each site, bit 3 two, bit 2 one, bit 1 one finger in each of two diagonal sites, bit 0 one finger and a dummy in the last two. Each site then carries four or five devices with their own drain straps and tracks.
+
+Until that is drawn, the carry error from a gradient is bounded here by arithmetic, not by a run. With a linear gradient of g (relative current per um) along the line from the array's centre to the binary cells' centroid, at a distance D, the unary cells, being centred, stay at their nominal current, and the 31 units of the binary sum move by 31 g D LSB. Every major carry then moves by the same 31 g D LSB. For 0.1 LSB, g D must stay under 0.32 %; at D = 100 um that is a gradient of 3.2 % per mm. The binary array's place in the macro is not drawn yet, so D is not known; the model's gradient study, once built, gives the figure for a placement table.
+
+### Metal3 drain tracks
+
+Each cell's two drain tracks run on Metal3 over its two columns, and every track now runs on to the top row of the grid. Before, a track stopped at its cell's upper quarter, so each lower quarter lay under 15 or 16 tracks and the upper ones under 1 to 16, and the metal over a cell's upper and lower quarters differed in a way that the common centroid does not cancel. Now every quarter site lies under the same 16 track positions: the spare place's track, in the outer columns, ties to the spare sites' drain straps, which sit at AVDD. The longer tracks add capacitance to the drain nodes N0 to N30, which after the change extract at 108 to 136 fF each (`make extracted`, build/merged/unary_array.spice); these nodes sit between a source and its cascode and carry no signal swing.
+
 The replica source of bias_gen sits beside the array, at the AVDD star point above it, and not in a site of the grid. bias_gen draws its replica as one 10-finger device (MR1), which neither splits into four quadrants nor fits an 8-finger quarter site, and a device of another block inside this cell would fail this cell's LVS. To place the replica in the grid, bias_gen's schematic would have to draw it as quarter-like parts of whole units.
 
 ## Ports
@@ -48,9 +63,15 @@ VBP runs as a gate bar on Metal1 along every row and joins a spine on Metal2 at 
 
 AVDD enters at one star point on TopMetal2, which the level above shares with the replica and the binary array. A bus 10 um high runs across the top of the array, and a strap 25.5 um wide drops from it over each column, with 5 um between straps for the wide-metal rule. Each quarter is fed straight down from its column strap through its own via stack. The strap path of a quarter is the bus from the star point to its column plus the column strap down to its row. At the kit's nominal 11 mohm/sq for TopMetal2, the paths run from 0.017 ohm to 0.113 ohm, the worst at the outer bottom corner, against the 0.2 ohm of the design review's R16 (the `make layout` log prints it).
 
-The script writes each quarter's strap resistance and its drop, with 16 uA in every quarter, to `build/layout/unary_array_feed.sp`. A copy is committed as `layout/unary_array_feed.sp`, and the `rebuilt` check of `signoff/unary_array.toml` keeps the two equal. The DC benches can include it and put `ravdd_qK_J` in series with quarter XMQK_J, or apply `vavdd_qK_J` as its drop. Because every source conducts at every code, the drop does not change with the code. The drops lie between 16 and 50 uV, which at about 0.16 LSB/mV for a whole cell is at most 0.01 LSB.
+The script writes each quarter's strap resistance and its drop, with 16 uA in every quarter, to `build/layout/unary_array_feed.sp`. A copy is committed as `layout/unary_array_feed.sp`, and the `rebuilt` check of `signoff/unary_array.toml` keeps the two equal. It also writes the strap network itself, segment by segment from the star point (`build/layout/unary_array_straps.txt`): 4 bus segments and 32 column-strap segments in each column, with the row piece that feeds each quarter. The extracted netlist carries that network as 132 resistors between pieces of AVDD named AVDD__*, with each quarter's source on its own piece, so every run of the extracted array, DC and transient, carries the drawn feed. Because every source conducts at every code, the drop does not change with the code. The drops lie between 16 and 50 uV, which at about 0.16 LSB/mV for a whole cell is at most 0.01 LSB.
 
 The via stack and the source strap of a site are the same at every site and carry only that quarter's 16 uA, so the table leaves them out. Counted in the GDS, a site's stack has 63 Via2, 90 Via3, 90 Via4, 18 TopVia1 and 4 TopVia2 cuts, about 0.74 ohm at the kit's nominal values per cut. The five source stripes add one Via1 cut each (about 1.8 ohm) and their diffusion contacts about 0.85 ohm. These figures are estimates from the geometry, not extracted.
+
+## Extraction
+
+`make extracted` runs `layout/unary_array_extract.tcl` in Magic on the drawn cell, with capacitance only (`cthresh 0`) and each generated device kept as a subcircuit, so that every finger keeps its own junction areas and every device keeps the layout's instance name, which is the schematic's. `tools/merge_extracted.py` then writes `build/merged/unary_array.spice`: one instance for each of the schematic's 155 devices, with its own w, l and ng and the summed areas and perimeters of the fingers drawn in it, and `pre_layout=0`, which leaves the overlap and fringe capacitance that the extraction holds out of the device model. It drops the 80 dummy cells (232 fingers, every terminal on AVDD), renames Magic's inner nets after the schematic's from the devices that join them, keeps all of Magic's capacitors with those between the same two nets summed (923 capacitors), and adds the strap network above. Both configurations simulate this netlist through their `extracted` key, and signoff's pex check matches it against the schematic and Magic's own capacitance (`signoff run signoff/unary_array.toml --only pex,lvs`, passed).
+
+Magic's flat netlist as it writes it has 1,348 MOS instances, each finger its own, against the schematic's 155, and the DC decks' probes of the schematic's devices fail on it. The merged netlist keeps the schematic's names, so the decks run on it unchanged.
 
 Magic's resistance extraction (`parasitics = "rc"` on the cell) was tried with `signoff extract signoff/unary_array.toml unary_array` (log folder `/tmp/runs/layout/rc1`). It did not work on this array: Magic was still in `extresist` after 40 minutes at full CPU and had written no netlist, so the run was stopped. Its partial output held only the networks of small nets. The configuration therefore keeps the default `"c"`, and the DC linearity runs must take the AVDD feed from the table above, which comes from the script's own strap geometry.
 
@@ -58,11 +79,10 @@ Magic's resistance extraction (`parasitics = "rc"` on the cell) was tried with `
 
 | Check | Command | Run | Result |
 |---|---|---|---|
-| DRC, LVS | `signoff run signoff/unary_array.toml --only drc,lvs` | log in `/tmp/runs/layout/drc1/run2.log` | zero DRC errors in the kit's KLayout deck; LVS matches, 155 devices and 34 ports |
-| whole configuration | `signoff run signoff/unary_array.toml` | log in `/tmp/runs/layout/full2/run.log` | drc, lvs, pex, rebuilt and faults pass; spec fails, because `dnl_major_carries` has no dnl bench yet |
-| planted fault | `signoff run signoff/unary_array.toml --only drc,lvs,faults`, and the whole run above | log in `/tmp/runs/layout/fault/run.log` | `shifted_lower_vias` caught by LVS |
+| whole configuration | `signoff run signoff/unary_array.toml` on the working tree after commit e20572e, with the extended tracks, the centroid check and the merged extraction | `build/signoff/unary_array/report.json` of that run | SIGNOFF PASS: zero DRC errors in the kit's KLayout deck; LVS matches, 155 devices and 34 ports; pex accepts the merged netlist; dnl_major_carries 0.234 LSB worst (tt, sample 6) and 0.257 LSB over the three corners (slow_cold, sample 6), 10 seeds each; `shifted_lower_vias` caught by LVS |
+| earlier runs (superseded) | `signoff run signoff/unary_array.toml --only drc,lvs` and the whole run, before the dnl bench | logs in `/tmp/runs/layout/` of an earlier session, not kept | DRC and LVS passed, spec open for want of the dnl bench |
 
-Capacitance extraction (pex of the whole run, `parasitics = "c"`) gives 4,166 fF of wiring in all. VBP carries 1.6 pF, 1.41 pF of it to AVDD, VBC 90 fF, each drain node about 120 fF and each output about 4 fF. The schematic's wire estimates were 200 fF on each of VBP and VBC and 10 fF on each output.
+Capacitance extraction (`make extracted`, before the tracks were lengthened) gives about 4.2 pF of wiring in all. VBP carries 1.69 pF, 1.49 pF of it to AVDD, VBC 94 fF, each drain node 108 to 136 fF (after the change) and each output 3.6 to 4.4 fF. The schematic's wire estimates were 200 fF on each of VBP and VBC and 10 fF on each output; the VBP and VBC estimates stood for the gate lines over the array, which the layout now draws, so none of them moved to the level above.
 
 The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each cell's lower quarters on row 16 - d instead of 15 - d, a slip in the mirror of the placement. LVS then finds 68 layout devices against 62 after merging and five more nets in the layout.
 
@@ -70,13 +90,15 @@ The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| LVS refused the schematic: ideal elements XCW0 to XCW30, XCWP and XCWC | the schematic's wire estimates (cparasitic) cannot be drawn | LVS compares `build/layout/unary_array_lvs.spice`, the schematic netlist without its cparasitic lines (`mk/layout.mk`); the schematic keeps them for the rows that still simulate it |
+| LVS refused the schematic: ideal elements XCW0 to XCW30, XCWP and XCWC | the schematic's wire estimates (cparasitic) cannot be drawn | first, LVS compared the schematic netlist without its cparasitic lines; now the schematic holds no estimate: the drawn array brings its gate lines and output stubs, and the 10 fF route from each output pin to its switch sits in `spice/idac_array.sp`, the level that routes it |
+| a centroid off by one row passed DRC and LVS | the row formula was written three times in the script, and an off-by-one made alike in all three moves the quarters, tracks and feeds together | each entry's places are computed once, and the script fails unless every cell's centroid is the grid's centre |
+| the first merged netlist gave the quarter sources zero source area, so the model fell back to its own estimates | a flattened extraction lumps each net's diffusion onto one device, here a dropped dummy | the extraction keeps the device cells as subcircuits, so each finger keeps its own areas |
 | DRC V1.c and V1.c1 at the VBP and VBC gate-bar vias | a Via1 area of Magic's 0.2 um minimum leaves only 5 nm of Metal1 around the cut | Via1 areas of 0.4 um there |
 | DRC LU.a at 120 places | the centre of the grid lay more than 20 um from the tie ring | a tie strip in every row gap, joined to the side rings |
 | resistance extraction did not finish | `extresist` on the whole flattened array ran for 40 minutes without writing a netlist | extraction stays at `"c"`, and the AVDD feed comes from the strap geometry |
 | DRC TV1.d at 3,368 places | Magic's TopVia1 contact area gives less than the 0.42 um of TopMetal1 that the rule asks | TopVia1 drawn inset by 0.42 um inside a TopMetal1 pad |
 
-## What the level above needs
+## What the level above uses
 
-- `signoff/idac.toml` must give unary_array its `layout = "build/layout/unary_array.gds"`. Until then every row of idac simulates the schematic array with its wire estimates.
-- The dnl and predict benches must include `layout/unary_array_feed.sp` and apply the feed of each quarter, and `signoff/unary_array.toml` needs the dnl bench for its `dnl_major_carries` row.
+- `signoff/idac.toml` gives unary_array its layout and the merged extraction (`[[cell]] name = "unary_array"`), so every row of idac simulates the drawn array with its capacitance and AVDD straps; the other cells are still simulated from their schematics with their wire estimates.
+- `signoff/unary_array.toml` runs its own dnl bench, `benches/unary_array_dnl.sp`: the dnl deck's body (`benches/include/dnl_core.sp`) around the extracted array, with the other cells of the analog core from their schematics (`make cells` writes them as subcircuits in build/cells).
