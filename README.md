@@ -128,15 +128,15 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 
 The CPU times are ngspice's own analysis times from `rusage all` in the whole-DAC decks, and signoff's run times elsewhere. The whole-DAC times of step, glitch and function come from the "sim" runs of the results, the sine at tt from the tolerance run, and the rest from CI on 6a6a389. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
-Three faults are planted from `tests/faults/`, each a patch that signoff applies to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. All three run in CI.
+Four faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these three, and all run in CI. The fourth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 
 Run a block bench of `benches/blocks/` with `make long-cell_path` (or `long-clock_path`, `long-low_rail_kick`, `long-shifter_delay`, `long-bias_cell`, `long-logic_cosim`), at another corner with `CORNER=slow_cold`. The design review is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/notes/`.
 
 ## Layout
 
-The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`, a Magic Tcl script with its own placement table and straps, and `make layout` writes it to `build/layout/`. Each cell's four quarter sources sit at mirror images about the array centre, in the order of the hierarchical symmetrical switching sequence of "Realization of 12-b, 80 MHz Sample/s CMOS Current Steering D/A Converter with Gradient Error Compensation", section 4. A ring of dummy devices closes the array, and AVDD comes from one TopMetal2 star point. The worst strap path to a quarter is 0.113 ohm, from the strap geometry at the kit's nominal sheet resistance, and the script writes every quarter's feed to `layout/unary_array_feed.sp`. The replica source of bias_gen sits beside the array at the star point, because bias_gen draws it as one device.
+The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`, a Magic Tcl script with its own placement table and straps, and `make layout` writes it to `build/layout/`. Each cell's four quarter sources sit at mirror images about the array centre, in the order of the hierarchical symmetrical switching sequence of "Realization of 12-b, 80 MHz Sample/s CMOS Current Steering D/A Converter with Gradient Error Compensation", section 4. The script stops unless every cell's centroid is the array centre. A ring of dummy devices closes the array, and AVDD comes from one TopMetal2 star point. The worst strap path to a quarter is 0.113 ohm, from the strap geometry at the kit's nominal sheet resistance, and the script writes every quarter's feed to `layout/unary_array_feed.sp`. The replica source of bias_gen sits beside the array at the star point, because bias_gen draws it as one device, and the binary sources are not yet in the array's spare site (`doc/notes/unary_array_layout.md` gives the reasons and the carry error that a gradient then causes).
 
-`signoff/unary_array.toml` holds the drawn array to zero DRC errors and an LVS match, which it meets. Its DNL row on the extracted array has no bench yet, and the whole-DAC rows still simulate the schematic array (`signoff/pending`).
+`make extracted` extracts the array with Magic, capacitance only, and merges each device's fingers back into the schematic's named devices, with the drawn AVDD straps as resistors (`tools/merge_extracted.py`). Every row of `signoff/idac.toml` simulates that netlist in place of the array's schematic. `signoff/unary_array.toml` holds the drawn array to zero DRC errors, an LVS match and its DNL row at every corner, with the other cells of the analog core from their schematics.
 
 ![Unary array layout](doc/plots/unary_array_layout.png)
 
@@ -145,11 +145,11 @@ The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`,
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf blocks, one schematic each |
-| `layout/` | the unary array's Magic Tcl script and its generated feed table |
+| `layout/` | the unary array's Magic Tcl scripts, drawing and extraction, and its generated feed table |
 | `spice/` | hand-written levels above the leaves (`idac_slice`, `idac_analog`, `idac_core`, `idac_top`) and the logic's d_cosim wrapper |
 | `logic/` | `idac_digital` in SystemVerilog and its synthesis script |
 | `benches/` | ngspice benches of the sign-off rows, and block benches in `benches/blocks/` with `long.toml` |
-| `tools/` | stimulus writer, measurements, the logic power estimate, plots and set-up |
-| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
+| `tools/` | stimulus writer, measurements, the extraction merge, the logic power estimate, plots and set-up |
+| `tests/` | tests of the measurement code, the extraction merge and the layout script, and the planted faults in `tests/faults/` |
 | `doc/` | block ports, the design review and design notes |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
