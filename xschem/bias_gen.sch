@@ -175,18 +175,18 @@ C {lab_pin.sym} 820 750 0 1 {name=l_MVS_G sig_type=std_logic lab=NK}
 C {lab_pin.sym} 860 780 0 0 {name=l_MVS_S sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 860 750 0 0 {name=l_MVS_B sig_type=std_logic lab=AVSS}
 T {replica sink, 8 uA} 880 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 750 0 0 {name=MT l=3u w=30u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 750 0 0 {name=MT l=3u w=45u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 780 0 0 {name=l_MT_D sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1100 750 0 1 {name=l_MT_G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1140 720 0 0 {name=l_MT_S sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1140 750 0 0 {name=l_MT_B sig_type=std_logic lab=AVDD}
-T {VLOB replica: 20 unit fingers, 40 uA} 1160 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 750 0 0 {name=MX l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {VLOB replica: 30 unit fingers, 60 uA, so MX takes 27 uA beside MLN} 1160 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 750 0 0 {name=MX l=2u w=16u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 780 0 0 {name=l_MX_D sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1380 750 0 1 {name=l_MX_G sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1420 720 0 0 {name=l_MX_S sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1420 750 0 0 {name=l_MX_B sig_type=std_logic lab=TX}
-T {TX near the cell source drain} 1440 790 0 0 0.2 0.2 {}
+T {TX near the cell source drain. 4x width at 4x current holds VSG at fast_hot, and an MLN sink error moves TX 4x less} 1440 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 750 0 0 {name=RT w=1u l=64u model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 720 0 1 {name=l_RT_P sig_type=std_logic lab=TX}
 C {lab_pin.sym} 1680 780 0 1 {name=l_RT_M sig_type=std_logic lab=T}

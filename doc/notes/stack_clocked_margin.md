@@ -99,3 +99,39 @@ With these currents and the CI seeds (`signoff sim signoff/idac.toml dnl --corne
 | fast_hot | 0.088 to 0.176 | 0.088 to 0.210 | 0.110 to 0.176 | 0.162 to 0.242 | 0.644 to 0.869 | 0.083 to 0.240 | 2.031 to 2.047 |
 
 The `stack_margin` row still misses in one sample at each corner, by 2 mV at slow_cold and 12 mV at fast_hot. The cascode now lacks about 12 mV, not 80. The remaining part is the spread of VLO over the seeds (sigma 29 mV at slow_cold and 50 mV at fast_hot), so the VLOB replica chain is the place to look next.
+
+### Attempt 3: MT from 20 to 30 unit fingers and MX from 4 to 16 um (kept)
+
+The cascode's VDS does not depend on VBC. VBC sets the cell's source drain, and it also sets VLO through MX, RT, MSW and the followers, so a shift of VBC moves both ends of the cascode alike. The VBC generator therefore cannot give the cascode margin, and it is left as it was, with the source VDS at 0.508 V worst at slow_cold.
+
+An operating point of the dnl deck at code 1023 in sample 10 shows where the spread comes from. The NK branch carries about 3 % less there, so the sink MLN takes 32.3 uA in place of 33.3 uA at fast_hot. MX carries what MT gives and MLN does not take, only 6.7 uA, so its current rises by 14 % and its source-gate voltage by 38 mV, and TX, T, VLOR and VLO follow. The smaller drop across RT adds 14 mV. Against nominal, VLO sits 113 mV higher and VBC 42 mV higher, and cell 3's cascode keeps 95 mV less VDS. The other parts are the local mismatch of MSW, of the cell's own switch and of its cascode.
+
+MT now has 30 unit fingers (60 uA) and MX is 16 um wide (ng 8), so MX carries about 27 uA at its former current density at fast_hot. The same sink error now moves MX's current by 4 % and TX by about 10 mV. At tt and slow_cold MX runs at a slightly lower density than before, so VLO falls by 31 and 35 mV at nominal and the buffers give up the same. The switch keeps its VDS because VBUF follows VLOR. VBC, VBP and the source VDS do not move. The probe decks that gave these figures are in `/tmp/runs/vbc/probe`.
+
+The dnl rows, `signoff sim signoff/idac.toml dnl --corner CORNER --samples 10 -j 1`, extracted unary array with the other cells from their schematics, over the 10 seeds (base in `/tmp/runs/vbc/dnl_CC_base`, attempt 3 in `/tmp/runs/vbc/dnl_CC_a3`, CC being tt, sc or fh):
+
+| Corner | Circuit | stack_margin_min_v | cascode_margin_v | source_margin_v | source_vds_v | switch_margin_v | buffer_margin_v | full_scale_ma | vlo_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | base | 0.114 to 0.230 | 0.114 to 0.230 | 0.162 to 0.235 | 0.513 to 0.584 | 0.224 to 0.298 | 0.551 to 0.793 | 2.030 to 2.049 | 0.919 to 1.102 |
+| tt | attempt 3 | 0.164 to 0.235 | 0.167 to 0.254 | 0.164 to 0.235 | 0.514 to 0.585 | 0.221 to 0.295 | 0.529 to 0.744 | 2.030 to 2.049 | 0.895 to 1.048 |
+| slow_cold | base | 0.096 to 0.151 | 0.096 to 0.151 | 0.200 to 0.276 | 0.508 to 0.584 | 0.253 to 0.306 | 0.382 to 0.531 | 2.029 to 2.050 | 0.660 to 0.766 |
+| slow_cold | attempt 3 | 0.151 to 0.176 | 0.151 to 0.176 | 0.202 to 0.277 | 0.510 to 0.584 | 0.246 to 0.291 | 0.371 to 0.475 | 2.029 to 2.050 | 0.638 to 0.699 |
+| fast_hot | base | 0.086 to 0.175 | 0.086 to 0.213 | 0.110 to 0.175 | 0.525 to 0.588 | 0.156 to 0.237 | 0.827 to 1.068 | 2.031 to 2.047 | 1.282 to 1.466 |
+| fast_hot | attempt 3 | 0.111 to 0.174 | 0.113 to 0.205 | 0.111 to 0.174 | 0.526 to 0.588 | 0.156 to 0.237 | 0.835 to 1.042 | 2.031 to 2.048 | 1.291 to 1.439 |
+
+The `stack_margin` row is met at every corner, with 0.164, 0.151 and 0.111 V at tt, slow_cold and fast_hot (0.114, 0.096 and 0.086 V before). The least figure at fast_hot is now a source quarter in sample 10, and its cascode keeps 0.113 V. The worst major-carry DNL is unchanged at 0.234, 0.257 and 0.208 LSB. The spread of VLO over the seeds narrows from 183 to 153 mV at tt, from 106 to 61 mV at slow_cold and from 184 to 148 mV at fast_hot.
+
+The step bench, `signoff sim signoff/idac.toml step --corner CORNER`, no seeds, extracted unary array (base in `/tmp/runs/vbc/step_CC_base`, attempt 3 in `/tmp/runs/vbc/step_CC_a3`):
+
+| Corner | Circuit | stack_margin_min_v | cascode_margin_v | source_margin_v | switch_margin_v | buffer_margin_v | vlo_peak_v | settle_ns | kick_error_lsb | vlo_drift_mv | reset_power_mw |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | base | 0.121 (cascode, cell 25, 82.32 ns) | 0.121 | 0.243 | 0.210 | 0.420 | 0.685 | 5.39 | 0.723 | 43.9 | 7.528 |
+| slow_cold | attempt 3 | 0.153 (cascode, cell 25, 82.31 ns) | 0.153 | 0.244 | 0.197 | 0.398 | 0.650 | 5.39 | 0.736 | 46.0 | 7.598 |
+| fast_hot | base | 0.095 (switch, cell 33, 11.11 ns) | 0.147 | 0.146 | 0.095 | 0.898 | 1.350 | 5.81 | 0.640 | 56.1 | 9.239 |
+| fast_hot | attempt 3 | 0.095 (switch, cell 33, 11.11 ns) | 0.149 | 0.146 | 0.095 | 0.896 | 1.348 | 5.81 | 0.643 | 56.9 | 9.311 |
+
+The `stack_margin_clocked` row still misses at fast_hot by 5 mV, on the switch of binary cell 2, which this change does not reach. The kick error rose by 0.003 LSB at fast_hot and 0.013 LSB at slow_cold. The `vlo_kick` row and the hv rating rows already missed on the unchanged circuit in these runs. The worst hv stress moved by less than 3 mV.
+
+The dnl bench's VLO currents were not found again. At code 1023 the deck now holds VLO at 0.653 V at slow_cold and 1.351 V at fast_hot, 3 and 4 mV above the step bench's peaks, so it still reads the stack at or beyond the clocked peak.
+
+MT's 20 uA raises bias_gen's supply power at tt from 0.397 to 0.463 mW, from the probe deck's AVDD feed of bias_gen, against its 0.6 mW. The added MT fingers load VBP with 10 more unit gates against the array's 1023, and MX loads VBC with 32 um2 of gate against CVBC. The bias loop keeps 71.3 deg of phase margin at slow_cold (`signoff sim signoff/idac.toml bias_loop --corner slow_cold`, `/tmp/runs/vbc/loop_sc_a3`), and start-up settles in 3.35, 3.58 and 3.63 us at tt, slow_cold and fast_hot (`signoff sim signoff/idac.toml startup`, `/tmp/runs/vbc/startup_a3`), both on the schematic.
