@@ -7,9 +7,9 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cells stimulus arrays clean test check demo
+.PHONY: all netlists cells stimulus hv arrays clean test check demo
 
-all: netlists cells logic stimulus layout extracted
+all: netlists cells logic stimulus hv layout extracted
 
 include mk/logic.mk
 include mk/layout.mk
@@ -21,6 +21,15 @@ stimulus: $(STIMULUS)
 # Write the whole-DAC bench sources
 $(STIMULUS) &: tools/idac_stimulus.py
 	python3 tools/idac_stimulus.py --out $(BUILD)/benches
+
+# Write the step bench's save and measure lines for every hv device
+HV_NETLISTS := spice/idac_top.sp $(wildcard spice/*.sp) benches/include/whole.sp $(wildcard benches/include/*.sp) $(NETLISTS)
+HV_STRESS := $(foreach file,step_hv_save.sp step_hv_measure.sp step_hv_pairs.txt,$(BUILD)/benches/$(file))
+
+hv: $(HV_STRESS)
+
+$(HV_STRESS) &: tools/hv_stress.py $(HV_NETLISTS)
+	python3 tools/hv_stress.py spice/idac_top.sp benches/include/whole.sp $(NETLISTS) --out $(BUILD)/benches
 
 # Regenerate the array schematics after a change to their generator
 arrays:

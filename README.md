@@ -117,7 +117,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 |---|---|---|---|---|
 | sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, sfdr_settled_dbc, power_mw, logic_power_mw, vlo_drift_mv | 54 min | 77 min |
 | function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 8.8 min | 9.1 min |
-| step | whole DAC, code 0 to 1023, then holds, then 80 ns with the clock stopped | settle_ns, settle_static_ns, latency_ns, vlo_kick_mv, kick_error_lsb, period_offset_lsb, stack_margin_min_v, lv_stress_max_v, hv_stress_max_v, reset_vlo_move_mv | 3.6 min | 4.4 min |
+| step | whole DAC, code 0 to 1023, then holds, then 80 ns with the clock stopped | settle_ns, settle_static_ns, latency_ns, vlo_kick_mv, kick_error_lsb, period_offset_lsb, stack_margin_min_v, lv_stress_max_v, hv_stress_max_v, hv_span_max_v, reset_vlo_move_mv | 3.6 min | 4.4 min |
 | glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 4.0 min | not run |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 18 s | 22 s |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 186 s | not run |
