@@ -64,8 +64,9 @@ The generator reads the schematic of unary_array. The extraction puts the source
 | Corner | hv_stress_max_v (V) | Device and pair | hv_span_max_v (V) | Run |
 |---|---|---|---|---|
 | tt | 3.817 | Vds of xdut.xcore.xclktree.xmsakp1, AVDD to msa_kp | 4.118 | /tmp/runs/hvstress/step_tt |
+| slow_cold | 3.635 | Vgd of xdut.xcore.xclktree.xmmbdp1, mmb_dp to sb | 3.955 | /tmp/runs/hvstress/step_sc |
 | fast_hot | 3.926 | Vgd of xdut.xcore.xclkshift.xmp1, node a to node b | 4.211 | /tmp/runs/hvstress/step_fh |
 
-The figures come from the schematic with the extracted unary array, run as `signoff sim signoff/idac.toml step --corner tt --out /tmp/runs/hvstress/step_tt` and `signoff sim signoff/idac.toml step --corner fast_hot --out /tmp/runs/hvstress/step_fh`. The run prints `hv_stress_pair`, the entry of build/benches/step_hv_pairs.txt that sets the figure, and a line that names the device and pair. The pair is named by its first device in the netlist. The table lists both nodes and how many devices share the pair. Both corners still miss the rows. At tt the worst device is a keeper PMOS of the toggle latch of clock_tree, whose inner node falls below AVSS at the clock edges. At fast_hot it is the cross-coupled PMOS pair of clock_shifter.
+The figures come from the schematic with the extracted unary array, run as `signoff sim signoff/idac.toml step --corner C --out /tmp/runs/hvstress/step_R` with C and R tt and tt, slow_cold and sc, fast_hot and fh. The run prints `hv_stress_pair`, the entry of build/benches/step_hv_pairs.txt that sets the figure, and a line that names the device and pair. The pair is named by its first device in the netlist. The table lists both nodes and how many devices share the pair. Every corner still misses its row. At tt and slow_cold the worst devices are PMOS of the toggle latch of clock_tree, whose inner nodes leave the rails at the clock edges. At fast_hot it is the cross-coupled PMOS pair of clock_shifter.
 
 The measurement adds about 7 s of CPU at tt to the 8 s that the span of the old bench took after the transient, against about 206 s of transient analysis.
