@@ -16,7 +16,7 @@ save v(avss) v(xdut.xcore.xanalog.xarray.xlow.fd) v(xdut.xcore.xanalog.xarray.xl
 * before the next variable, because ngspice reads a dot as part of a name.
 set slices = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 )
 set unary = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 )
-set hv_shared = ( avdd avss vdd vss iref ioutp ioutn xdut.xcore.clkb xdut.xcore.clkh xdut.xcore.clkhb xdut.xcore.clka xdut.xcore.clkab xdut.xcore.t xdut.xcore.tb xdut.xcore.vlo xdut.xcore.xanalog.xarray.avddu xdut.xcore.xanalog.xarray.avddb xdut.xcore.xanalog.xarray.avddr xdut.xcore.xanalog.xarray.vbp xdut.xcore.xanalog.xarray.vbc xdut.xcore.xanalog.xarray.vbuf xdut.xcore.xanalog.xarray.vka xdut.xcore.xanalog.xarray.vlob xdut.xcore.xanalog.xarray.xlow.cg xdut.xcore.xanalog.xarray.xlow.fd )
+set hv_shared = ( avdd avss vdd vss iref ioutp ioutn xdut.xcore.clkb xdut.xcore.clkh xdut.xcore.clkhb xdut.xcore.clka xdut.xcore.clkab xdut.xcore.t xdut.xcore.tb xdut.xcore.vlo xdut.xcore.xanalog.xarray.avddu xdut.xcore.xanalog.xarray.avddb xdut.xcore.xanalog.xarray.avddr xdut.xcore.xanalog.xarray.vbp xdut.xcore.xanalog.xarray.vbc xdut.xcore.xanalog.xarray.vbuf xdut.xcore.xanalog.xarray.vka xdut.xcore.xanalog.xarray.vlob xdut.xcore.xanalog.xarray.xlow.cg xdut.xcore.xanalog.xarray.xlow.fd xdut.xcore.vlol xdut.xcore.xanalog.xarray.xlowl.cg xdut.xcore.xanalog.xarray.xlowl.fd )
 set hv_slice = ( .enb .sp .sn .xshift.a .xshift.a_assist .xshift.a_late .xshift.b .xshift.b_assist .xshift.b_late .xshift.inb .xlatch.ma_dn .xlatch.ma_dp .xlatch.ma_kn .xlatch.ma_kp .xlatch.mb_dn .xlatch.mb_dp .xlatch.mb_kn .xlatch.mb_kp )
 set hv_driver = ( .dgn .dgp .mdn_pu .mdp_pu .mn_pu .mp_pu .x .xb )
 set hv_bias = ( nb nk nr pb pr sc sq t ts tx vlor xu y yc z )
@@ -98,7 +98,8 @@ wrdata stack.txt $stack
 
 * Report the worst terminal voltages of the thin-oxide devices on AVDD
 * MF and MC share VLO in the low rail, and the replica follower MFR in the
-* bias is diode-connected, so its VGD is zero. The stdcells run from VDD.
+* bias is diode-connected, so its VGD is zero. The latches' rail VLOL has its
+* own MF and MC. The stdcells run from VDD.
 let lv_fd = v(xdut.xcore.xanalog.xarray.xlow.fd)
 let lv_cg = v(xdut.xcore.xanalog.xarray.xlow.cg)
 let lv_vlob = v(xdut.xcore.xanalog.xarray.vlob)
@@ -110,9 +111,18 @@ let mc_vds_max_v = vecmax(abs(lv_fd - v(avss)))
 let mc_vgs_max_v = vecmax(abs(lv_fd - lv_cg))
 let mc_vgd_max_v = vecmax(abs(lv_cg - v(avss)))
 let mfr_vds_max_v = vecmax(abs(lv_vlor - lv_vlob))
-let lv_vds_max_v = max(max(mf_vds_max_v, mc_vds_max_v), mfr_vds_max_v)
-let lv_vgs_max_v = max(max(mf_vgs_max_v, mc_vgs_max_v), mfr_vds_max_v)
-let lv_vgd_max_v = max(mf_vgd_max_v, mc_vgd_max_v)
+let lvl_vlo = v(xdut.xcore.vlol)
+let lvl_fd = v(xdut.xcore.xanalog.xarray.xlowl.fd)
+let lvl_cg = v(xdut.xcore.xanalog.xarray.xlowl.cg)
+let mfl_vds_max_v = vecmax(abs(lvl_vlo - lvl_fd))
+let mfl_vgs_max_v = vecmax(abs(lvl_vlo - lv_vlob))
+let mfl_vgd_max_v = vecmax(abs(lv_vlob - lvl_fd))
+let mcl_vds_max_v = vecmax(abs(lvl_fd - v(avss)))
+let mcl_vgs_max_v = vecmax(abs(lvl_fd - lvl_cg))
+let mcl_vgd_max_v = vecmax(abs(lvl_cg - v(avss)))
+let lv_vds_max_v = max(max(max(mf_vds_max_v, mc_vds_max_v), mfr_vds_max_v), max(mfl_vds_max_v, mcl_vds_max_v))
+let lv_vgs_max_v = max(max(max(mf_vgs_max_v, mc_vgs_max_v), mfr_vds_max_v), max(mfl_vgs_max_v, mcl_vgs_max_v))
+let lv_vgd_max_v = max(max(mf_vgd_max_v, mc_vgd_max_v), max(mfl_vgd_max_v, mcl_vgd_max_v))
 let lv_stress_max_v = max(max(lv_vds_max_v, lv_vgs_max_v), lv_vgd_max_v)
 echo "lv_vds_max_v = $&lv_vds_max_v"
 echo "lv_vgs_max_v = $&lv_vgs_max_v"

@@ -4,7 +4,7 @@
 
 .subckt idac_analog D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35
 + DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 DB15 DB16 DB17 DB18 DB19 DB20 DB21 DB22 DB23 DB24 DB25 DB26 DB27 DB28 DB29 DB30 DB31 DB32 DB33 DB34 DB35
-+ T TB IREF IOUTP IOUTN VLO AVDD AVSS
++ T TB IREF IOUTP IOUTN VLO VLOL AVDD AVSS
 
 * Drivers, unary 0 to 30 then binary 0 to 4
 xdrv0 D0 DB0 T TB GP0 GN0 AVDD VLO cell_driver
@@ -123,6 +123,6 @@ xwgn35 GN35 AVSS cparasitic C=10f
 * Bias, arrays and switches
 xarray GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GP20 GP21 GP22 GP23 GP24 GP25 GP26 GP27 GP28 GP29 GP30 GP31 GP32 GP33 GP34 GP35
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 GN20 GN21 GN22 GN23 GN24 GN25 GN26 GN27 GN28 GN29 GN30 GN31 GN32 GN33 GN34 GN35
-+ IREF IOUTP IOUTN VLO AVDD AVSS idac_array
++ IREF IOUTP IOUTN VLO VLOL AVDD AVSS idac_array
 
 .ends idac_analog

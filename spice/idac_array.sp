@@ -2,7 +2,7 @@
 
 .subckt idac_array GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GP20 GP21 GP22 GP23 GP24 GP25 GP26 GP27 GP28 GP29 GP30 GP31 GP32 GP33 GP34 GP35
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 GN20 GN21 GN22 GN23 GN24 GN25 GN26 GN27 GN28 GN29 GN30 GN31 GN32 GN33 GN34 GN35
-+ IREF IOUTP IOUTN VLO AVDD AVSS
++ IREF IOUTP IOUTN VLO VLOL AVDD AVSS
 
 * Supply feeds, wire estimates
 * Each array and the replica get their own AVDD strap, so these are the
@@ -13,9 +13,16 @@ rfeedu AVDD AVDDU 0.2
 rfeedb AVDD AVDDB 0.2
 rfeedr AVDD AVDDR 0.2
 
-* Bias and low rail
+* Bias and low rails
+* The latches get their own copy of the follower, VLOL, from the same VLOB.
+* A latch draws about twice the charge on a switching update as on a hold, and
+* on VLO that charge would move every ON switch gate with the data. VLO carries
+* only the drivers' charge, which their dummy load keeps the same on every
+* update. The copy holds VLOL at VLO's level, so the drivers' inputs go as low
+* as their sources at every corner.
 xbias IREF VBP VBC VBUF VKA VLOB AVDDR AVSS bias_gen
 xlow VLOB VLO AVDD AVSS low_rail
+xlowl VLOB VLOL AVDD AVSS low_rail
 
 * Source arrays
 xunary AVDDU VBP VBC SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 SRC6 SRC7 SRC8 SRC9 SRC10 SRC11 SRC12 SRC13 SRC14 SRC15 SRC16 SRC17 SRC18 SRC19 SRC20 SRC21 SRC22 SRC23 SRC24 SRC25 SRC26 SRC27 SRC28 SRC29 SRC30 unary_array

@@ -1,6 +1,6 @@
 * idac_slice
 
-.subckt idac_slice EN CLKA CLKAB Q QB VDD VSS AVDD VLO AVSS
+.subckt idac_slice EN CLKA CLKAB Q QB VDD VSS AVDD VLOL AVSS
 
 * Enable from the logic, kit buffer in transistors
 xbuf ENB EN VDD VSS sg13g2_buf_1
@@ -9,6 +9,6 @@ xwire ENB VSS cparasitic C=30f
 
 * Shift to the analog swing and hold for the update
 xshift ENB VDD VSS SP SN AVDD AVSS level_shifter
-xlatch SP SN CLKA CLKAB Q QB AVDD VLO cell_latch
+xlatch SP SN CLKA CLKAB Q QB AVDD VLOL cell_latch
 
 .ends idac_slice

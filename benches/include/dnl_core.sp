@@ -48,7 +48,7 @@ vstate STATE 0 0
 * long Newton search. GP takes DB's level and GN takes D's.
 xdut DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 DB8 DB9 DB10 DB11 DB12 DB13 DB14 DB15 DB16 DB17 DB18 DB19 DB20 DB21 DB22 DB23 DB24 DB25 DB26 DB27 DB28 DB29 DB30 DB31 DB32 DB33 DB34 DB35
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35
-+ IREF IOUTP IOUTN VLO AVDD AVSS idac_array
++ IREF IOUTP IOUTN VLO VLOL AVDD AVSS idac_array
 
 .control
 set wr_singlescale

@@ -54,7 +54,9 @@
 * The SRC nodes are fed by cascodes, so Newton from zero throws them far
 * off, and without these the reset operating point at tt did not converge.
 .nodeset v(xdut.xcore.xanalog.xarray.vbp)={vdd - 1.18} v(xdut.xcore.xanalog.xarray.vbc)={vdd - 1.84} v(xdut.xcore.xanalog.xarray.vka)={vdd - 1.2}
-.nodeset v(xdut.xcore.vlo)=1.0 v(iref)=0.69 v(ioutp)=0 v(ioutn)=0.53
+* Set VLOL as VLO is set. Without it, gmin stepping at slow_cold finds both
+* rails near 0 V and the transient stops within the first picosecond.
+.nodeset v(xdut.xcore.vlo)=1.0 v(xdut.xcore.vlol)=1.0 v(iref)=0.69 v(ioutp)=0 v(ioutn)=0.53
 .nodeset v(xdut.xcore.xanalog.xarray.src0)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src1)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src2)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src3)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src4)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src5)={vdd - 1.0}
 .nodeset v(xdut.xcore.xanalog.xarray.src6)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src7)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src8)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src9)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src10)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src11)={vdd - 1.0}
 .nodeset v(xdut.xcore.xanalog.xarray.src12)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src13)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src14)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src15)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src16)={vdd - 1.0} v(xdut.xcore.xanalog.xarray.src17)={vdd - 1.0}
