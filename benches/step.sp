@@ -57,7 +57,8 @@ wrdata stack.txt $stack
 
 * Report the worst terminal voltages of the thin-oxide devices on AVDD
 * MF and MC share VLO in the low rail, and the replica follower MFR in the
-* bias is diode-connected, so its VGD is zero. The stdcells run from VDD.
+* bias is diode-connected, so its VGD is zero. The latches' rail VLOL has its
+* own MF and MC. The stdcells run from VDD.
 let lv_fd = v(xdut.xcore.xanalog.xarray.xlow.fd)
 let lv_cg = v(xdut.xcore.xanalog.xarray.xlow.cg)
 let lv_vlob = v(xdut.xcore.xanalog.xarray.vlob)
@@ -69,9 +70,18 @@ let mc_vds_max_v = vecmax(abs(lv_fd - v(avss)))
 let mc_vgs_max_v = vecmax(abs(lv_fd - lv_cg))
 let mc_vgd_max_v = vecmax(abs(lv_cg - v(avss)))
 let mfr_vds_max_v = vecmax(abs(lv_vlor - lv_vlob))
-let lv_vds_max_v = max(max(mf_vds_max_v, mc_vds_max_v), mfr_vds_max_v)
-let lv_vgs_max_v = max(max(mf_vgs_max_v, mc_vgs_max_v), mfr_vds_max_v)
-let lv_vgd_max_v = max(mf_vgd_max_v, mc_vgd_max_v)
+let lvl_vlo = v(xdut.xcore.vlol)
+let lvl_fd = v(xdut.xcore.xanalog.xarray.xlowl.fd)
+let lvl_cg = v(xdut.xcore.xanalog.xarray.xlowl.cg)
+let mfl_vds_max_v = vecmax(abs(lvl_vlo - lvl_fd))
+let mfl_vgs_max_v = vecmax(abs(lvl_vlo - lv_vlob))
+let mfl_vgd_max_v = vecmax(abs(lv_vlob - lvl_fd))
+let mcl_vds_max_v = vecmax(abs(lvl_fd - v(avss)))
+let mcl_vgs_max_v = vecmax(abs(lvl_fd - lvl_cg))
+let mcl_vgd_max_v = vecmax(abs(lvl_cg - v(avss)))
+let lv_vds_max_v = max(max(max(mf_vds_max_v, mc_vds_max_v), mfr_vds_max_v), max(mfl_vds_max_v, mcl_vds_max_v))
+let lv_vgs_max_v = max(max(max(mf_vgs_max_v, mc_vgs_max_v), mfr_vds_max_v), max(mfl_vgs_max_v, mcl_vgs_max_v))
+let lv_vgd_max_v = max(max(mf_vgd_max_v, mc_vgd_max_v), max(mfl_vgd_max_v, mcl_vgd_max_v))
 let lv_stress_max_v = max(max(lv_vds_max_v, lv_vgs_max_v), lv_vgd_max_v)
 echo "lv_vds_max_v = $&lv_vds_max_v"
 echo "lv_vgs_max_v = $&lv_vgs_max_v"
