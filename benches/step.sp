@@ -10,6 +10,7 @@ set wr_vecnames
 option numdgt=10
 save v(ioutp) v(ioutn) v(xdut.xcore.clka) v(xdut.xcore.vlo) v(xdut.xcore.xanalog.xarray.vbp) v(avdds) v(avdd) v(vdds) i(vsensep) i(vsensen) i(vavdd) i(vvdd)
 save v(avss) v(xdut.xcore.xanalog.xarray.xlow.fd) v(xdut.xcore.xanalog.xarray.xlow.cg) v(xdut.xcore.xanalog.xarray.vlob) v(xdut.xcore.xanalog.xarray.xbias.vlor)
+save v(xdut.xcore.vlol) v(xdut.xcore.xanalog.xarray.xlowl.fd) v(xdut.xcore.xanalog.xarray.xlowl.cg)
 
 * Save every node of the hv devices
 .include $ROOT/build/benches/step_hv_save.sp
