@@ -220,7 +220,7 @@ R28 to R35 come from a reading of the repaired circuit and the drawn array. Figu
      - serious
      - The step bench prints the least margin of every ON source, cascode, switch and buffer over its record (row ``stack_margin_clocked``). The dnl bench sets VLO at its clocked peak. RT in bias_gen went to 64 um and the low-rail follower to 1360 um (``doc/notes/stack_clocked_margin.md``).
      - ``step`` at every corner, ``dnl`` with its 10 seeds
-     - Run, partly met. Over the step record 0.172, 0.122 and 0.095 V, the last a binary switch at fast_hot. With the seeds at DC 0.116, 0.098 and 0.088 V, each a cascode of sample 10.
+     - Run, partly met. A third attempt gave the VLOB replica's MT 30 fingers and MX 16 um, so that a sink error moves VLO less. With the seeds at DC the least margin is now 0.164, 0.151 and 0.111 V at tt, slow_cold and fast_hot (``stack_margin`` met, extracted array, ``signoff sim signoff/idac.toml dnl --corner C --samples 10``), against 0.116, 0.098 and 0.088 V. Over the step record, with the latch rail of ``vlo_settled`` in, it is 0.144, 0.140 and 0.069 V, the last the switch of binary cell 2 at fast_hot (``stack_margin_clocked`` in ``signoff/pending``).
    * - R30
      - Every binary cell used the unary switch pair, so binary cell 0's SRC node recovered in 1.8 ns and made most of a 6.0 pV*s mid-scale glitch.
      - serious
@@ -232,7 +232,7 @@ R28 to R35 come from a reading of the repaired circuit and the drawn array. Figu
      - serious
      - The latch's write NMOS and keeper PMOS take a local inverter of CLKA, and the write clock PMOS is narrower. The step bench prints a bound on every hv device's terminal voltage, and three project rows hold it within the corner's AVDD. Hold is read from both latch inputs.
      - ``step`` at every corner, ``cell_path`` at fast_hot
-     - Run, partly met. The latch output now rises 89 mV above AVDD in ``cell_path`` at fast_hot, against 192 mV. The bound reads 4.12, 3.96 and 4.21 V, because nodes of the clock tree, drivers and latches leave the rails by up to 0.63 V at clock edges (``hv_rating_*`` in ``signoff/pending``).
+     - Run, partly met. The latch output now rises 89 mV above AVDD in ``cell_path`` at fast_hot, against 192 mV. The step bench now reads every terminal pair of all 2,579 hv devices, generated from the netlists by ``tools/hv_stress.py``: 3.82, 3.64 and 3.93 V at tt, slow_cold and fast_hot, set by the toggle latch of ``clock_tree`` at tt and slow_cold and the cross-coupled PMOS of ``clock_shifter`` at fast_hot (``hv_rating_*`` in ``signoff/pending``). The old bound, the highest node minus the lowest, read 4.12, 3.96 and 4.21 V.
    * - R32
      - The d_cosim bridges ran at 1.2 V at every corner, because the subcircuit's default won over the corner's parameter.
      - serious

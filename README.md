@@ -14,7 +14,8 @@ CODE[9:0], RST_N, TEST_EN, TEST_CLK (1.2 V)
                                                                   ^
   IREF --> bias_gen --VBP,VBC--> unary_array (31) and binary_array (5)
                    \--VBUF, VKA--> cell_switch
-                    \-VLOB--> low_rail --> VLO
+                    \-VLOB--> low_rail --> VLO (drivers, clock tree)
+                          \--> low_rail --> VLOL (latches)
 ```
 
 The bias generator is the process-variation-tolerant two-stage common-source loop of "10 Bits 100MS/s Digital to Analog Converter for IEEE 802.11a" (National Chiao Tung University master's thesis), section 3.2.2. A replica source and cascode carries IREF, and two common-source stages close the loop on VBP, so VBP follows the local threshold of the array. The replica drain carries no uncancelled DC load, so the loop sets the replica to IREF itself.

@@ -12,6 +12,7 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | source drain | AVDD - 0.6 V or lower at AVDD 3.0 V, so the source keeps 0.1 V beyond Vdsat | VBC |
 | SRC, switches' common node | AVDD - 1.0 V, never above AVDD - 0.9 V | VLO plus the ON switch's source-gate voltage |
 | VLO | about 1.0 V at tt, tracking AVDD and the switch threshold | low_rail, from VLOB |
+| VLOL, the latches' low rail | at VLO's level, so the drivers' inputs swing as far | a second low_rail from the same VLOB, so the latches' data-dependent charge stays off the switch gates' VLO |
 | VBUF | 0.17 to 0.92 V over the corners, low impedance, from a switch and buffer replica | bias_gen |
 | VKA | the gate voltage at which one unit source carries 2 uA, on a line of its own | bias_gen |
 | buffer source | between IOUT + 0.4 V and SRC - 0.4 V | VBUF |
@@ -38,7 +39,7 @@ The figures below are the design targets at tt (AVDD 3.3 V, 27 C). Each block's 
 | unary_array | AVDD VBP VBC OUT0 ... OUT30 | OUTk is cascode k's drain |
 | binary_array | AVDD VBP VBC OUT0 ... OUT4 | OUTb carries 2^b LSB |
 | bias_gen | IREF VBP VBC VBUF VKA VLOB AVDD AVSS | IREF is sunk by the bench, 20 uA |
-| low_rail | VLOB VLO AVDD AVSS | VLO is decoupled inside the block |
+| low_rail | VLOB VLO AVDD AVSS | VLO is decoupled inside the block; a second instance makes VLOL for the latches |
 | level_shifter | IN VDD VSS OUT OUTB AVDD AVSS | OUT follows IN, 0 to AVDD |
 | cell_latch | D DB CLKA CLKAB Q QB AVDD VLO | transparent while CLKA is low; its write NMOS and keeper take a local inverter of CLKA, so CLKAB is unused (doc/notes/latch_clock_feedthrough.md) |
 | cell_driver | D DB T TB GP GN AVDD VLO | D high pulls GP to VLO, so the cell steers to OUTP; T toggles on every update and drives the dummy load when D holds |
