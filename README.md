@@ -20,7 +20,7 @@ CODE[9:0], RST_N, TEST_EN, TEST_CLK (1.2 V)
 
 The bias generator is the process-variation-tolerant two-stage common-source loop of "10 Bits 100MS/s Digital to Analog Converter for IEEE 802.11a" (National Chiao Tung University master's thesis), section 3.2.2. A replica source and cascode carries IREF, and two common-source stages close the loop on VBP, so VBP follows the local threshold of the array. The replica drain carries no uncancelled DC load, so the loop sets the replica to IREF itself.
 
-Each cell is a sg13_hv PMOS source and cascode, a differential PMOS switch pair and a series buffer on each side with its gate at VBUF. The binary cells have their own switch pairs and buffers, scaled to their current, with a dummy gate that keeps their gate crossing on time with the unary cells. VBUF comes from a replica of the switch and buffer, so the buffer's source follows the switch side over the corners. A keep-alive unit source feeds each side's buffer node so that it never floats. The switch gates swing between AVDD and the low rail VLO and cross within 60 mV of VLO, so a switch is never cut off during a transition. The driver is a cross-coupled NOR pair, and it toggles a smaller NOR pair with the same gate load when its cell holds, so that every update draws about the same charge from VLO. VLO is the source of a thin-oxide PMOS follower whose drain is split by a second thin-oxide PMOS, so that neither sees more than 1.2 V.
+Each cell is a sg13_hv PMOS source and cascode, a differential PMOS switch pair and a series buffer on each side with its gate at VBUF. The binary cells have their own switch pairs and buffers, scaled to their current, with a dummy gate that keeps their gate crossing on time with the unary cells. VBUF comes from a replica of the switch and buffer, so the buffer's source follows the switch side over the corners. A keep-alive unit source feeds each side's buffer node so that it never floats. The switch gates swing between AVDD and the low rail VLO and cross within 60 mV of VLO, so a switch is never cut off during a transition. The driver is a cross-coupled NOR pair, and it toggles a smaller NOR pair with the same gate load when its cell holds, so that every update draws about the same charge from VLO. VLO is the source of a thin-oxide PMOS follower whose drain is split by a second thin-oxide PMOS, so that neither sees more than 1.2 V. The latches run from their own copy of that rail, VLOL, from the same VLOB, because a latch draws more charge on a switching update than on a hold and that charge would otherwise move the switch gates' VLO with the data.
 
 ## Ports
 
