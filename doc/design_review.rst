@@ -214,7 +214,7 @@ R28 to R35 come from a reading of the repaired circuit and the drawn array. Figu
      - serious
      - The step bench stops its clock after the last update and runs 80 ns on. The error is read against the held code's static level, and the offset of the period's end and the settling against that level are printed beside it (``doc/notes/kick_static_level.md``).
      - ``step`` at every corner
-     - Run, not met. 0.652, 0.681 and 0.590 LSB at tt, slow_cold and fast_hot, with the period's end 0.39, 0.40 and 0.36 LSB from the static level. settle_ns 5.75, 5.38 and 5.80 ns against the period's end, and 7.65, 7.40 and 7.45 ns against the static level (``vlo_kick`` in ``signoff/pending``).
+     - Run, not met. 0.506, 0.531 and 0.458 LSB at tt, slow_cold and fast_hot with the latches on their own low rail (CI on bdca0e1, extracted array), against 0.652, 0.681 and 0.590 LSB on the schematic before it. The period's end sits 0.25, 0.27 and 0.23 LSB from the static level. settle_ns is 5.08, 3.43 and 5.52 ns against the period's end, and 5.67, 5.26 and 5.72 ns against the static level (``vlo_kick`` in ``signoff/pending``).
    * - R29
      - The stack margin was read at DC with VLO below its clocked level, and the cascode kept 0.065 V at the full-scale step.
      - serious
@@ -244,7 +244,7 @@ R28 to R35 come from a reading of the repaired circuit and the drawn array. Figu
      - serious
      - A merged netlist with the schematic's names and Magic's capacitance.
      - ``step`` and ``dnl`` on the extracted array
-     - Built: ``make extracted`` writes the merged netlist (155 devices, 923 capacitors, 132 AVDD strap resistors), and both configurations simulate it. ``step`` at tt (``signoff sim signoff/idac.toml step --corner tt``, with the CI run on the same machine) took 209 s of ngspice analysis time against 205 s for the schematic beside it, 1.02 times, and read kick_error_lsb 0.684 against 0.652, settle_ns 5.76 against 5.75; that netlist had not yet the strap resistors or the longer Metal3 tracks. The 10 fF output routes moved to ``spice/idac_array.sp``. The unary array's own dnl row runs on it (0.257 LSB worst at slow_cold, 10 seeds, ``signoff sim signoff/unary_array.toml dnl --corner slow_cold --samples 10``). The other corners come from CI.
+     - Built: ``make extracted`` writes the merged netlist (155 devices, 923 capacitors, 132 AVDD strap resistors), and both configurations simulate it. ``step`` at tt (``signoff sim signoff/idac.toml step --corner tt``, with the CI run on the same machine) took 209 s of ngspice analysis time against 205 s for the schematic beside it, 1.02 times, and read kick_error_lsb 0.684 against 0.652, settle_ns 5.76 against 5.75; that netlist had not yet the strap resistors or the longer Metal3 tracks. The 10 fF output routes moved to ``spice/idac_array.sp``. The unary array's own dnl row runs on it (0.257 LSB worst at slow_cold, 10 seeds, ``signoff sim signoff/unary_array.toml dnl --corner slow_cold --samples 10``). In CI on bdca0e1 every row of idac simulated it at every corner and seed, and unary_array passed, with its DNL at 0.329 LSB worst (slow_cold, seed 3).
    * - R34
      - Nothing checks the common centroid of the drawn array.
      - serious

@@ -47,40 +47,38 @@ Each reading is the settled differential output. The cell currents are (reading_
 
 ## Results
 
-The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from the schematic with estimated wire loads. The unary array is drawn (see Layout) but not yet simulated in these rows. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
+The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from CI, `env HOME= bash .ci/run` on a clean clone of commit bdca0e1, with the unary array extracted from its layout (view "extracted") and every other cell from its schematic with estimated wire loads. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
 
-The run column names where a figure comes from. "sim" is `signoff sim signoff/idac.toml BENCH --corner CORNER` on commit a1abf99, one bench at a time, with `--samples 10` for dnl and `--samples 5` for predict. "CI 6a6a389" is `bash .ci/run` on a clean clone of that earlier commit, before the latch, stack and binary switch changes. "tol 6676f80" is the sine at tt on that commit, also before those changes.
-
-| Figure | Limit | Corner | Seed | View | Run | Value |
-|---|---|---|---|---|---|---|
-| function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | schematic | sim | 0.085, 0.083, 0.107 LSB |
-| hold margin of the enables, from the later latch closing edge, both latch inputs | at least 0.5 ns | tt, slow_cold, fast_hot | none | schematic | sim | 0.776, 1.053, 0.562 ns |
-| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | none | schematic | sim | 3.88, 3.48, 4.01 ns |
-| full-scale step settling, from the start of the transition, against the period's end | at most 8 ns | tt, slow_cold, fast_hot | none | schematic | sim | 5.75, 5.38, 5.80 ns |
-| the same, against the static level of code 1023 | none | tt, slow_cold, fast_hot | none | schematic | sim | 7.65, 7.40, 7.45 ns |
-| latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | none | schematic | sim | 1.87, 2.21, 1.79 ns |
-| output error 4 ns after an update that holds its code, against its static level | at most 0.1 LSB | tt, slow_cold, fast_hot | none | schematic | sim | 0.652, 0.681, 0.590 LSB (unmet) |
-| VLO kick at the step | none | tt, slow_cold, fast_hot | none | schematic | sim | 44.8, 39.2, 47.0 mV |
-| least margin beyond Vdsat of any ON device over the step | at least 0.1 V | tt, slow_cold, fast_hot | none | schematic | sim | 0.172, 0.122, 0.095 V (unmet at fast_hot, a binary switch) |
-| worst terminal voltage of any thin-oxide device | at most 1.2 V | tt, slow_cold, fast_hot | none | schematic | sim | 0.546, 0.586, 0.716 V |
-| bound on the terminal voltage of any hv device | at most AVDD | tt, slow_cold, fast_hot | none | schematic | sim | 4.12, 3.96, 4.21 V (unmet) |
-| VLO movement before the first clock edge (reset state) | at most 1 mV | tt, slow_cold, fast_hot | none | schematic | sim | 0.003, 0.003, 0.004 mV |
-| SFDR of the period means, 13 cycles in 128 samples | at least 60 dBc (66 stretch at tt) | tt, slow_cold, fast_hot | none | schematic | CI 6a6a389 | 71.52, 71.61, 71.53 dBc |
-| SFDR at reltol 1e-3 and 1e-4, period means | none | tt | none | schematic | tol 6676f80 | 71.52, 71.55 dBc |
-| SFDR of the settled levels | none | tt | none | schematic | tol 6676f80 | 70.10 dBc |
-| total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | none | schematic | CI 6a6a389 | 13.49 mW (logic 0.24 mW) |
-| VLO drift over the sine record | at most 1 mV | tt, slow_cold, fast_hot | none | schematic | CI 6a6a389 | 4.13, 4.85, 1.42 mV (unmet) |
-| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | none | schematic | sim | 1.014 pV*s (unmet, 6.04 before the binary switches were scaled) |
-| area of an update that holds full scale | none | tt | none | schematic | sim | 8.52 pV*s |
-| DNL at the 31 major carries | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds, worst 6 | schematic | sim | 0.272, 0.305, 0.233 LSB |
-| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | none | schematic | sim | 2.042, 2.042, 2.042 mA (2.030 to 2.049 over the seeds at tt) |
-| least margin beyond Vdsat at code 1023, VLO at its clocked peak | at least 0.1 V | tt, slow_cold, fast_hot | 10 seeds, worst 10 | schematic | sim | 0.116, 0.098, 0.088 V (unmet, a cascode) |
-| INL prediction from the 37 readings against the ramp | at most 0.25 LSB | tt | 5 seeds, worst 4 | schematic | sim | 0.00017 LSB (ramp INL up to 0.34 LSB) |
-| bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | none | schematic | sim | 76.1, 71.1, 80.0 deg |
-| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | none | schematic | sim | 3.42, 3.58, 3.58 us |
-| logic bench, mismatches against the model | 0 | none | none | RTL and netlist | CI 6a6a389 | 0 in 54,458 cycles |
-| unknown outputs after reset | 0 | none | none | netlist | CI 6a6a389 | 0 |
-| flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | none | routed netlist | CI 6a6a389 | 0, 1.39 ns, 0.11 ns |
+| Figure | Limit | Corner | Seed | View | Value |
+|---|---|---|---|---|---|
+| function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | extracted | 0.055, 0.066, 0.069 LSB |
+| hold margin of the enables, from the later latch closing edge, both latch inputs | at least 0.5 ns | tt, slow_cold, fast_hot | none | extracted | 0.775, 1.050, 0.561 ns |
+| setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | none | extracted | 3.91, 3.48, 4.01 ns |
+| full-scale step settling, from the start of the transition, against the period's end | at most 8 ns | tt, slow_cold, fast_hot | none | extracted | 5.08, 3.43, 5.52 ns |
+| the same, against the static level of code 1023 | none | tt, slow_cold, fast_hot | none | extracted | 5.67, 5.26, 5.72 ns |
+| latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | none | extracted | 1.86, 2.20, 1.78 ns |
+| output error 4 ns after an update that holds its code, against its static level | at most 0.1 LSB | tt, slow_cold, fast_hot | none | extracted | 0.506, 0.531, 0.458 LSB (unmet) |
+| VLO kick at the step | none | tt, slow_cold, fast_hot | none | extracted | 26.7, 24.5, 27.2 mV |
+| least margin beyond Vdsat of any ON device over the step | at least 0.1 V | tt, slow_cold, fast_hot | none | extracted | 0.141, 0.172, 0.069 V (unmet at fast_hot, a binary switch) |
+| worst terminal voltage of any thin-oxide device | at most 1.2 V | tt, slow_cold, fast_hot | none | extracted | 0.520, 0.544, 0.708 V |
+| worst terminal voltage of any hv device | at most AVDD | tt, slow_cold, fast_hot | none | extracted | 3.82, 3.63, 3.93 V (unmet, clock tree and clock shifter) |
+| VLO movement before the first clock edge (reset state) | at most 1 mV | tt, slow_cold, fast_hot | none | extracted | 0.003, 0.002, 0.003 mV |
+| SFDR of the period means, 13 cycles in 128 samples | at least 60 dBc (66 stretch at tt) | tt, slow_cold, fast_hot | none | extracted | 71.33, 71.53, 71.34 dBc |
+| SFDR of the settled levels | none | tt, slow_cold, fast_hot | none | extracted | 70.14, 70.15, 70.14 dBc |
+| total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | none | extracted | 14.33 mW (logic 0.24 mW) |
+| VLO drift over the sine record | at most 1 mV | tt, slow_cold, fast_hot | none | extracted | 4.21, 4.52, 1.54 mV (unmet) |
+| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | none | extracted | 0.847 pV*s |
+| area of an update that holds full scale | none | tt | none | extracted | 5.92 pV*s |
+| DNL at the 31 major carries | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds | extracted | 0.329 LSB worst (slow_cold, seed 3) |
+| DNL at the 31 major carries, drawn array's own configuration (`signoff/unary_array.toml`) | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds | extracted | 0.329 LSB worst (slow_cold, seed 3) |
+| full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | none | extracted | 2.041, 2.041, 2.041 mA |
+| least margin beyond Vdsat at code 1023, VLO at its clocked peak | at least 0.1 V | tt, slow_cold, fast_hot | 10 seeds | extracted | 0.112 V worst (fast_hot, seed 10, a cascode) |
+| INL prediction from the 37 readings against the ramp | at most 0.25 LSB | tt | 5 seeds | extracted | 0.00017 LSB (seed 3) |
+| bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | none | extracted | 76.3, 71.3, 80.2 deg |
+| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | none | extracted | 3.35, 3.58, 3.63 us |
+| logic bench, mismatches against the model | 0 | none | none | RTL and netlist | 0 in 54,458 cycles |
+| unknown outputs after reset | 0 | none | none | netlist | 0 |
+| flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | none | routed netlist | 0, 1.39 ns, 0.11 ns |
 
 SFDR is read two ways. `sfdr_dbc`, which the row holds, takes the mean of each update period. That mean still holds the end of the transition from the previous code, so it acts as a two-tap filter on the samples and moves each spur by up to about 1.5 dB, depending on the spur's frequency. `sfdr_settled_dbc` takes the output 8 to 9.5 ns after each update. Rounding the 13-in-128 sine to 10 bits alone leaves 70.0 dBc, which the settled levels reach.
 
@@ -116,9 +114,9 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 
 | Bench | Simulates | Figures | CPU at tt | CPU at slow_cold |
 |---|---|---|---|---|
-| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, sfdr_settled_dbc, power_mw, logic_power_mw, vlo_drift_mv | 54 min | 77 min |
+| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, sfdr_settled_dbc, power_mw, logic_power_mw, vlo_drift_mv | 41 min | 42 min |
 | function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 8.8 min | 9.1 min |
-| step | whole DAC, code 0 to 1023, then holds, then 80 ns with the clock stopped | settle_ns, settle_static_ns, latency_ns, vlo_kick_mv, kick_error_lsb, period_offset_lsb, stack_margin_min_v, lv_stress_max_v, hv_stress_max_v, hv_span_max_v, reset_vlo_move_mv | 3.6 min | 4.4 min |
+| step | whole DAC, code 0 to 1023, then holds, then 80 ns with the clock stopped | settle_ns, settle_static_ns, latency_ns, vlo_kick_mv, kick_error_lsb, period_offset_lsb, stack_margin_min_v, lv_stress_max_v, hv_stress_max_v, hv_span_max_v, reset_vlo_move_mv | 3.4 min | 3.5 min |
 | glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 4.0 min | not run |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 18 s | 22 s |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 186 s | not run |
@@ -127,7 +125,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 7 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 164 s | none |
 
-The CPU times are ngspice's own analysis times from `rusage all` in the whole-DAC decks, and signoff's run times elsewhere. The whole-DAC times of step, glitch and function come from the "sim" runs of the results, the sine at tt from the tolerance run, and the rest from CI on 6a6a389. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times are ngspice's own analysis times from `rusage all` in the decks, and signoff's run times elsewhere. The sine and step times come from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run; the rest come from earlier runs listed in `doc/notes/run_time.md`, which also has how they add up against the plan's budgets. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
 Four faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these three, and all run in CI. The fourth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 

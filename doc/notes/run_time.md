@@ -2,7 +2,11 @@
 
 The plan budgets a whole-DAC transient at 2 s of CPU for each simulated nanosecond at tt and at slow_cold, the sine at 45 minutes a corner, a dnl run at 1 minute and a predict run at 3, and the whole sign-off at about 220 CPU-minutes. CI must end within 100 minutes of wall time on eight cores. Machines here differ in speed by about two, so every wall time below stands beside the step bench's CPU at tt on the same machine.
 
-## CI on commit e20572e
+## CI on commit bdca0e1
+
+CI on a clean clone (`env HOME= bash .ci/run`) took 54.5 minutes of wall time and 203 minutes of CPU on this machine's eight cores, and ended green with idac OPEN and unary_array PASS. Every row simulated the extracted unary array. The step bench at tt took 202 s of ngspice analysis time in that run, and the three sines 2,461, 2,516 and 2,288 s at tt, slow_cold and fast_hot.
+
+## CI on commit e20572e (superseded)
 
 CI on a clean clone (`env HOME= bash .ci/run`, log of that run) took 54.5 minutes of wall time and 199 minutes of CPU (user time of the whole run) on this machine's eight cores, and ended green with idac OPEN and unary_array OPEN. In that run the step bench at tt took 240 s of ngspice analysis time, and the three sines 2,609, 2,636 and 2,432 s at tt, slow_cold and fast_hot. signoff's spec group of idac took 2,736 s and its planted faults 482 s. Every row simulated the schematic array; the drawn array came in after this commit.
 
