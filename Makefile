@@ -23,13 +23,13 @@ $(STIMULUS) &: tools/idac_stimulus.py
 	python3 tools/idac_stimulus.py --out $(BUILD)/benches
 
 # Write the step bench's save and measure lines for every hv device
-HV_NETLISTS := spice/idac_top.sp $(wildcard spice/*.sp) benches/include/whole.sp $(wildcard benches/include/*.sp) $(NETLISTS)
+HV_NETLISTS := spice/idac_top.sp $(wildcard spice/*.sp) benches/include/whole.sp $(wildcard benches/include/*.sp) $(CELLS)
 HV_STRESS := $(foreach file,step_hv_save.sp step_hv_measure.sp step_hv_pairs.txt,$(BUILD)/benches/$(file))
 
 hv: $(HV_STRESS)
 
 $(HV_STRESS) &: tools/hv_stress.py $(HV_NETLISTS)
-	python3 tools/hv_stress.py spice/idac_top.sp benches/include/whole.sp $(NETLISTS) --out $(BUILD)/benches
+	python3 tools/hv_stress.py spice/idac_top.sp benches/include/whole.sp $(CELLS) --out $(BUILD)/benches
 
 # Regenerate the array schematics after a change to their generator
 arrays:
@@ -48,11 +48,11 @@ check: test
 
 netlists: $(NETLISTS)
 
-# Subcircuits of the cells around the drawn array, for the decks of
-# signoff/unary_array.toml, which lists the array alone
+# Every leaf netlist as a subcircuit, for the decks and tools that include
+# cells themselves (signoff/unary_array.toml lists the array alone)
 # xschem comments out the subcircuit lines of a top-level netlist.
-AROUND_ARRAY := bias_gen low_rail binary_array cell_switch $(foreach k,0 1 2 3 4,binary_switch$(k))
-cells: $(foreach cell,$(AROUND_ARRAY),$(BUILD)/cells/$(cell).spice)
+CELLS := $(patsubst $(BUILD)/xschem/%,$(BUILD)/cells/%,$(NETLISTS))
+cells: $(CELLS)
 
 $(BUILD)/cells/%.spice: $(BUILD)/xschem/%.spice
 	@mkdir -p $(@D)

@@ -35,9 +35,9 @@ $(LAYOUT_BUILD)/unary_array_magic.spice: layout/unary_array_extract.tcl $(LAYOUT
 	@grep -q "^unary_array: extracted" $(LAYOUT_BUILD)/extract.log || { tail -20 $(LAYOUT_BUILD)/extract.log; exit 1; }
 	@test -s $@
 
-$(EXTRACT_BUILD)/unary_array.spice: $(LAYOUT_BUILD)/unary_array_magic.spice build/xschem/unary_array.spice tools/merge_extracted.py
+$(EXTRACT_BUILD)/unary_array.spice: $(LAYOUT_BUILD)/unary_array_magic.spice build/cells/unary_array.spice tools/merge_extracted.py
 	@mkdir -p $(@D)
-	python3 tools/merge_extracted.py $< build/xschem/unary_array.spice $@ --straps $(LAYOUT_BUILD)/unary_array_straps.txt
+	python3 tools/merge_extracted.py $< build/cells/unary_array.spice $@ --straps $(LAYOUT_BUILD)/unary_array_straps.txt
 
 # Picture of the drawn array for the documents
 layout-plot: $(LAYOUT_BUILD)/unary_array.gds

@@ -16,13 +16,12 @@ import hv_stress  # noqa: E402
 # the two hv devices. XM1 reaches the deck's HI and LO through both levels,
 # its source sits on the inner net n1 and its bulk on the outer net mid.
 CELLS = """** sch_path: inner.sch
-**.subckt inner A B C D
-*+ E
+.subckt inner A B C D
++ E
 XM1 A B n1 C sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XM2 n1 B C D sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 XCW n1 E cparasitic C=1f
-**.ends
-.end
+.ends
 """
 
 OUTER = """* outer
@@ -84,33 +83,22 @@ def test_pairs_are_shared_and_named_by_the_first_device(tmp_path):
     assert len(found) == 9
 
 
-def test_missing_net_fails(tmp_path, capsys):
-    print("an hv device with three nets")
-    code, out = generate(tmp_path, cells=CELLS.replace("XM2 n1 B C D", "XM2 n1 B C"))
+@pytest.mark.parametrize("why, texts, message", [
+    ("an hv device with three nets", {"cells": CELLS.replace("XM2 n1 B C D", "XM2 n1 B C")},
+     "xdut.xin.xm2 has 3 nets"),
+    ("an instance with a net too few", {"outer": OUTER.replace("xin P Q mid VB 0 inner", "xin P Q mid VB inner")},
+     "inner has 5 ports"),
+    ("a device line with a stray word among its parameters", {"cells": CELLS.replace("w=1u l=0.4u", "w=1u 0.4u")},
+     "garbled"),
+    ("an instance of a cell that no file defines", {"cells": CELLS.replace("sg13_hv_pmos", "sg13_hv_pmo")},
+     "sg13_hv_pmo, which no file defines"),
+])
+def test_bad_netlist_fails(tmp_path, capsys, why, texts, message):
+    print(why)
+    code, out = generate(tmp_path, **texts)
     assert code == 1
-    assert "xdut.xin.xm2 has 3 nets" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not (out / "step_hv_measure.sp").exists()
-
-
-def test_port_count_mismatch_fails(tmp_path, capsys):
-    print("an instance with a net too few")
-    code, out = generate(tmp_path, outer=OUTER.replace("xin P Q mid VB 0 inner", "xin P Q mid VB inner"))
-    assert code == 1
-    assert "inner has 5 ports" in capsys.readouterr().err
-
-
-def test_garbled_line_fails(tmp_path, capsys):
-    print("a device line with a stray word among its parameters")
-    code, out = generate(tmp_path, cells=CELLS.replace("w=1u l=0.4u", "w=1u 0.4u"))
-    assert code == 1
-    assert "garbled" in capsys.readouterr().err
-
-
-def test_unknown_subcircuit_fails(tmp_path, capsys):
-    print("an instance of a cell that no file defines")
-    code, out = generate(tmp_path, cells=CELLS.replace("sg13_hv_pmos", "sg13_hv_pmo"))
-    assert code == 1
-    assert "sg13_hv_pmo, which no file defines" in capsys.readouterr().err
 
 
 def simulate(folder, vb):
@@ -131,8 +119,7 @@ tran 1n 10n
 .endc
 .end
 """)
-    # ngspice reads the schematic's subcircuit lines without xschem's comments
-    (folder / "inner_cell.spice").write_text(hv_stress.uncomment_xschem(CELLS).replace(".end\n", ""))
+    (folder / "inner_cell.spice").write_text(CELLS)
     # echo prints six digits
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=60)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout))

@@ -11,11 +11,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import merge_extracted  # noqa: E402
 
 SCHEMATIC = """** sch_path: cell.sch
-**.subckt pair A B
-*+ G
+.subckt pair A B
++ G
 XM1 N1 G A A sg13_hv_pmos w=3u l=1u ng=2 m=1
 XM2 B G N1 A sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-**.ends
+.ends
 """
 
 # Two fingers of XM1, the second written drain-for-source, one of XM2,
@@ -44,11 +44,16 @@ C1 G X/D2 1.5f
 """
 
 
-def run(tmp_path, magic=MAGIC, schematic=SCHEMATIC):
+def run(tmp_path, magic=MAGIC, schematic=SCHEMATIC, straps=None):
     (tmp_path / "magic.spice").write_text(magic)
     (tmp_path / "cell.spice").write_text(schematic)
+    table = None
+    if straps is not None:
+        table = tmp_path / "straps.txt"
+        table.write_text(straps)
     out = tmp_path / "out.spice"
-    merge_extracted.merge(str(tmp_path / "magic.spice"), str(tmp_path / "cell.spice"), str(out))
+    merge_extracted.merge(str(tmp_path / "magic.spice"), str(tmp_path / "cell.spice"), str(out),
+                          str(table) if table else None)
     return out.read_text()
 
 
@@ -78,26 +83,18 @@ def test_capacitors_renamed_and_summed(tmp_path):
     assert caps[("B", "G")] == pytest.approx(0.25e-15)
 
 
-def test_missing_finger_fails(tmp_path):
-    magic = MAGIC.replace("X1 S1 G D2 w sg13_hv_pmos ad=5p pd=6u as=7p ps=8u w=1.5u l=1u\n", "")
-    with pytest.raises(ValueError, match="XM1: 1 fingers"):
-        run(tmp_path, magic=magic)
-
-
-def test_device_missing_from_layout_fails(tmp_path):
-    magic = MAGIC.replace("XXM2 B G X/D2 A sub dev1\n", "")
-    with pytest.raises(ValueError, match="XM2"):
-        run(tmp_path, magic=magic)
-
-
-def test_wrong_net_fails(tmp_path):
-    magic = MAGIC.replace("XXM2 B G X/D2 A sub dev1", "XXM2 B G A A sub dev1")
-    with pytest.raises(ValueError):
-        run(tmp_path, magic=magic)
+@pytest.mark.parametrize("old, new, message", [
+    ("X1 S1 G D2 w sg13_hv_pmos ad=5p pd=6u as=7p ps=8u w=1.5u l=1u\n", "", "XM1: 1 fingers"),  # finger lost
+    ("XXM2 B G X/D2 A sub dev1\n", "", "XM2"),                                  # device not drawn
+    ("XXM2 B G X/D2 A sub dev1", "XXM2 B G A A sub dev1", None),                 # drain on the wrong net
+])
+def test_layout_unlike_schematic_fails(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        run(tmp_path, magic=MAGIC.replace(old, new))
 
 
 def test_wire_estimate_in_schematic_fails(tmp_path):
-    schematic = SCHEMATIC.replace("**.ends", "XCW B A cparasitic C=10f\n**.ends")
+    schematic = SCHEMATIC.replace(".ends", "XCW B A cparasitic C=10f\n.ends")
     with pytest.raises(ValueError, match="wire estimate XCW"):
         run(tmp_path, schematic=schematic)
 
@@ -119,13 +116,7 @@ quarter XM1 A__r0
 
 
 def test_straps_feed_the_listed_source(tmp_path):
-    (tmp_path / "straps.txt").write_text(STRAPS)
-    (tmp_path / "magic.spice").write_text(MAGIC)
-    (tmp_path / "cell.spice").write_text(SCHEMATIC)
-    out = tmp_path / "out.spice"
-    merge_extracted.merge(str(tmp_path / "magic.spice"), str(tmp_path / "cell.spice"), str(out),
-                          str(tmp_path / "straps.txt"))
-    text = out.read_text()
+    text = run(tmp_path, straps=STRAPS)
     # XM1's source moves onto its piece; XM2, whose source is N1, keeps its nets
     assert line(text, "XM1").startswith("XM1 N1 G A__r0 A ")
     assert line(text, "XM2").startswith("XM2 B G N1 A ")
@@ -140,9 +131,5 @@ def test_straps_feed_the_listed_source(tmp_path):
     STRAPS.replace("quarter XM1 A__r0", "quarter XM1 A__r7"),  # piece not in the network
 ])
 def test_bad_strap_table_fails(tmp_path, table):
-    (tmp_path / "straps.txt").write_text(table)
-    (tmp_path / "magic.spice").write_text(MAGIC)
-    (tmp_path / "cell.spice").write_text(SCHEMATIC)
     with pytest.raises(ValueError):
-        merge_extracted.merge(str(tmp_path / "magic.spice"), str(tmp_path / "cell.spice"),
-                              str(tmp_path / "out.spice"), str(tmp_path / "straps.txt"))
+        run(tmp_path, straps=table)

@@ -34,13 +34,6 @@ class Subcircuit:
         self.instances = []
 
 
-def uncomment_xschem(text):
-    """xschem comments out the subcircuit lines of a netlist it writes alone."""
-    text = re.sub(r"(?m)^\*\*\.subckt ", ".subckt ", text)
-    text = re.sub(r"(?m)^\*\+ ", "+ ", text)
-    return re.sub(r"(?m)^\*\*\.ends\b", ".ends", text)
-
-
 def logical_lines(path, root, seen=None):
     """Lines of a file and of its .include files, continuations joined."""
     seen = set() if seen is None else seen
@@ -48,7 +41,7 @@ def logical_lines(path, root, seen=None):
     if path in seen:
         return
     seen.add(path)
-    text = uncomment_xschem(path.read_text())
+    text = path.read_text()
     text = text.replace("$ROOT", str(root)).replace("${ROOT}", str(root))
     lines = []
     for number, raw in enumerate(text.split("\n"), 1):

@@ -41,16 +41,14 @@ def number(text):
 
 
 def logical_lines(path):
-    """Lines with continuations joined; xschem comments out a top cell's ports."""
+    """Lines with continuations joined, comments dropped."""
     lines = []
     with open(path) as handle:
         for raw in handle:
             line = raw.rstrip("\n")
             if line.startswith("+") and lines:
                 lines[-1] += " " + line[1:]
-            elif line.startswith("*+") and lines and lines[-1].startswith("**.subckt"):
-                lines[-1] += " " + line[2:]
-            elif line.strip() and (not line.startswith("*") or line.startswith("**.subckt")):
+            elif line.strip() and not line.startswith("*"):
                 lines.append(line)
     return lines
 
@@ -131,7 +129,7 @@ def read_straps(path, parts):
 
 def merge(magic_path, schematic_path, out_path, straps_path=None):
     schematic = logical_lines(schematic_path)
-    header = [line.split() for line in schematic if line.lower().startswith(("**.subckt", ".subckt"))]
+    header = [line.split() for line in schematic if line.lower().startswith(".subckt")]
     if not header:
         raise ValueError(f"{schematic_path}: no .subckt line")
     cell, ports = header[0][1], header[0][2:]
