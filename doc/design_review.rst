@@ -138,7 +138,7 @@ R18 to R27 come from a review of the whole circuit once it converted at every co
      - fatal
      - The cell driver has 24 devices instead of 38 (2,734 in the whole DAC instead of 3,238). The whole-DAC decks put trtol back to 7, which halves their Newton iterations. The function bench keeps its end points, walking ones, mid-scale and four carries (22 codes instead of 76). The DC benches move the gates gently between codes and start from nodesets on the SRC nodes.
      - CI, every bench's CPU time in the README
-     - Run, partly met. Every row now runs in ``signoff run``, and CI took 92.5 minutes of wall time on eight cores. dnl takes 18 to 29 s and predict 184 to 197 s in CI, against 1 and 3 minutes. A whole-DAC transient still costs 2.5 to 3.3 s for each simulated ns with the machine loaded (``run_time`` and ``predict_time`` in ``signoff/pending``).
+     - Run, met but for the wall time. Every row runs in ``signoff run``. In CI on bdca0e1, with the extracted array, a whole-DAC transient cost 1.03 to 1.79 s for each simulated ns, dnl took 9 to 28 s and predict 112 to 124 s at tt (115 s at slow_cold run alone), and the whole CI took 203 CPU-minutes and 54.5 minutes of wall time on eight cores (``doc/notes/run_time.md``). The wall time is still above the specification's 30 minutes (``ci_time`` in ``signoff/pending``). Before, CI on 6a6a389 took 92.5 minutes at 2.5 to 3.3 s for each ns.
    * - R19
      - The whole-DAC decks run at reltol 1e-3 and no run shows that this leaves SFDR where a tighter setting puts it.
      - serious

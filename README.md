@@ -96,7 +96,7 @@ Run the whole DAC converting the full-scale sine at typical, with all set-up, on
 bash tools/demo.sh
 ```
 
-It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. It shows the simulated time every three minutes, and it fails when the simulation or its measurement fails. The sine at tt took 54 minutes of one core here, with seven other simulations sharing the machine's eight cores.
+It prints the SFDR, the supply power and the logic's share of it, and writes `build/demo/sine_tt.png`. It shows the simulated time every three minutes, and it fails when the simulation or its measurement fails. The demo itself was not timed on the present circuit. The same sine at tt took 41 minutes of ngspice CPU in CI on bdca0e1, with up to seven other simulations sharing the machine's eight cores, and 54 minutes in a `signoff sim` run on commit 6676f80.
 
 Run the tests and the sign-off, with all set-up:
 
@@ -115,17 +115,17 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | Bench | Simulates | Figures | CPU at tt | CPU at slow_cold |
 |---|---|---|---|---|
 | sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, sfdr_settled_dbc, power_mw, logic_power_mw, vlo_drift_mv | 41 min | 42 min |
-| function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 8.8 min | 9.1 min |
+| function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 7.6 min | 7.8 min |
 | step | whole DAC, code 0 to 1023, then holds, then 80 ns with the clock stopped | settle_ns, settle_static_ns, latency_ns, vlo_kick_mv, kick_error_lsb, period_offset_lsb, stack_margin_min_v, lv_stress_max_v, hv_stress_max_v, hv_span_max_v, reset_vlo_move_mv | 3.4 min | 3.5 min |
-| glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 4.0 min | not run |
-| dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 18 s | 22 s |
-| predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 186 s | not run |
-| bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 5 s | 6 s |
-| startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 36 s | 50 s |
-| logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 7 s | none |
-| flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 164 s | none |
+| glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 3.8 min | not run |
+| dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 9 s | 28 s |
+| predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 118 s | not run |
+| bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 1.7 s | 2.8 s |
+| startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 16 s | 23 s |
+| logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |
+| flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 80 s | none |
 
-The CPU times are ngspice's own analysis times from `rusage all` in the decks, and signoff's run times elsewhere. The sine and step times come from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run; the rest come from earlier runs listed in `doc/notes/run_time.md`, which also has how they add up against the plan's budgets. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
 Four faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these three, and all run in CI. The fourth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 

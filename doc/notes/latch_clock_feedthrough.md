@@ -55,11 +55,11 @@ The high output still rises 89 mV above AVDD in the cell bench at fast_hot. The 
 
 The step bench used to report the span of the hv nodes, the highest of them minus the lowest at each instant, as `hv_stress_max_v`. That span bounds the voltage across any terminal pair but names no device. It is kept as `hv_span_max_v`.
 
-`hv_stress_max_v` is now the worst voltage across any terminal pair of any sg13_hv_nmos or sg13_hv_pmos over the record. `make` runs tools/hv_stress.py, which walks the netlists from idac_top down through spice/*.sp and the cells of build/xschem/*.spice and writes build/benches/step_hv_save.sp, step_hv_measure.sp and step_hv_pairs.txt. Each device's four terminals are resolved to the node names that ngspice uses, and the generator stops on an hv device with other than four nets, an instance of an undefined cell or a garbled line. The bench takes the maximum of |V| over the record for each distinct node pair, so that a pair shared by several devices is read once. A pair that cannot be read stops the run. The record is not written out.
+`hv_stress_max_v` is now the worst voltage across any terminal pair of any sg13_hv_nmos or sg13_hv_pmos over the record. `make` runs tools/hv_stress.py, which walks the netlists from idac_top down through spice/*.sp and the leaf cells, which `make cells` writes as subcircuits in build/cells/, and writes build/benches/step_hv_save.sp, step_hv_measure.sp and step_hv_pairs.txt. Each device's four terminals are resolved to the node names that ngspice uses, and the generator stops on an hv device with other than four nets, an instance of an undefined cell or a garbled line. The bench takes the maximum of |V| over the record for each distinct node pair, so that a pair shared by several devices is read once. A pair that cannot be read stops the run. The record is not written out.
 
 Six pairs are read for each device: Vds, Vgs, Vgd, Vdb, Vsb and Vgb. Gate to bulk is included because the kit's hv model card lists VGB_MAX with the other five in its safe operating area (libs.tech/ngspice/models/sg13g2_moshv_parm.lib). The card sets 3.0 V for VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX and 1.6 V for VDB_MAX and VSB_MAX, while its header gives 3.3 V as the maximum drain-source voltage. The rows hold the figure to the corner's AVDD, as before.
 
-The generator reads the schematic of unary_array. The extraction puts the source of each quarter source on its own AVDD__cXrY piece, which is microvolts from AVDD, so the schematic's AVDD is used for it. The 1,328 nodes of the 2,577 hv devices give 5,323 distinct pairs. The old hand-written node list had missed the KG node of every latch.
+The generator reads the schematic of unary_array. The extraction puts the source of each quarter source on its own AVDD__cXrY piece, which is microvolts from AVDD, so the schematic's AVDD is used for it. The 1,330 nodes of the 2,579 hv devices, with the latches' own low rail, give 5,401 distinct pairs. The old hand-written node list had gone stale and missed the KG node of every latch, because no one had added it with the local inverter; the generator reads the netlists, so it cannot fall behind them.
 
 | Corner | hv_stress_max_v (V) | Device and pair | hv_span_max_v (V) | Run |
 |---|---|---|---|---|
@@ -67,6 +67,6 @@ The generator reads the schematic of unary_array. The extraction puts the source
 | slow_cold | 3.635 | Vgd of xdut.xcore.xclktree.xmmbdp1, mmb_dp to sb | 3.955 | /tmp/runs/hvstress/step_sc |
 | fast_hot | 3.926 | Vgd of xdut.xcore.xclkshift.xmp1, node a to node b | 4.211 | /tmp/runs/hvstress/step_fh |
 
-The figures come from the schematic with the extracted unary array, run as `signoff sim signoff/idac.toml step --corner C --out /tmp/runs/hvstress/step_R` with C and R tt and tt, slow_cold and sc, fast_hot and fh. The run prints `hv_stress_pair`, the entry of build/benches/step_hv_pairs.txt that sets the figure, and a line that names the device and pair. The pair is named by its first device in the netlist. The table lists both nodes and how many devices share the pair. Every corner still misses its row. At tt and slow_cold the worst devices are PMOS of the toggle latch of clock_tree, whose inner nodes leave the rails at the clock edges. At fast_hot it is the cross-coupled PMOS pair of clock_shifter.
+The figures come from the schematic with the extracted unary array, run as `signoff sim signoff/idac.toml step --corner C --out /tmp/runs/hvstress/step_R` with C and R tt and tt, slow_cold and sc, fast_hot and fh. The run prints `hv_stress_pair`, the entry of build/benches/step_hv_pairs.txt that sets the figure, and a line that names the device and pair. The pair is named by its first device in the netlist. The table lists both nodes and how many devices share the pair. CI on bdca0e1 gave the same 3.818, 3.634 and 3.925 V with the latch rail in. Every corner still misses its row. At tt and slow_cold the worst devices are PMOS of the toggle latch of clock_tree, whose inner nodes leave the rails at the clock edges. At fast_hot it is the cross-coupled PMOS pair of clock_shifter.
 
 The measurement adds about 7 s of CPU at tt to the 8 s that the span of the old bench took after the transient, against about 206 s of transient analysis.

@@ -6,6 +6,8 @@ The plan budgets a whole-DAC transient at 2 s of CPU for each simulated nanoseco
 
 CI on a clean clone (`env HOME= bash .ci/run`) took 54.5 minutes of wall time and 203 minutes of CPU on this machine's eight cores, and ended green with idac OPEN and unary_array PASS. Every row simulated the extracted unary array. The step bench at tt took 202 s of ngspice analysis time in that run, and the three sines 2,461, 2,516 and 2,288 s at tt, slow_cold and fast_hot.
 
+These times meet the plan's budgets. Against the records' lengths (1,406 ns for the sine, 266 ns for function, 196 ns for step and 146 ns for glitch), a whole-DAC transient cost 1.75 (sine), 1.72 (function), 1.03 (step) and 1.56 (glitch) s of CPU for each simulated nanosecond at tt, and 1.79, 1.75 and 1.08 s at slow_cold, against 2 s. The whole CI, builds and tests included, took 203 CPU-minutes against the aim of 220 for the sign-off. The five predict runs at tt took 112 to 124 s each, and a predict run at slow_cold on the same circuit took 115 s (`signoff sim signoff/idac.toml predict --corner slow_cold --samples 0`, extracted array, machine otherwise idle), against 3 minutes.
+
 ## CI on commit e20572e (superseded)
 
 CI on a clean clone (`env HOME= bash .ci/run`, log of that run) took 54.5 minutes of wall time and 199 minutes of CPU (user time of the whole run) on this machine's eight cores, and ended green with idac OPEN and unary_array OPEN. In that run the step bench at tt took 240 s of ngspice analysis time, and the three sines 2,609, 2,636 and 2,432 s at tt, slow_cold and fast_hot. signoff's spec group of idac took 2,736 s and its planted faults 482 s. Every row simulated the schematic array; the drawn array came in after this commit.

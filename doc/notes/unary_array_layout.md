@@ -92,6 +92,8 @@ The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each 
 |---|---|---|
 | LVS refused the schematic: ideal elements XCW0 to XCW30, XCWP and XCWC | the schematic's wire estimates (cparasitic) cannot be drawn | first, LVS compared the schematic netlist without its cparasitic lines; now the schematic holds no estimate: the drawn array brings its gate lines and output stubs, and the 10 fF route from each output pin to its switch sits in `spice/idac_array.sp`, the level that routes it |
 | a centroid off by one row passed DRC and LVS | the row formula was written three times in the script, and an off-by-one made alike in all three moves the quarters, tracks and feeds together | each entry's places are computed once, and the script fails unless every cell's centroid is the grid's centre |
+| `signoff extract` could not write the raw netlist for the merge | it refuses a configuration whose `extracted` file does not exist yet, and that file is the merge's output | `layout/unary_array_extract.tcl` runs Magic's extraction itself, and inner nets take their schematic names in the merge, from the devices that join them |
+| the first centroid check passed the planted off-by-one | it took the array centre from the placed quarters, which the bug moves with them | the centre is that of the grid's 128 sites, computed from the grid alone, and every site must be filled once |
 | the first merged netlist gave the quarter sources zero source area, so the model fell back to its own estimates | a flattened extraction lumps each net's diffusion onto one device, here a dropped dummy | the extraction keeps the device cells as subcircuits, so each finger keeps its own areas |
 | DRC V1.c and V1.c1 at the VBP and VBC gate-bar vias | a Via1 area of Magic's 0.2 um minimum leaves only 5 nm of Metal1 around the cut | Via1 areas of 0.4 um there |
 | DRC LU.a at 120 places | the centre of the grid lay more than 20 um from the tie ring | a tie strip in every row gap, joined to the side rings |
@@ -101,4 +103,4 @@ The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each 
 ## What the level above uses
 
 - `signoff/idac.toml` gives unary_array its layout and the merged extraction (`[[cell]] name = "unary_array"`), so every row of idac simulates the drawn array with its capacitance and AVDD straps; the other cells are still simulated from their schematics with their wire estimates.
-- `signoff/unary_array.toml` runs its own dnl bench, `benches/unary_array_dnl.sp`: the dnl deck's body (`benches/include/dnl_core.sp`) around the extracted array, with the other cells of the analog core from their schematics (`make cells` writes them as subcircuits in build/cells).
+- `signoff/unary_array.toml` runs its own dnl bench, `benches/unary_array_dnl.sp`: the dnl deck's body (`benches/include/dnl_core.sp`) around the extracted array, with the other cells of the analog core from their schematics (`make cells` writes every leaf netlist as a subcircuit in build/cells).
