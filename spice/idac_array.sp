@@ -15,8 +15,8 @@ rfeedr AVDD AVDDR 0.2
 
 * Bias and low rails
 * The latches get their own copy of the follower, VLOL, from the same VLOB.
-* A latch draws about twice the charge on a switching update as on a hold, and
-* on VLO that charge would move every ON switch gate with the data. VLO carries
+* A latch draws about 30 fC more on a switching update than on a hold, and on
+* VLO that charge would move every ON switch gate with the data. VLO carries
 * only the drivers' charge, which their dummy load keeps the same on every
 * update. The copy holds VLOL at VLO's level, so the drivers' inputs go as low
 * as their sources at every corner.
