@@ -6,6 +6,7 @@ BUILD := build
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+CELLS := $(patsubst $(BUILD)/xschem/%,$(BUILD)/cells/%,$(NETLISTS))
 
 .PHONY: all netlists cells stimulus hv arrays clean test check demo
 
@@ -51,7 +52,6 @@ netlists: $(NETLISTS)
 # Every leaf netlist as a subcircuit, for the decks and tools that include
 # cells themselves (signoff/unary_array.toml lists the array alone)
 # xschem comments out the subcircuit lines of a top-level netlist.
-CELLS := $(patsubst $(BUILD)/xschem/%,$(BUILD)/cells/%,$(NETLISTS))
 cells: $(CELLS)
 
 $(BUILD)/cells/%.spice: $(BUILD)/xschem/%.spice

@@ -101,8 +101,8 @@ def test_bad_netlist_fails(tmp_path, capsys, why, texts, message):
     assert not (out / "step_hv_measure.sp").exists()
 
 
-def simulate(folder, vb):
-    code, out = generate(folder)
+def simulate(folder, vb, cells=CELLS):
+    code, out = generate(folder, cells=cells)
     assert code == 0
     deck = folder / "run.sp"
     deck.write_text(f"""* hv stress
@@ -119,7 +119,7 @@ tran 1n 10n
 .endc
 .end
 """)
-    (folder / "inner_cell.spice").write_text(CELLS)
+    (folder / "inner_cell.spice").write_text(cells)
     # echo prints six digits
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=60)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout))
@@ -149,5 +149,18 @@ def test_worst_on_the_second_device(tmp_path):
     assert figures["hv_stress_max_v"] == pytest.approx((3 + mid) / 2 + 1.5, abs=1e-4)
     assert (terminals, device) == ("vdb", "xdut.xin.xm2")
     assert figures["hv_span_max_v"] == pytest.approx(4.5, abs=1e-4)
+    table = (tmp_path / "gen" / "step_hv_pairs.txt").read_text().splitlines()
+    assert table[int(entry) + 1].split()[1:3] == [device, terminals]
+
+
+@needs_ngspice
+def test_worst_pair_named_past_a_thousand_pairs(tmp_path):
+    print("1,200 idle devices ahead of XM1 and XM2: the worst pair is named from its own list")
+    idle = "".join(f"XF{k} f{k} C C C sg13_hv_nmos w=1u l=0.45u ng=1 m=1\n" for k in range(1200))
+    cells = CELLS.replace("XM1 A B n1 C", idle + "XM1 A B n1 C")
+    figures, (terminals, device, entry) = simulate(tmp_path, -1.5, cells)
+    assert figures["hv_pairs"] == 1209
+    assert int(entry) > 1200
+    assert (terminals, device) == ("vdb", "xdut.xin.xm2")
     table = (tmp_path / "gen" / "step_hv_pairs.txt").read_text().splitlines()
     assert table[int(entry) + 1].split()[1:3] == [device, terminals]

@@ -20,6 +20,7 @@ LEAVES = re.compile(r"(sg13_lv_[np]mos|sg13g2_\w+|cparasitic|cap_cmim|rhigh|rppd
 GROUND = ("0", "gnd")
 NODES_PER_SAVE = 10
 NAMES_PER_SET = 40
+NAMES_PER_LIST = 500
 
 
 class NetlistError(Exception):
@@ -195,19 +196,30 @@ def write(devices, out, sources):
         measure.append(f"let hv_low = min(hv_low, {vector(node)})")
     measure.append("let hv_span_max_v = vecmax(hv_high - hv_low)")
 
-    measure += ["", "* Name the worst pair by its first device"]
-    for variable, column in (("hv_pair_terminals", 1), ("hv_pair_device", 0)):
-        words = [found[pair][0][column] for pair in found]
-        measure.append(f"set {variable} = ( )")
-        for k in range(0, len(words), NAMES_PER_SET):
-            measure.append(f"set {variable} = ( ${variable} " + " ".join(words[k:k + NAMES_PER_SET]) + " )")
+    # ngspice returns an empty word for a list index of 1000 or more, so the
+    # names are kept in lists of NAMES_PER_LIST and the right one is picked.
+    measure += ["", "* Name the worst pair by its first device",
+                f"let hvlist = floor(hv_stress_pair / {NAMES_PER_LIST})",
+                f"let hvslot = hv_stress_pair - {NAMES_PER_LIST} * hvlist + 1",
+                'set hvslot = "$&hvslot"']
     table_name = out / "step_hv_pairs.txt"
     measure += ['echo "hv_nodes = $&hv_nodes"',
                 'echo "hv_pairs = $&hv_pairs"',
                 'echo "hv_span_max_v = $&hv_span_max_v"',
                 'echo "hv_stress_pair = $&hv_stress_pair"',
-                'echo "hv_stress_max_v = $&hv_stress_max_v"',
-                f'echo "hv worst pair: $hv_pair_terminals[$hvworst] of $hv_pair_device[$hvworst], entry $&hv_stress_pair of {table_name}"']
+                'echo "hv_stress_max_v = $&hv_stress_max_v"']
+    order = list(found)
+    for number, first in enumerate(range(0, len(order), NAMES_PER_LIST)):
+        chunk = order[first:first + NAMES_PER_LIST]
+        for variable, column in ((f"hvterms{number}", 1), (f"hvdevice{number}", 0)):
+            words = [found[pair][0][column] for pair in chunk]
+            measure.append(f"set {variable} = ( )")
+            for k in range(0, len(words), NAMES_PER_SET):
+                measure.append(f"set {variable} = ( ${variable} " + " ".join(words[k:k + NAMES_PER_SET]) + " )")
+        measure += [f"if hvlist = {number}",
+                    f'  echo "hv worst pair: $hvterms{number}[$hvslot] of $hvdevice{number}[$hvslot], '
+                    f'entry $&hv_stress_pair of {table_name}"',
+                    "end"]
     (out / "step_hv_measure.sp").write_text("\n".join(measure) + "\n")
 
     table = ["# pair  worst_device  terminals  node_a  node_b  devices_on_pair  " + banner[0][2:]]
