@@ -88,7 +88,7 @@ The plan of fagsteer_idac was reviewed before any circuit was designed, by readi
    * - R13
      - The power row missed the logic, which draws from no source in d_cosim, and the level shifters.
      - minor
-     - ``power_mw`` adds the logic's estimate from its toggle count and the typical Liberty energies, printed apart as ``logic_power_mw``.
+     - ``power_mw`` adds the logic's OpenSTA estimate from the d_cosim record and the typical Liberty, printed apart as ``logic_power_mw``.
      - ``sine`` at tt, ``tests/test_logic_power.py``
      - Run at tt. ``sine`` (``make demo``): 12.44 mW, of which 0.24 mW is the logic estimate, printed apart as ``logic_power_mw``. ``tests/test_logic_power.py`` tests the estimate, and ``tests/test_measure.py`` the command line the sine post gives it; the first sine post called it without its netlist and Liberty and failed.
    * - R14

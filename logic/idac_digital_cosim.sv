@@ -35,10 +35,12 @@ module idac_digital_cosim (
             EN11, EN10, EN9, EN8, EN7, EN6, EN5, EN4,
             EN3, EN2, EN1, EN0} = enables;
 
-    // Dump the netlist's nets for the toggle count
+    // Dump the pins of every cell for the power estimate
+    // OpenSTA takes activities from instance pins and top-level ports only,
+    // so the cells' own scopes must be in the record and not just the nets.
     initial begin
         $dumpfile("logic.vcd");
-        $dumpvars(1, core);
+        $dumpvars(2, core);
     end
 
 endmodule

@@ -1,6 +1,7 @@
 """Logic power estimate tests"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,177 +12,24 @@ ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "logic_power.py"
 KIT_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
                / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+CASES = ROOT / "tests" / "cases" / "logic_power"
 
-LIBERTY = """
-library (tiny) {
-  capacitive_load_unit (1,pf);
-  voltage_unit : "1V";
-  time_unit : "1ns";
-  nom_voltage : 1.0;
-  power_lut_template (energy_2d) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.05, 0.5");
-    index_2 ("0.001, 0.1");
-  }
-  power_lut_template (energy_1d) {
-    variable_1 : input_transition_time;
-    index_1 ("0.05, 0.5");
-  }
-  cell (inv) {
-    pin (A) { direction : input; capacitance : 0.002; }
-    pin (Y) {
-      direction : output;
-      function : "!A";
-      internal_power () {
-        related_pin : "A";
-        rise_power (energy_2d) { values ("0.010, 0.011", "0.020, 0.021"); }
-        fall_power (energy_2d) { values ("0.006, 0.007", "0.016, 0.017"); }
-      }
-    }
-  }
-  cell (dff) {
-    ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; }
-    pin (CLK) {
-      direction : input;
-      clock : true;
-      capacitance : 0.003;
-      internal_power () {
-        when : "D";
-        rise_power (energy_1d) { values ("0.9, 0.9"); }
-        fall_power (energy_1d) { values ("0.9, 0.9"); }
-      }
-      internal_power () {
-        rise_power (energy_1d) { values ("0.030, 0.060"); }
-        fall_power (energy_1d) { values ("0.040, 0.080"); }
-      }
-    }
-    pin (D) { direction : input; capacitance : 0.001; }
-    pin (RESET_B) { direction : input; capacitance : 0.001; }
-    pin (Q) {
-      direction : output;
-      function : "IQ";
-      internal_power () {
-        related_pin : "CLK";
-        rise_power (energy_2d) { values ("0.050, 0.055", "0.5, 0.5"); }
-        fall_power (energy_2d) { values ("0.045, 0.048", "0.5, 0.5"); }
-      }
-      internal_power () {
-        related_pin : "RESET_B";
-        rise_power (scalar) { values ("0"); }
-        fall_power (scalar) { values ("0.9"); }
-      }
-    }
-  }
-  cell (buf) {
-    pin (A) { direction : input; capacitance : 0.004; }
-    pin (X) { direction : output; function : "A"; }
-  }
-}
-"""
+sys.path.insert(0, str(ROOT / "tools"))
+import logic_power  # noqa: E402
 
-NETLIST = """
-module top(clk, a, q);
-  input clk;
-  wire clk;
-  input a;
-  wire a;
-  output [1:0] q;
-  wire [1:0] q;
-  wire n1;
-  wire m;
-  inv u1 (
-    .A(a),
-    .Y(n1)
-  );
-  dff u2 (
-    .CLK(clk),
-    .D(m),
-    .Q(q[1]),
-    .RESET_B(1'h1)
-  );
-  dff u3 (
-    .CLK(clk),
-    .D(a),
-    .Q(q[0]),
-    .RESET_B(1'b1)
-  );
-  assign m = n1;
-endmodule
-"""
-
-# Clock edges every 10 ns from 10 ns; the rise at 110 ns lies past the window.
-VCD = """$timescale
-  1ns
-$end
-$scope module tb $end
-$scope module top $end
-$var wire 1 ! clk $end
-$var wire 1 " a $end
-$var wire 1 # n1 $end
-$var wire 2 $ q [1:0] $end
-$upscope $end
-$upscope $end
-$enddefinitions $end
-#0
-$dumpvars
-0!
-0"
-1#
-bx $
-$end
-#1
-b0 $
-#5
-1"
-0#
-#10
-1!
-b1 $
-#20
-0!
-#25
-0"
-1#
-#30
-1!
-b10 $
-#40
-0!
-#50
-1!
-#60
-0!
-#65
-1"
-0#
-#70
-1!
-b1 $
-#80
-0!
-#90
-1!
-#100
-0!
-#110
-1!
-"""
+# Window of the case: 100 ns from 20 ns
+START_NS, WINDOW_NS = 20.0, 100.0
 
 
-def write_case(folder, liberty=LIBERTY, netlist=NETLIST, vcd=VCD):
-    paths = {"liberty": folder / "cells.lib", "netlist": folder / "netlist.v", "vcd": folder / "run.vcd"}
-    paths["liberty"].write_text(liberty)
-    paths["netlist"].write_text(netlist)
-    paths["vcd"].write_text(vcd)
-    return paths
-
-
-def run(paths, *extra):
-    command = [sys.executable, str(TOOL), "--vcd", str(paths["vcd"]), "--netlist", str(paths["netlist"]),
-               "--liberty", str(paths["liberty"])] + list(extra)
+def run(vcd=CASES / "two_cells.vcd", netlist=CASES / "two_cells.v", liberty=KIT_LIBERTY, *extra):
+    command = [sys.executable, str(TOOL), "--vcd", str(vcd), "--netlist", str(netlist),
+               "--liberty", str(liberty), "--top", "two_cells", "--scope", "tb/two_cells",
+               "--clock", "clk", "--port-load", "sg13g2_inv_1/A",
+               "--start-ns", str(START_NS), "--window-ns", str(WINDOW_NS)] + list(extra)
     print("running", " ".join(command))
-    return subprocess.run(command, capture_output=True, text=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    print(done.stderr)
+    return done
 
 
 def figures(stdout):
@@ -192,126 +40,148 @@ def figures(stdout):
     return values
 
 
-# Known answers
+# Known answer
 
-def test_power_of_a_hand_computed_case(tmp_path):
-    paths = write_case(tmp_path)
-    result = run(paths, "--window-ns", "100", "--start-ns", "10", "--port-load", "buf/A")
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+def hand_figures():
+    """The case's power in W, from the typical Liberty's tables at 0.0966 ns.
 
-    # n1: one rise, one fall, loaded by u2.D through the alias m
-    n1 = (0.010 + 0.001 * 1.0 ** 2) + 0.006
-    # q[1]: one rise, one fall; q[0]: two rises, one fall; each loaded by buf/A
-    q1 = (0.050 + 0.004) + 0.045
-    q0 = 2 * (0.050 + 0.004) + 0.045
-    # Two clock pins, five rises and five falls each, from the group without a condition
-    clock = 2 * (5 * 0.030 + 5 * 0.040)
-    assert values["logic_toggles"] == 7
-    assert values["logic_clock_transitions"] == 20
-    assert values["logic_power_mw"] == pytest.approx((n1 + q1 + q0 + clock) / 100.0, rel=1e-5)
+    Inside the window, CLK rises and falls 10 times each (20 ns to 120 ns,
+    duty 0.5). Input a falls at 33 and 71 ns and rises at 47 and 90 ns, so it
+    is high for 67 of the 100 ns. D and RESET_B stay high and Q stays high.
+    The edges of a at 12 ns and 125 ns lie outside the window.
+    """
+    window = WINDOW_NS * 1e-9
+    vdd = 1.2
+    # sg13g2_inv_1 A loads the output ports, at the top of its capacitance range
+    load_pf = 0.00326597
+    load = load_pf * 1e-12
+
+    # sg13g2_inv_1, Y from A, row 0.0966 ns, between loads 0.001 and 0.0234 pF
+    share = (load_pf - 0.001) / (0.0234 - 0.001)
+    rise = 0.00151792 + share * (0.00171085 - 0.00151792)
+    fall = 0.0014285 + share * (0.00175268 - 0.0014285)
+    inverter_internal = (2 * rise + 2 * fall) * 1e-12 / window
+    inverter_switching = 0.5 * load * vdd ** 2 * 4 / window
+    inverter_leakage = (82.469 * 0.67 + 43.5374 * 0.33) * 1e-12
+
+    # sg13g2_dfrbpq_1 CLK at 0.0966 ns
+    # OpenSTA adds every internal_power group of an input pin, each weighted
+    # by the probability of its condition, and the group without one in full.
+    # Here D * RESET_B * Q holds throughout.
+    conditioned = (0.0106749 + 0.0207545) / 2
+    unconditioned = (0.0106749 + 0.020313) / 2
+    flop_internal = (conditioned + unconditioned) * 1e-12 * 20 / window
+    flop_leakage = (548.105 * 0.5 + 566.682 * 0.5) * 1e-12
+
+    internal = inverter_internal + flop_internal
+    switching = inverter_switching
+    leakage = inverter_leakage + flop_leakage
+    return {"internal": internal, "switching": switching, "leakage": leakage,
+            "total": internal + switching + leakage}
 
 
-def test_load_charge_scales_with_the_square_of_vdd(tmp_path):
-    paths = write_case(tmp_path)
-    result = run(paths, "--window-ns", "100", "--start-ns", "10", "--port-load", "buf/A", "--vdd", "2")
-    assert result.returncode == 0, result.stderr
-    n1 = (0.010 + 0.001 * 4) + 0.006
-    q1 = (0.050 + 0.004 * 4) + 0.045
-    q0 = 2 * (0.050 + 0.004 * 4) + 0.045
-    clock = 2 * (5 * 0.030 + 5 * 0.040)
-    assert figures(result.stdout)["logic_power_mw"] == pytest.approx((n1 + q1 + q0 + clock) / 100.0, rel=1e-5)
+def test_power_of_a_hand_computed_case():
+    done = run()
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    expected = hand_figures()
+    print("expected (mW):", {name: value * 1e3 for name, value in expected.items()})
+    for name in ("internal", "switching", "leakage"):
+        assert values[f"logic_{name}_mw"] == pytest.approx(expected[name] * 1e3, rel=2e-3)
+    assert values["logic_power_mw"] == pytest.approx(expected["total"] * 1e3, rel=1e-3)
+    # Four edges of a and of y, twenty of CLK, none of D, RESET_B or Q
+    assert values["logic_toggles"] == 28
+    assert values["logic_annotated_pins"] == 12
 
 
 def test_window_leaves_out_edges_before_and_after(tmp_path):
-    paths = write_case(tmp_path)
-    result = run(paths, "--window-ns", "20", "--start-ns", "20", "--port-load", "none")
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    # clk falls at 20 and rises at 30; n1 rises at 25; q changes at 30
-    assert values["logic_clock_transitions"] == 4
-    assert values["logic_toggles"] == 3
+    # The wider window takes in Q at 5 ns, a and y at 12 and 125 ns, and seven more clock edges
+    done = run(CASES / "two_cells.vcd", CASES / "two_cells.v", KIT_LIBERTY,
+               "--start-ns", "0", "--window-ns", "140")
+    assert done.returncode == 0
+    # CLK 14 rises and 13 falls, a and y 6 edges each, Q one rise at 5 ns
+    assert figures(done.stdout)["logic_toggles"] == 40
 
 
-def test_kit_inverter_chain(tmp_path):
-    netlist = """
-module top(a, y);
-  input a;
-  output y;
-  wire n;
-  sg13g2_inv_1 u1 (.A(a), .Y(n));
-  sg13g2_inv_1 u2 (.A(n), .Y(y));
-endmodule
-"""
-    vcd = "\n".join(["$timescale 1ps $end", "$scope module top $end",
-                     "$var wire 1 ! a $end", "$var wire 1 \" n $end", "$var wire 1 # y $end",
-                     "$upscope $end", "$enddefinitions $end",
-                     "#0", "0!", "1\"", "0#",
-                     "#1000", "1!", "0\"", "1#",
-                     "#2000", "0!", "1\"", "0#",
-                     "#3000", "1!", "0\"", "1#",
-                     "#4000", "0!", "1\"", "0#"]) + "\n"
-    paths = {"liberty": KIT_LIBERTY, "netlist": tmp_path / "netlist.v", "vcd": tmp_path / "run.vcd"}
-    paths["netlist"].write_text(netlist)
-    paths["vcd"].write_text(vcd)
-    result = run(paths, "--window-ns", "10", "--port-load", "none")
-    assert result.returncode == 0, result.stderr
-
-    # sg13g2_inv_1 Y from A at 0.0966 ns and 0.001 pF; A is 0.00286745 pF; 1.2 V nominal
-    rise, fall, pin = 0.00151792, 0.0014285, 0.00286745
-    energy = 2 * (rise + pin * 1.2 ** 2) + 2 * fall + 2 * rise + 2 * fall
-    values = figures(result.stdout)
-    assert values["logic_toggles"] == 8
-    assert values["logic_power_mw"] == pytest.approx(energy / 10.0, rel=1e-5)
+def test_trimmed_record_opens_with_the_values_at_its_start(tmp_path):
+    target = tmp_path / "window.vcd"
+    toggles = logic_power.trim_vcd(CASES / "two_cells.vcd", target, START_NS, START_NS + WINDOW_NS,
+                                   "tb/two_cells", 10.0)
+    text = target.read_text().split("$enddefinitions $end")[1].split()
+    print(" ".join(text[:12]))
+    assert text[:2] == ["#20000", "$dumpvars"]
+    dump = text[2:text.index("$end")]
+    # clk high from 15 ns, a high from 12 ns, q high from 5 ns
+    assert sorted(dump) == sorted(["1!", '1"', "1#", "1$", "1%", "0&"])
+    assert text[-1] == "#120000"
+    assert toggles == 28
 
 
 # Inputs that must fail
 
-def assert_fails(result):
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "logic_power_mw" not in result.stdout
+def assert_fails(done):
+    assert done.returncode != 0
+    assert "logic_power_mw" not in done.stdout
 
 
 def test_missing_vcd_fails(tmp_path):
-    paths = write_case(tmp_path)
-    paths["vcd"].unlink()
-    assert_fails(run(paths, "--window-ns", "100", "--port-load", "buf/A"))
+    assert_fails(run(vcd=tmp_path / "none.vcd"))
 
 
-@pytest.mark.parametrize("damage", [
-    lambda text: text.replace("#25", "#2x5"),
-    lambda text: text.replace("b10 $", "b102 $"),
-    lambda text: text.replace("$timescale\n  1ns\n$end\n", ""),
-    lambda text: text.split("$enddefinitions")[0],
-    lambda text: text.replace("$var wire 1 # n1 $end\n", ""),
-    lambda text: text.replace("# n1 $end", "# n9 $end"),
-])
+def test_missing_liberty_fails(tmp_path):
+    assert_fails(run(liberty=tmp_path / "none.lib"))
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert_fails(run(netlist=tmp_path / "none.v"))
+
+
+GARBLED_VCD = {
+    "time": lambda text: text.replace("#33000", "#33x00"),
+    "vector": lambda text: text.replace("\n1%", "\nb12 %"),
+    "no timescale": lambda text: text.replace("$timescale 1ps $end", ""),
+    "no definitions end": lambda text: text.split("$enddefinitions")[0],
+    "unknown identifier": lambda text: text.replace("\n0&", "\n0*"),
+    "time runs backwards": lambda text: text.replace("#71000", "#1000"),
+    "cut short": lambda text: text.split("#90000")[0],
+    "no instance scopes": lambda text: re.sub(r"\$scope module u\d \$end.*?\$upscope \$end\n", "", text,
+                                              flags=re.S),
+    "renamed scope": lambda text: text.replace("module two_cells", "module other"),
+}
+
+
+@pytest.mark.parametrize("damage", list(GARBLED_VCD))
 def test_garbled_vcd_fails(tmp_path, damage):
-    paths = write_case(tmp_path, vcd=damage(VCD))
-    assert_fails(run(paths, "--window-ns", "100", "--port-load", "buf/A"))
+    text = GARBLED_VCD[damage]((CASES / "two_cells.vcd").read_text())
+    assert text != (CASES / "two_cells.vcd").read_text()
+    path = tmp_path / "garbled.vcd"
+    path.write_text(text)
+    assert_fails(run(vcd=path))
 
 
 @pytest.mark.parametrize("damage", [
     lambda text: text[: len(text) // 2],
-    lambda text: text.replace("capacitive_load_unit (1,pf);", ""),
-    lambda text: text.replace('values ("0.030, 0.060")', 'values ("0.030")'),
+    lambda text: text.replace("cell (sg13g2_inv_1)", "cell (sg13g2_inv_9)"),
 ])
 def test_garbled_liberty_fails(tmp_path, damage):
-    paths = write_case(tmp_path, liberty=damage(LIBERTY))
-    assert_fails(run(paths, "--window-ns", "100", "--port-load", "buf/A"))
+    path = tmp_path / "garbled.lib"
+    path.write_text(damage(KIT_LIBERTY.read_text()))
+    assert_fails(run(liberty=path))
 
 
-@pytest.mark.parametrize("damage", [
-    lambda text: text.replace("inv u1", "nand u1"),
-    lambda text: text.replace(".A(a),", "a,"),
-    lambda text: text.replace("endmodule", ""),
-])
-def test_garbled_netlist_fails(tmp_path, damage):
-    paths = write_case(tmp_path, netlist=damage(NETLIST))
-    assert_fails(run(paths, "--window-ns", "100", "--port-load", "buf/A"))
+def test_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "garbled.v"
+    path.write_text((CASES / "two_cells.v").read_text().replace("endmodule", ""))
+    assert_fails(run(netlist=path))
 
 
-def test_empty_window_fails(tmp_path):
-    paths = write_case(tmp_path)
-    assert_fails(run(paths, "--window-ns", "0", "--port-load", "buf/A"))
+def test_empty_window_fails():
+    assert_fails(run(CASES / "two_cells.vcd", CASES / "two_cells.v", KIT_LIBERTY, "--window-ns", "0"))
+
+
+def test_missing_clock_port_fails():
+    assert_fails(run(CASES / "two_cells.vcd", CASES / "two_cells.v", KIT_LIBERTY, "--clock", "nopin"))
+
+
+def test_netlist_of_another_top_fails():
+    assert_fails(run(CASES / "two_cells.vcd", CASES / "two_cells.v", KIT_LIBERTY, "--top", "nomodule"))

@@ -898,9 +898,51 @@ def test_logic_power_command_names_the_window_and_every_input(tmp_path):
     assert command[command.index("--window-ns") + 1] == "1280.0000"
     assert command[command.index("--vcd") + 1] == str(tmp_path / "logic.vcd")
     assert command[command.index("--liberty") + 1].endswith("sg13g2_stdcell_typ_1p20V_25C.lib")
+    assert command[command.index("--scope") + 1] == "idac_digital_cosim/core"
+    assert command[command.index("--clock") + 1] == "CLKD"
     # The estimate's own parser takes the line; it then fails on the missing VCD, not on its usage
     import logic_power
     assert logic_power.main(command[2:]) == 1
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "logic_power"
+SINE_LOGIC_COMMAND = m.logic_power_command
+
+
+def two_cell_command(folder, start, stop):
+    """The estimate's command line on the two-cell case, whatever the window asked for."""
+    command = SINE_LOGIC_COMMAND(folder, start, stop)
+    command[command.index("--netlist") + 1] = str(CASES / "two_cells.v")
+    command[command.index("--top") + 1] = "two_cells"
+    command[command.index("--scope") + 1] = "tb/two_cells"
+    command[command.index("--clock") + 1] = "clk"
+    command[command.index("--start-ns") + 1] = "20"
+    command[command.index("--window-ns") + 1] = "100"
+    return command + ["--port-load", "sg13g2_inv_1/A"]
+
+
+def test_sine_power_adds_the_logic_estimate(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "sine.txt", "sine")
+    (tmp_path / "logic.vcd").write_text((CASES / "two_cells.vcd").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(m, "logic_power_command", two_cell_command)
+    assert m.main(["sine"]) == 0
+    out = capsys.readouterr().out
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    # The two-cell case's figure, worked out from the Liberty in test_logic_power.py
+    assert values["logic_power_mw"] == pytest.approx(0.0063964, rel=1e-3)
+    assert values["power_mw"] == pytest.approx(values["analog_power_mw"] + values["logic_power_mw"], rel=1e-6)
+
+
+def test_sine_command_fails_on_a_garbled_logic_record(tmp_path, monkeypatch, capsys):
+    whole_record(tmp_path / "sine.txt", "sine")
+    (tmp_path / "logic.vcd").write_text((CASES / "two_cells.vcd").read_text().replace("#33000", "#33x00"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(m, "logic_power_command", two_cell_command)
+    assert m.main(["sine"]) == 1
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert "analog_power_mw" in names
+    assert "logic_power_mw" not in names and "power_mw" not in names
 
 
 # Reset state and the low rail

@@ -436,22 +436,13 @@ LIBERTY_BY_SUPPLY = {"1.08": "slow_1p08V_125C", "1.2": "typ_1p20V_25C", "1.32": 
 
 def liberty_clock_to_q(path, cell="sg13g2_dfrbpq_1", slew_ns=0.0966, load_pf=0.0234):
     """CLK to Q rise and fall of the enable register, at the bridge's grid point."""
-    import logic_power
+    import opensta
+    if not Path(path).is_file():
+        raise MeasureError(f"no Liberty at {path}")
     try:
-        library = logic_power.Library(logic_power.parse_liberty(logic_power.read_text(path, "Liberty")))
-        pin = library.pin(library.cell(cell), "Q")
-        found = {}
-        for timing in pin.children("timing"):
-            if timing.attributes.get("related_pin", "").strip('"') != "CLK":
-                continue
-            for group in timing.groups:
-                if group.kind in ("cell_rise", "cell_fall"):
-                    found[group.kind] = library.table(group).at(slew_ns, load_pf) * library.time_unit / NS
-    except logic_power.PowerError as error:
-        raise MeasureError(str(error)) from None
-    if set(found) != {"cell_rise", "cell_fall"}:
-        raise MeasureError(f"{path}: no CLK to Q rise and fall for {cell}")
-    return found["cell_rise"], found["cell_fall"]
+        return opensta.clock_to_q(path, cell, slew_ns, load_pf)
+    except opensta.StaError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def logic_delay_shift(rise_ns, fall_ns):
@@ -536,6 +527,8 @@ def logic_power_command(folder, start, stop):
             "--vcd", str(Path(folder) / "logic.vcd"),
             "--netlist", str(tools.parent / "build" / "logic" / "idac_digital_syn.v"),
             "--liberty", str(corner_liberty(TYPICAL_LOGIC_SUPPLY)),
+            "--top", "idac_digital", "--scope", "idac_digital_cosim/core",
+            "--clock", "CLKD", "--period-ns", f"{stimulus.PERIOD_NS:g}",
             "--start-ns", f"{start / NS:.4f}", "--window-ns", f"{(stop - start) / NS:.4f}"]
 
 

@@ -88,7 +88,7 @@ The plot is written by `tools/plot_sine.py` from the sine run at tt in CI: the d
 
 ## Set-up and use
 
-The project needs the tools of the `chip` machine (ngspice 45, xschem, Yosys with `read_slang`, Icarus Verilog) and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). It also needs `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs the tools of the `chip` machine (ngspice 45, xschem, Yosys with `read_slang`, Icarus Verilog, OpenROAD with its OpenSTA `sta`) and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). It also needs `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 Run the whole DAC converting the full-scale sine at typical, with all set-up, on a fresh machine:
 
@@ -125,7 +125,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 80 s | none |
 
-The CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an OpenSTA estimate from the d_cosim record and the kit's typical Liberty, printed apart as `logic_power_mw` (`doc/notes/logic_power_opensta.md`). The 0.24 mW above came from the estimate before it, and OpenSTA gives about 1.7 times as much on the same activity.
 
 Four faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these three, and all run in CI. The fourth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 
