@@ -20,19 +20,20 @@ The window is the one that the sine post-processing has always used. It starts a
 
 ## Difference from the previous estimate
 
-The previous estimate (`tools/logic_power.py` at commit d99101e) read the Liberty, netlist and record with its own parsers. It took each output's internal energy at the grid point nearest 0.1 ns and the net's load, added C V^2 for each rising output, and counted the flops' CLK pin energy from the pin's `internal_power` group without a condition. Both were run on the same record, from `signoff sim signoff/idac.toml step --corner tt --out /tmp/power/step2` (schematic view, logic in Icarus through d_cosim), over the 80 ns from 25 ns to 105 ns, which hold eight clock periods and the step from code 0 to 1023:
+The previous estimate (`tools/logic_power.py` at commit d99101e) read the Liberty, netlist and record with its own parsers. It took each output's internal energy at the grid point nearest 0.1 ns and the net's load, added C V^2 for each rising output, and counted the flops' CLK pin energy from the pin's `internal_power` group without a condition. Both estimates were run on the same records:
 
-| Estimate | Internal | Switching | Leakage | Total |
+| Record | Window | Previous | OpenSTA | OpenSTA without the unconditioned input-pin groups |
 |---|---|---|---|---|
-| previous, own parsers | | | | 0.2146 mW |
-| OpenSTA | 0.3540 mW | 0.0108 mW | 0.00005 mW | 0.3649 mW |
-| OpenSTA, with the unconditioned input-pin groups taken out of a scratch copy of the Liberty | 0.1702 mW | 0.0108 mW | 0.00005 mW | 0.1811 mW |
+| sine at tt, replayed (below) | 120.92 ns to 1400.92 ns | 0.2412 mW | 0.4064 mW | 0.2216 mW |
+| step at tt, `signoff sim signoff/idac.toml step --corner tt --out /tmp/power/step2` | 25 ns to 105 ns | 0.2146 mW | 0.3649 mW | 0.1811 mW |
 
-The previous estimate gave the same 0.2146 mW on a record of the same run dumped one level only, so the extra scopes change nothing in what it counted.
+Of the OpenSTA figure for the sine, 0.3877 mW is internal, 0.0186 mW switching and 0.00005 mW leakage. The last column was run on a scratch copy of the Liberty with those groups taken out, to show where the difference lies, and that copy is not part of the project.
 
-Most of the difference is in the 59 `sg13g2_dfrbpq_1` flops. Their CLK pin has six `internal_power` groups with `when` conditions on D, RESET_B and Q, and one group without a condition. OpenSTA weights the six by their probabilities, which add up to about 1, and then adds the unconditioned group in full, so every clock edge is charged about twice the energy that the Liberty gives for it. The unconditioned group is meant for states that no condition covers. With that group taken out, OpenSTA comes to 0.181 mW, 16 % below the previous estimate, which is the spread expected between interpolated tables at the computed slews and the nearest grid point at 0.1 ns. The previous estimate also left out the internal energy of data and reset inputs and the leakage, which are small here. OpenSTA reads each input pin at the top of its `capacitance_range` rather than at its `capacitance`, about 8 % more load for `sg13g2_buf_1`, and the output ports are loaded the same way.
+The sine record is from the sine bench at tt of a `signoff run signoff/idac.toml` on commit 03b714f (schematic view as signoff reports it, logic in Icarus through d_cosim), which gave `analog_power_mw = 14.0848`, `logic_power_mw = 0.241198` and `power_mw = 14.326`. It was written before the wrapper dumped the cells' scopes, so OpenSTA cannot read it directly. Its input pins (CLKD, CODE, RST_N, TEST_EN and TEST_CLK) were played into the same netlist in Icarus with the present wrapper. The previous estimate gives exactly 0.241198 mW, 5,042 toggles and 15,104 clock transitions on both the original and the replay, so the replay holds the same activity. The window is the one that the sine post-processing takes from that record. With the OpenSTA estimate the sine's `power_mw` would be 14.49 mW. The sine bench itself was not rerun, because it takes about 40 minutes of CPU.
 
-The OpenSTA figure is kept as it stands. It is the higher of the two, so it errs on the safe side of the specification's 18 mW limit. The last sine run in CI (bdca0e1) reported 0.24 mW of logic within 14.33 mW, and the OpenSTA estimate of that record would be about 1.7 times as much, so about 0.41 mW. That figure is scaled from the step record and was not run, because the sine bench takes about 40 minutes of CPU.
+Most of the difference is in the 59 `sg13g2_dfrbpq_1` flops. Their CLK pin has six `internal_power` groups with `when` conditions on D, RESET_B and Q, and one group without a condition. OpenSTA weights the six by their probabilities, which add up to about 1, and then adds the unconditioned group in full, so every clock edge is charged about twice the energy that the Liberty gives for it. The unconditioned group is meant for states that no condition covers. Without it, OpenSTA comes within 16 % of the previous estimate (8 % below it on the sine), which is the spread expected between interpolated tables at the computed slews and the nearest grid point at 0.1 ns. The previous estimate also left out the internal energy of data and reset inputs and the leakage, which are small here. OpenSTA reads each input pin at the top of its `capacitance_range` rather than at its `capacitance`, about 8 % more load for `sg13g2_buf_1`, and the output ports are loaded the same way.
+
+The OpenSTA figure is kept as it stands. It is the higher of the two, so it errs on the safe side of the specification's 18 mW limit.
 
 ## Test
 
