@@ -22,7 +22,9 @@ let clka = v(xdut.xcore.clka)
 let vlo = v(xdut.xcore.vlo)
 let vbp = v(xdut.xcore.xanalog.xarray.vbp)
 let itot = i(vsensep) + i(vsensen)
-let psupply = -v(avdds) * i(vavdd) - v(vdds) * i(vvdd)
-wrdata sine.txt vdiff clka vlo vbp itot psupply avdd
+let pavdd = -v(avdds) * i(vavdd)
+let pvdd = -v(vdds) * i(vvdd)
+let psupply = pavdd + pvdd
+wrdata sine.txt vdiff clka vlo vbp itot psupply pavdd pvdd avdd
 .endc
 .end

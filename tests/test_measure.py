@@ -510,7 +510,8 @@ def whole_record(path, bench, values=None, vbp_end=1.2, enable_delay=2.0, clkab_
     vbp = np.linspace(1.2, vbp_end, len(time))
     ones = np.ones_like(time)
     found = {"time": time * 1e-9, "vdiff": vdiff, "clka": clka, "clkab": clkab, "vlo": ones, "vbp": vbp,
-             "itot": 2.2e-3 * ones, "psupply": 15e-3 * ones, "sp0": sp0, "sp15": sp0, "sp31": sp0,
+             "itot": 2.2e-3 * ones, "psupply": 15e-3 * ones, "pavdd": 14.5e-3 * ones, "pvdd": 0.5e-3 * ones,
+             "sp0": sp0, "sp15": sp0, "sp31": sp0,
              "sn0": sn0, "sn15": sn0, "sn31": sn0, "avdd": 3.3 * ones}
     names = columns or list(found)
     write_table(path, names, [found[name] for name in names])
@@ -932,6 +933,8 @@ def test_sine_power_adds_the_logic_estimate(tmp_path, monkeypatch, capsys):
     # The two-cell case's figure, worked out from the Liberty in test_logic_power.py
     assert values["logic_power_mw"] == pytest.approx(0.0063964, rel=1e-3)
     assert values["power_mw"] == pytest.approx(values["analog_power_mw"] + values["logic_power_mw"], rel=1e-6)
+    assert values["avdd_power_mw"] == pytest.approx(14.5, rel=1e-6)
+    assert values["vdd_power_mw"] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_sine_command_fails_on_a_garbled_logic_record(tmp_path, monkeypatch, capsys):

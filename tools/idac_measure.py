@@ -509,9 +509,16 @@ def main_sine(args):
     # The period mean still holds the end of the transition from the code before
     levels = [settled(time, vdiff, update) for update in update_times(time, clka, "sine")[8:]]
     print_figure("sfdr_settled_dbc", sfdr_dbc(levels, 13))
-    analog = window_mean(time, column(table, "psupply"), first, first + 128 * stimulus.PERIOD_NS * NS) * 1e3
+    stop = first + 128 * stimulus.PERIOD_NS * NS
+    analog = window_mean(time, column(table, "psupply"), first, stop) * 1e3
     print_figure("analog_power_mw", analog)
-    logic = logic_power(first, first + 128 * stimulus.PERIOD_NS * NS)
+
+    # Split the transistors' power by supply
+    # VDD feeds the clock delay cells and buffer, the enable buffers and the
+    # level shifters' inputs in transistors. The logic draws from no source.
+    print_figure("avdd_power_mw", window_mean(time, column(table, "pavdd"), first, stop) * 1e3)
+    print_figure("vdd_power_mw", window_mean(time, column(table, "pvdd"), first, stop) * 1e3)
+    logic = logic_power(first, stop)
     print_figure("logic_power_mw", logic)
     print_figure("power_mw", analog + logic)
 

@@ -114,7 +114,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 
 | Bench | Simulates | Figures | CPU at tt | CPU at slow_cold |
 |---|---|---|---|---|
-| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, sfdr_settled_dbc, power_mw, logic_power_mw, vlo_drift_mv | 41 min | 42 min |
+| sine | whole DAC, 8 lead-in samples and 128 samples of the 13-cycle sine | sfdr_dbc, sfdr_settled_dbc, power_mw, avdd_power_mw, vdd_power_mw, logic_power_mw, vlo_drift_mv | 41 min | 42 min |
 | function | whole DAC, codes 0, 1023, walking ones, mid-scale and four carries at 100 MS/s | code_error_lsb, hold_margin_ns, setup_margin_ns, clk_to_clkd_ns | 7.6 min | 7.8 min |
 | step | whole DAC, code 0 to 1023, then holds, then 80 ns with the clock stopped | settle_ns, settle_static_ns, latency_ns, vlo_kick_mv, kick_error_lsb, period_offset_lsb, stack_margin_min_v, lv_stress_max_v, hv_stress_max_v, hv_span_max_v, reset_vlo_move_mv | 3.4 min | 3.5 min |
 | glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 3.8 min | not run |
