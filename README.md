@@ -106,6 +106,14 @@ bash .ci/run
 
 This installs the packages, builds every netlist and the logic from source (`make`), runs the measurement tests (`make test`) and then `signoff run` on every configuration in `signoff/` (`make check`).
 
+After a whole `signoff run signoff/idac.toml`, write the datasheet from its report:
+
+```
+python3 tools/datasheet.py --run "CI on commit abc1234"
+```
+
+It reads `build/signoff/idac/report.json`, the `spec/values.csv` and the sine bench's figures beside it, the configuration, the port table above, the flow's CODE constraints and the plots in `doc/plots/`, and writes `doc/datasheet.md`. It fails, and writes nothing, when any of them is missing or cannot be read.
+
 ## Verification
 
 Every sign-off row has an ngspice bench in `benches/`, or a command for the logic, and every row runs in `signoff run`. The whole-DAC benches run `idac_top`: every analog block in transistors, the clock delay cells and enable buffers as kit stdcells in transistors, and the synthesised `idac_digital` in Icarus through d_cosim. The d_cosim bridge delays are stated in `spice/idac_digital_cosim.sp`, and the margins of the function bench add the difference between the bridge and the Liberty clock-to-enable delay of the corner's logic supply. Hold is taken from the later of CLKA rising and CLKAB falling, and setup to the earlier opening edge.
