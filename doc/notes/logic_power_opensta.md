@@ -35,6 +35,10 @@ Most of the difference is in the 59 `sg13g2_dfrbpq_1` flops. Their CLK pin has s
 
 The OpenSTA figure is kept as it stands. It is the higher of the two, so it errs on the safe side of the specification's 18 mW limit.
 
+## Clock-to-enable delay
+
+The function bench's margins take the enable register's CLK to Q delay from the corner's Liberty, and OpenSTA now reads it too (`tools/opensta.py`). The grid point is unchanged (0.0966 ns input transition, 0.0234 pF), so no interpolation enters. `signoff sim signoff/idac.toml function --corner slow_cold --out /tmp/power/function_slow` (schematic view as signoff reports it) gave `logic_later_ns = 0.12827`, `hold_margin_ns = 1.0496` and `setup_margin_ns = 3.485`, the same as the signoff run of 03b714f.
+
 ## Test
 
 `tests/test_logic_power.py` runs the estimate on two kit cells, an `sg13g2_inv_1` and an `sg13g2_dfrbpq_1`, over a 100 ns window of a record written for the test (`tests/cases/logic_power/`). The expected internal, switching and leakage figures are worked out in the test from the typical Liberty's tables, with the flop's unconditioned CLK group counted in full as OpenSTA does. The test also holds edges outside the window, and a missing or garbled record, Liberty or netlist must fail without a figure.
