@@ -9,10 +9,11 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists cells stimulus hv arrays clean test check demo
 
-all: netlists cells logic stimulus hv layout extracted
+all: netlists cells logic model stimulus hv layout extracted
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 STIMULUS := $(foreach bench,function sine step glitch,$(BUILD)/benches/stim_$(bench).sp)
 

@@ -122,10 +122,12 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 118 s | not run |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 1.7 s | 2.8 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 16 s | 23 s |
+| model_inl | command: the analog core at DC for the 37 states, shifted states and full scale, a step in transient, then the model over 1024 codes | inl_max_lsb, settling_constant_ns, cpu_s | 15.8 s | 14.0 s |
+| agree | command: as model_inl, with the carry codes on transistors, then the model at the same codes | max_error_lsb, cpu_s | 24.8 s | not run |
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 80 s | none |
 
-The CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times of model_inl and agree are the commands' own `cpu_s` from `signoff sim` runs on this machine, which have not run in CI yet. Their results are in `doc/model.md`. The other CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
 Four faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these three, and all run in CI. The fourth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 
@@ -147,6 +149,7 @@ The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`,
 | `layout/` | the unary array's Magic Tcl scripts, drawing and extraction, and its generated feed table |
 | `spice/` | hand-written levels above the leaves (`idac_slice`, `idac_analog`, `idac_core`, `idac_top`) and the logic's d_cosim wrapper |
 | `logic/` | `idac_digital` in SystemVerilog and its synthesis script |
+| `model/` | the real-number model `idac_model` and its code sweep |
 | `benches/` | ngspice benches of the sign-off rows, and block benches in `benches/blocks/` with `long.toml` |
 | `tools/` | stimulus writer, measurements, the extraction merge, the logic power estimate, plots and set-up |
 | `tests/` | tests of the measurement code, the extraction merge and the layout script, and the planted faults in `tests/faults/` |
