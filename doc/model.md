@@ -79,6 +79,18 @@ Every figure below comes from the model, characterised on the analog core with t
 | agree | tt | none | max_error_lsb 0.00028 | 24.8 s |
 | agree | fast_hot | none | max_error_lsb 0.00016 | 41.2 s |
 
+## Gradient study
+
+`make model-gradient` runs `tools/idac_gradient.py`, which reads the placement table of `layout/unary_array.tcl` and gives each quarter source the current of a gradient at its place. Each unary cell then carries the mean of its four quarters, the binary cells carry the array's mean, and the model is run over all 1024 codes with no mismatch. The linear gradient spans 1 % over the array's height or along its diagonal, and the parabolic one rises by 1 % from the centre to a corner. The raster order puts cell k on row k with its four quarters side by side.
+
+| Gradient | Hierarchical symmetrical sequence (drawn) | Raster order |
+|---|---|---|
+| linear, along the columns | 0.0000 LSB | 1.2002 LSB |
+| linear, along the diagonal | 0.0000 LSB | 0.6000 LSB |
+| parabolic, from the centre | 0.1951 LSB | 0.3986 LSB |
+
+The figures are the worst INL of the model, from `python3 tools/idac_gradient.py --out /tmp/model/gradient`. Every drawn cell has its centroid at the array centre, so a linear gradient leaves it no error at all. A parabolic gradient still raises the outer cells, and the sequence only halves its INL against the raster order.
+
 ## Running the model
 
 `make model` compiles the model with its code sweep into `build/model/idac_model.vvp`. To read the INL of a parameter file, run:
