@@ -129,7 +129,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 
 The CPU times of model_inl and agree are the commands' own `cpu_s` from `signoff sim` runs on this machine, which have not run in CI yet. Their results are in `doc/model.md`. The other CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
-Four faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these three, and all run in CI. The fourth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
+Five faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. The source of binary cell 4 drawn at twice its width must fail `inl_model`, through the model characterised on that schematic. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these four, and all run in CI. The fifth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 
 Run a block bench of `benches/blocks/` with `make long-cell_path` (or `long-clock_path`, `long-low_rail_kick`, `long-shifter_delay`, `long-bias_cell`, `long-logic_cosim`), at another corner with `CORNER=slow_cold`. The design review is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/notes/`.
 
