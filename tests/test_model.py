@@ -103,6 +103,26 @@ def test_idle_currents_and_loads_set_the_offset(binary, tmp_path):
     assert outputs[0] == pytest.approx(80e-6 * 251.0 - (1023 * LSB_A + 79e-6) * LOAD, abs=1e-9)
 
 
+# Test mode through the project's sequencer
+
+def test_test_mode_readings_rebuild_the_ramp(binary, tmp_path):
+    print("running the test-mode sequence")
+    rng = np.random.default_rng(3)
+    parameters = model.ideal_parameters()
+    for k in range(36):
+        parameters[f"cell_current_{k}"] *= 1 + 0.01 * rng.standard_normal()
+    path = tmp_path / "test.params"
+    model.write_parameters(path, parameters)
+    readings, busy = model.run_test_mode(path, tmp_path)
+    assert list(busy) == [1] * 37 + [0]
+    steps = readings[1:] - readings[0]
+    for k in range(36):
+        assert steps[k] == pytest.approx(2 * LOAD * parameters[f"cell_current_{k}"], abs=1e-9)
+    ramp = run(binary, tmp_path, parameters)
+    rebuilt = model.measure.reconstruct(readings)
+    assert np.max(np.abs(rebuilt - np.array([ramp[code] for code in range(1024)]))) < 1e-9
+
+
 # Model refuses bad parameter files
 
 def refused(binary, folder, text):

@@ -41,7 +41,9 @@ STEP_TIME_NS = 1.0
 STEP_SETTLED_TAIL_NS = 0.5
 STEP_SETTLED_FRACTION = 1e-3
 
-MODEL_SOURCES = ["model/idac_model_tb.sv", "model/idac_model.sv", "logic/idac_digital.sv"]
+MODEL_SOURCES = ["model/idac_model.sv", "logic/idac_digital.sv"]
+SWEEP_BENCH = "model/idac_model_tb.sv"
+TEST_MODE_BENCH = "model/idac_model_test_tb.sv"
 # Icarus prints these for the logic's always_comb loops; they are harmless
 ICARUS_HARMLESS = ("sorry: constant selects in always_* processes",)
 OSDI_MODELS = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -235,13 +237,14 @@ def check_log(path, harmless=()):
     return bad
 
 
-def compile_model(folder):
-    """Compile the model and its code sweep into folder."""
+def compile_model(folder, bench=SWEEP_BENCH):
+    """Compile the model with one of its testbenches into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "idac_model.vvp"
-    sources = [str(ROOT / source) for source in MODEL_SOURCES]
-    result = subprocess.run(["iverilog", "-g2012", "-s", "idac_model_tb", "-o", str(binary)] + sources,
+    top = Path(bench).stem
+    binary = folder / f"{top}.vvp"
+    sources = [str(ROOT / source) for source in [bench] + MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary)] + sources,
                             capture_output=True, text=True)
     messages = [line for line in (result.stdout + result.stderr).splitlines()
                 if line.strip() and not any(text in line for text in ICARUS_HARMLESS)]
@@ -273,6 +276,27 @@ def run_model(parameters_path, codes, folder, binary=None):
         raise MeasureError("the model's output does not hold the codes in order")
     vdiff = column(table, "vp") - column(table, "vn")
     return dict(zip(got, vdiff))
+
+
+def run_test_mode(parameters_path, folder, binary=None):
+    """Differential output at each of the 37 test-mode steps, then TEST_BUSY after the last."""
+    folder = Path(folder)
+    binary = binary or compile_model(folder, TEST_MODE_BENCH)
+    out_path = folder / "test_mode_out.txt"
+    if out_path.exists():
+        out_path.unlink()
+    log("running the test-mode sequence")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+idac_params={parameters_path}", f"+out={out_path}"],
+                            capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasureError("the model stopped in test mode")
+    table = read_table(out_path)
+    steps = [int(step) for step in np.round(column(table, "step"))]
+    if steps != list(range(CELLS + 2)):
+        raise MeasureError("the test-mode output does not hold steps 0 to 37")
+    vdiff = column(table, "vp") - column(table, "vn")
+    busy = column(table, "busy")
+    return vdiff[:CELLS + 1], busy
 
 
 def write_spiceinit(folder):

@@ -123,7 +123,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 1.7 s | 2.8 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 16 s | 23 s |
 | model_inl | command: the analog core at DC for the 37 states, shifted states and full scale, a step in transient, then the model over 1024 codes | inl_max_lsb, settling_constant_ns, cpu_s | 15.8 s | 14.0 s |
-| agree | command: as model_inl, with the carry codes on transistors, then the model at the same codes | max_error_lsb, cpu_s | 24.8 s | not run |
+| agree | command: as model_inl, with the carry codes on transistors, then the model at the same codes | max_error_lsb, cpu_s | 24.8 s | 19.1 s |
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 80 s | none |
 

@@ -74,10 +74,14 @@ Every figure below comes from the model, characterised on the analog core with t
 
 | Run | Corner | Seed | Figure | CPU |
 |---|---|---|---|---|
+| model_inl | tt | 1 to 10 | inl_max_lsb 0.134 to 0.440, worst at seed 8 | 15.2 to 19.5 s |
 | model_inl | tt | none | inl_max_lsb 0.0477, settling_constant_ns 0.354 | 15.8 s |
 | model_inl | slow_cold | none | inl_max_lsb 0.0536, settling_constant_ns 0.417 | 14.0 s |
 | agree | tt | none | max_error_lsb 0.00028 | 24.8 s |
+| agree | slow_cold | none | max_error_lsb 0.00031 | 19.1 s |
 | agree | fast_hot | none | max_error_lsb 0.00016 | 41.2 s |
+
+The seeds ran with `signoff sim signoff/idac.toml model_inl -j 2 --out /tmp/model/inl_all`, which holds the row's 10 samples at tt, as the specification's row does. model_inl at fast_hot and the seeds at the other corners were not run. The CPU times are the commands' own `cpu_s`, with other simulations sharing the machine's cores.
 
 ## Gradient study
 
@@ -100,3 +104,5 @@ python3 tools/idac_model.py run PARAMETER_FILE --out FOLDER
 ```
 
 For a chip simulation, compile `model/idac_model.sv` with `logic/idac_digital.sv`, instantiate `idac_model` in place of the macro and pass `+idac_params=FILE`.
+
+`model/idac_model_test_tb.sv` runs the test-mode sequence on the model and reads the settled output at each of the 37 steps. `tests/test_model.py` checks that the transfer curve reconstructed from those readings equals the model's own ramp.
