@@ -333,3 +333,24 @@ def test_agreement_refuses_a_flat_transistor_line():
     transistors = {code: 0.0 for code in model.carry_codes()}
     with pytest.raises(MeasureError):
         model.agreement_errors(carries(), transistors)
+
+
+# Command inputs and logs
+
+def test_simulator_errors_are_found(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nError: Option 'singlescale' not possible.\n")
+    assert model.check_log(log) == ["Error: Option 'singlescale' not possible."]
+    log.write_text("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 625\n")
+    assert model.check_log(log) == []
+
+
+def test_command_needs_the_signoff_files(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["inl"]) == 1
+
+
+def test_command_refuses_a_missing_header(tmp_path):
+    with pytest.raises(MeasureError):
+        model.run_core(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", agree=False)

@@ -368,11 +368,12 @@ def cpu_seconds():
 # Commands
 
 def signoff_inputs(args):
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
     header = args.header or os.environ.get("SIGNOFF_HEADER")
     netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not str(folder) or not header or not netlist:
+    if not folder or not header or not netlist:
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     return folder, header, netlist
 
