@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Gradient study of the unary array on the real-number model
-
-Reads the placement table of layout/unary_array.tcl, gives every quarter
-source the current of a linear or parabolic gradient at its place, and runs
-the model over all 1024 codes for the drawn switching sequence and for a
-raster order. Prints one line a case and writes the table to --out.
-"""
+"""Gradient study of the unary array on the model"""
 
 import argparse
 import re

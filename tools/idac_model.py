@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model: characterisation on transistors and model runs
-
-The commands model_inl and agree of signoff/idac.toml run here. Each reads
-the analog core in one ngspice run at the corner and seed that signoff gives,
-writes the model's parameter file, runs the model in Icarus and prints its
-figures as "name = value". Any failed simulation or unusable table exits
-non-zero without printing the figure.
-"""
+"""Real-number model: characterisation and runs"""
 
 import argparse
 import math

@@ -77,11 +77,13 @@ Every figure below comes from the model, characterised on the analog core with t
 | model_inl | tt | 1 to 10 | inl_max_lsb 0.134 to 0.440, worst at seed 8 | 15.2 to 19.5 s |
 | model_inl | tt | none | inl_max_lsb 0.0477, settling_constant_ns 0.354 | 15.8 s |
 | model_inl | slow_cold | none | inl_max_lsb 0.0536, settling_constant_ns 0.417 | 14.0 s |
+| model_inl | fast_hot | none | inl_max_lsb 0.0409, settling_constant_ns 0.307 | 12.7 s |
 | agree | tt | none | max_error_lsb 0.00028 | 24.8 s |
+| agree | tt | 1 and 2 | max_error_lsb 0.00027 and 0.00040 | 24.7 and 25.6 s |
 | agree | slow_cold | none | max_error_lsb 0.00031 | 19.1 s |
 | agree | fast_hot | none | max_error_lsb 0.00016 | 41.2 s |
 
-The seeds ran with `signoff sim signoff/idac.toml model_inl -j 2 --out /tmp/model/inl_all`, which holds the row's 10 samples at tt, as the specification's row does. model_inl at fast_hot and the seeds at the other corners were not run. The CPU times are the commands' own `cpu_s`, with other simulations sharing the machine's cores.
+The seeds ran with `signoff sim signoff/idac.toml model_inl -j 2 --out /tmp/model/inl_all`, which holds the row's 10 samples at tt, as the specification's row does. The seeds of model_inl at slow_cold and fast_hot, and of agree beyond seeds 1 and 2 at tt, were not run. The CPU times are the commands' own `cpu_s`, with other simulations sharing the machine's cores.
 
 ## Gradient study
 
