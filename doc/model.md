@@ -79,7 +79,7 @@ Every figure below comes from the model, characterised on the analog core with t
 | model_inl | slow_cold | none | inl_max_lsb 0.0536, settling_constant_ns 0.417 | 14.0 s |
 | model_inl | fast_hot | none | inl_max_lsb 0.0409, settling_constant_ns 0.307 | 12.7 s |
 | agree | tt | none | max_error_lsb 0.00028 | 24.8 s |
-| agree | tt | 1 and 2 | max_error_lsb 0.00027 and 0.00040 | 24.7 and 25.6 s |
+| agree | tt | 1 and 2 | max_error_lsb 0.00027 to 0.00040 | 24.7 to 25.6 s |
 | agree | slow_cold | none | max_error_lsb 0.00031 | 19.1 s |
 | agree | fast_hot | none | max_error_lsb 0.00016 | 41.2 s |
 
