@@ -46,6 +46,13 @@ def test_equal_cells_give_the_ideal_line(binary, tmp_path):
     assert abs(value) < 1e-6
 
 
+def test_relative_folders_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "equal.params").write_text(EQUAL_CELLS.read_text())
+    outputs = model.run_model("equal.params", [0, 1023], "run")
+    assert outputs[1023] == pytest.approx(0.5115, abs=1e-9)
+
+
 def test_one_unary_cell_one_percent_high(binary, tmp_path):
     # Cell 0 carries 64.64 uA, so the endpoint LSB is 2046.64 / 1023 uA and
     # code 32 sits 0.64 * 991 / 2046.64 = 0.30989 LSB above the line.

@@ -232,7 +232,7 @@ def check_log(path, harmless=()):
 
 def compile_model(folder, bench=SWEEP_BENCH):
     """Compile the model with one of its testbenches into folder."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     top = Path(bench).stem
     binary = folder / f"{top}.vvp"
@@ -248,7 +248,9 @@ def compile_model(folder, bench=SWEEP_BENCH):
 
 def run_model(parameters_path, codes, folder, binary=None):
     """Differential output of the model, settled, at each code in order."""
-    folder = Path(folder)
+    # Icarus runs in folder, so every path it is given must be absolute
+    folder = Path(folder).resolve()
+    parameters_path = Path(parameters_path).resolve()
     binary = binary or compile_model(folder)
     codes_path = folder / "model_codes.txt"
     out_path = folder / "model_out.txt"
@@ -273,7 +275,8 @@ def run_model(parameters_path, codes, folder, binary=None):
 
 def run_test_mode(parameters_path, folder, binary=None):
     """Differential output at each of the 37 test-mode steps, then TEST_BUSY after the last."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
+    parameters_path = Path(parameters_path).resolve()
     binary = binary or compile_model(folder, TEST_MODE_BENCH)
     out_path = folder / "test_mode_out.txt"
     if out_path.exists():
@@ -396,7 +399,7 @@ def main_agree(args):
 
 def main_run(args):
     folder = Path(args.out)
-    outputs = run_model(Path(args.parameters).resolve(), list(range(CODES)), folder)
+    outputs = run_model(args.parameters, list(range(CODES)), folder)
     value, where = inl_figures(outputs)
     print_figure("inl_max_lsb", abs(value))
     print_figure("inl_worst_code", where)

@@ -95,7 +95,7 @@ The seeds ran with `signoff sim signoff/idac.toml model_inl -j 2 --out /tmp/mode
 | linear, along the diagonal | 0.0000 LSB | 0.6000 LSB |
 | parabolic, from the centre | 0.1951 LSB | 0.3986 LSB |
 
-The figures are the worst INL of the model, from `python3 tools/idac_gradient.py --out /tmp/model/gradient`. Every drawn cell has its centroid at the array centre, so a linear gradient leaves it no error at all. A parabolic gradient still raises the outer cells, and the sequence only halves its INL against the raster order.
+The figures are the worst INL of the model, from `make model-gradient`, which writes them to `build/model/gradient/gradient.txt`. Every drawn cell has its centroid at the array centre, so a linear gradient leaves it no error at all. A parabolic gradient still raises the outer cells, and the sequence only halves its INL against the raster order.
 
 ## Running the model
 
