@@ -70,11 +70,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=MA_kp}
+C {lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 180 260 0 0 {name=l18 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=MA_kp}
 C {lab_pin.sym} 220 260 0 1 {name=l20 sig_type=std_logic lab=AVDD}
-T {keeper P 1u on KG, holds the high output through the CLKA edge; keeper N 0.5u} 240 310 0 0 0.2 0.2 {}
+T {keeper P 1u on KG, holds the high output through the CLKA edge; KG device at AVDD, so the node between the keeper P is driven to AVDD while the latch holds and is only lifted by KG while it is open; keeper N 0.5u} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 260 0 0 {name=MAKP2
 l=0.4u
 w=1u
@@ -83,9 +83,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 640 290 0 1 {name=l21 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 640 290 0 1 {name=l21 sig_type=std_logic lab=MA_kp}
 C {lab_pin.sym} 600 260 0 0 {name=l22 sig_type=std_logic lab=KG}
-C {lab_pin.sym} 640 230 0 1 {name=l23 sig_type=std_logic lab=MA_kp}
+C {lab_pin.sym} 640 230 0 1 {name=l23 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 260 0 1 {name=l24 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 260 0 0 {name=MAKN2
 l=0.45u
@@ -168,9 +168,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 810 0 1 {name=l49 sig_type=std_logic lab=MB_kp}
+C {lab_pin.sym} 220 810 0 1 {name=l49 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 180 780 0 0 {name=l50 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 220 750 0 1 {name=l51 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 220 750 0 1 {name=l51 sig_type=std_logic lab=MB_kp}
 C {lab_pin.sym} 220 780 0 1 {name=l52 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 780 0 0 {name=MBKP2
 l=0.4u
@@ -180,9 +180,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 640 810 0 1 {name=l53 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 640 810 0 1 {name=l53 sig_type=std_logic lab=MB_kp}
 C {lab_pin.sym} 600 780 0 0 {name=l54 sig_type=std_logic lab=KG}
-C {lab_pin.sym} 640 750 0 1 {name=l55 sig_type=std_logic lab=MB_kp}
+C {lab_pin.sym} 640 750 0 1 {name=l55 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 780 0 1 {name=l56 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 780 0 0 {name=MBKN2
 l=0.45u

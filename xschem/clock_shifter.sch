@@ -236,3 +236,28 @@ C {lab_pin.sym} 640 1010 0 1 {name=l69 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 600 1040 0 0 {name=l70 sig_type=std_logic lab=b}
 C {lab_pin.sym} 640 1070 0 1 {name=l71 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 640 1040 0 1 {name=l72 sig_type=std_logic lab=AVSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1040 0 0 {name=MKA
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1010 0 1 {name=l73 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1020 1040 0 0 {name=l74 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1060 1070 0 1 {name=l75 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1060 1040 0 1 {name=l76 sig_type=std_logic lab=AVSS}
+T {low-side keeper 1u: holds node a at AVSS until b has fallen, because the falling CLK on MN1 would otherwise pull the floating a 0.26 V below AVSS} 1080 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1040 0 0 {name=MKB
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1010 0 1 {name=l77 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1440 1040 0 0 {name=l78 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1480 1070 0 1 {name=l79 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1480 1040 0 1 {name=l80 sig_type=std_logic lab=AVSS}
