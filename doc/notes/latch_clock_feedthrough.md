@@ -1,6 +1,6 @@
 # Cell latch: clock feedthrough into the held output
 
-cell_latch is a clocked-inverter latch between AVDD and VLO. Each output has a write stack (data device at the rail, clock device at the output) and a keeper stack (cross-coupled data device at the rail, clock device at the output). The latch is transparent while CLKA is low.
+cell_latch is a clocked-inverter latch between AVDD and VLO. Each output has a write stack (data device at the rail, clock device at the output) and a keeper stack. The latch is transparent while CLKA is low. This note describes the keeper stack as it was until the hv rating's third attempt, with its cross-coupled data device at the rail and its clock device at the output. That attempt put the keeper's clock device at AVDD (`doc/notes/hv_rating.md`).
 
 ## Failure
 
