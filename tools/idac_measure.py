@@ -500,16 +500,27 @@ def main_function(args):
     print_figure("setup_margin_ns", setup / NS - later)
 
 
+# Sine record: 8 lead-in updates, then 13 cycles in 128 samples
+SINE_LEAD_IN = 8
+SINE_SAMPLES = 128
+SINE_CYCLES = 13
+
+
+def sine_period_means(time, vdiff, clka):
+    """First update of the sine's record and the output's mean over each of its periods."""
+    first = update_times(time, clka, "sine")[SINE_LEAD_IN]
+    return first, period_average(time, vdiff, first, stimulus.PERIOD_NS * NS, SINE_SAMPLES)
+
+
 def main_sine(args):
     table, time = load_whole("sine")
     vdiff, clka = column(table, "vdiff"), column(table, "clka")
-    first = update_times(time, clka, "sine")[8]
-    samples = period_average(time, vdiff, first, stimulus.PERIOD_NS * NS, 128)
-    print_figure("sfdr_dbc", sfdr_dbc(samples, 13))
+    first, samples = sine_period_means(time, vdiff, clka)
+    print_figure("sfdr_dbc", sfdr_dbc(samples, SINE_CYCLES))
     # The period mean still holds the end of the transition from the code before
-    levels = [settled(time, vdiff, update) for update in update_times(time, clka, "sine")[8:]]
-    print_figure("sfdr_settled_dbc", sfdr_dbc(levels, 13))
-    stop = first + 128 * stimulus.PERIOD_NS * NS
+    levels = [settled(time, vdiff, update) for update in update_times(time, clka, "sine")[SINE_LEAD_IN:]]
+    print_figure("sfdr_settled_dbc", sfdr_dbc(levels, SINE_CYCLES))
+    stop = first + SINE_SAMPLES * stimulus.PERIOD_NS * NS
     analog = window_mean(time, column(table, "psupply"), first, stop) * 1e3
     print_figure("analog_power_mw", analog)
 
@@ -560,22 +571,40 @@ def step_record(name, index):
     return table, time, vdiff, update, before, after
 
 
+def step_settling(time, vdiff, clka):
+    """Full-scale step of the step bench, settled within its own period to 0.5 LSB.
+
+    Returns the update instant, the LSB, the band, the start of the
+    transition, the settling time and the level that the band is centred on
+    (the mean of the last 1.5 ns before the next update).
+    """
+    codes = stimulus.sequences()["step"]
+    update = update_times(time, clka, "step")[STEP_UPDATE]
+    static = static_levels(time, vdiff, clka)
+    lsb = abs(static[codes[-1]] - static[codes[0]]) / 1023
+    band = 0.5 * lsb
+    tail, stop = 1.5 * NS, update + 9.5 * NS
+    begin, settle = settle_time(time, vdiff, update - 1 * NS, band, tail=tail, stop=stop)
+    last = time[time <= stop][-1]
+    final = window_mean(time, vdiff, last - tail, last)
+    return {"update": update, "lsb": lsb, "band": band, "begin": begin, "settle": settle, "final": final,
+            "static": static}
+
+
 def main_step(args):
     table, time = load_whole("step")
     vdiff, clka = column(table, "vdiff"), column(table, "clka")
     codes = stimulus.sequences()["step"]
     updates = update_times(time, clka, "step")
     update = updates[STEP_UPDATE]
-    static = static_levels(time, vdiff, clka)
-    lsb = abs(static[codes[-1]] - static[codes[0]]) / 1023
+    step = step_settling(time, vdiff, clka)
+    static, lsb, band = step["static"], step["lsb"], step["band"]
     before = window_mean(time, vdiff, update - 2 * NS, update - 0.5 * NS)
     after = static[codes[-1]]
-    band = 0.5 * lsb
 
     # Settle within this update's period, against the level just before the
     # next update, and against the held code's static level
-    begin, settle = settle_time(time, vdiff, update - 1 * NS, band, tail=1.5 * NS, stop=update + 9.5 * NS)
-    print_figure("settle_ns", settle / NS)
+    print_figure("settle_ns", step["settle"] / NS)
     begin, settle = settle_time(time, vdiff, update - 1 * NS, band, stop=update + 9.5 * NS, final=after)
     print_figure("settle_static_ns", settle / NS)
     middle = first_crossing(time, vdiff, (before + after) / 2, update - 1 * NS, after > before)
