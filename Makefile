@@ -15,6 +15,7 @@ all: netlists cells logic model stimulus hv layout extracted
 include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/plots.mk
 
 STIMULUS := $(foreach bench,function sine step glitch,$(BUILD)/benches/stim_$(bench).sp)
 

@@ -3,7 +3,6 @@
 PDK_ROOT ?= /opt/pdk
 LAYOUT_BUILD := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 
 EXTRACT_BUILD := build/merged
 
@@ -40,5 +39,7 @@ $(EXTRACT_BUILD)/unary_array.spice: $(LAYOUT_BUILD)/unary_array_magic.spice buil
 	python3 tools/merge_extracted.py $< build/cells/unary_array.spice $@ --straps $(LAYOUT_BUILD)/unary_array_straps.txt
 
 # Picture of the drawn array for the documents
+# The picture is drawn by matplotlib, which the EDA python lacks, so it runs
+# in python3, which also reaches KLayout's module.
 layout-plot: $(LAYOUT_BUILD)/unary_array.gds
-	$(PYTHON_EXE) tools/plot_layout.py $< doc/plots/unary_array_layout.png
+	python3 tools/plot_layout.py $< $(PLOTS)/unary_array_layout.png

@@ -55,7 +55,7 @@ def test_datasheet_of_the_case(tmp_path):
     assert rows["Mid-scale glitch impulse (stretch)"][-1] == "met"
     assert rows["Model against extracted transistors"][-1].startswith("not measured")
     assert "| logic_power_mw | VDD |" in text and "| 0.41 mW |" in text
-    assert "![Sine at tt: differential output and its spectrum](plots/sine_tt.png)" in text
+    assert "![Sine at tt: differential output and its period means](plots/sine_tt.png)" in text
 
 
 def test_worst_sample_in_either_order(tmp_path):
@@ -151,3 +151,17 @@ def test_missing_slack_fails(tmp_path):
     path = build / "spec" / "values.csv"
     path.write_text(path.read_text().replace("flow_hold_slack,tt,0.11,ns,configured\n", ""))
     assert_fails(*write(build, tmp_path))
+
+
+def test_plots_follow_the_captions(tmp_path):
+    plots = tmp_path / "plots"
+    plots.mkdir()
+    for name in ("unary_array_layout", "step_fast_hot", "other", "sine_spectrum_tt", "model_transfer", "step_tt"):
+        shutil.copy(ROOT / "doc/plots/sine_tt.png", plots / f"{name}.png")
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main(["--report", str(CASE / "signoff_run/report.json"), "--config", str(CASE / "idac.toml"),
+                           "--plots", str(plots), "--out", str(out)]) == 0
+    listed = [line.split("(plots/")[1].rstrip(")") for line in out.read_text().splitlines() if "](plots/" in line]
+    assert listed == ["model_transfer.png", "sine_spectrum_tt.png", "step_tt.png", "step_fast_hot.png",
+                      "unary_array_layout.png", "other.png"]
+    assert "![Full-scale step at tt, with the 0.5 LSB settling band](plots/step_tt.png)" in out.read_text()

@@ -18,9 +18,14 @@ POWER_FIGURES = [
     ("logic_power_mw", "VDD", "idac_digital, OpenSTA estimate from the d_cosim record"),
     ("power_mw", "both", "total"),
 ]
+PLOT_CORNERS = ("tt", "slow_cold", "fast_hot")
 PLOT_CAPTIONS = {
-    "sine_tt": "Sine at tt: differential output and its spectrum",
-    "unary_array_layout": "Unary array layout",
+    "model_transfer": "Transfer, DNL and INL of the real-number model over all 1024 codes, worst seed of inl_model",
+    **{f"sine_spectrum_{corner}": f"Spectrum of the full-scale sine at {corner}, with its SFDR"
+       for corner in PLOT_CORNERS},
+    "sine_tt": "Sine at tt: differential output and its period means",
+    **{f"step_{corner}": f"Full-scale step at {corner}, with the 0.5 LSB settling band" for corner in PLOT_CORNERS},
+    "unary_array_layout": "Unary array layout, with a scale bar",
 }
 
 
@@ -335,7 +340,10 @@ def main(argv=None):
         values = read_values(folder / "spec" / "values.csv", {corner["name"] for corner in corners})
         progress(f"{len(rows)} rows, {len(values)} values at {len(corners)} corners")
         report["power"] = read_figures(folder / "spec" / "sine" / "tt" / "post.log")
-        plots = sorted(Path(args.plots).glob("*.png"))
+        # List the plots in the captions' order, then any others by name
+        order = list(PLOT_CAPTIONS)
+        plots = sorted(Path(args.plots).glob("*.png"),
+                       key=lambda plot: (order.index(plot.stem) if plot.stem in order else len(order), plot.name))
         if not plots:
             raise DatasheetError(f"no PNG plot in {args.plots}")
         text = write_datasheet(report, values, rows, corners, read_text(args.readme, "README"),

@@ -82,9 +82,9 @@ The limits are the specification's and are held in `signoff/idac.limits.toml`. E
 
 SFDR is read two ways. `sfdr_dbc`, which the row holds, takes the mean of each update period. That mean still holds the end of the transition from the previous code, so it acts as a two-tap filter on the samples and moves each spur by up to about 1.5 dB, depending on the spur's frequency. `sfdr_settled_dbc` takes the output 8 to 9.5 ns after each update. Rounding the 13-in-128 sine to 10 bits alone leaves 70.0 dBc, which the settled levels reach.
 
-![Sine at tt: differential output and its spectrum](doc/plots/sine_tt.png)
+![Sine at tt: differential output and its period means](doc/plots/sine_tt.png)
 
-The plot is written by `tools/plot_sine.py` from the sine run at tt in CI: the differential output over the 128 samples with their period means, and the spectrum of the means.
+The plot is written by `tools/plot_sine.py` from the sine run at tt in CI: the differential output over the 128 samples with their period means. `make plots` writes it with the spectra and the other plots of the datasheet (see "Set-up and use").
 
 ## Set-up and use
 
@@ -113,6 +113,26 @@ python3 tools/datasheet.py --run "CI on commit abc1234"
 ```
 
 It reads `build/signoff/idac/report.json`, the `spec/values.csv` and the sine bench's figures beside it, the configuration, the port table above, the flow's CODE constraints and the plots in `doc/plots/`, and writes `doc/datasheet.md`. It fails, and writes nothing, when any of them is missing or cannot be read.
+
+Write the plots in `doc/plots/` from the same run first:
+
+```
+make plots RUN=build/signoff/idac RUN_NAME="CI on commit abc1234"
+```
+
+| Plot | Script | Shows |
+|---|---|---|
+| model_transfer.png | `tools/plot_transfer.py` | the model's transfer, DNL and INL over all 1024 codes, at the worst sample of inl_model |
+| sine_spectrum_CORNER.png | `tools/plot_sine.py --spectrum` | the spectrum of the sine's 128 period means in MHz, with the SFDR marked |
+| sine_tt.png | `tools/plot_sine.py` | the sine's differential output at tt with its period means |
+| step_CORNER.png | `tools/plot_step.py` | the full-scale step, with the 0.5 LSB band and the settling time |
+| unary_array_layout.png | `tools/plot_layout.py` | the drawn unary array, with a scale bar in um |
+
+Each plot names its corner, the view that `spec/values.csv` gives for its row, and its run (`RUN_NAME`, or else the run folder) in its title. The transfer plot reads the worst value of inl_model from `spec/values.csv`, runs the model on the `idac_model.params` of that sample's folder `spec/model_inl/tt_sample_N/` and fails unless its INL equals the bench's `inl_max_lsb`. The spectrum and the step use the measurement code of the benches and fail unless their SFDR and settling time equal `sfdr_dbc` and `settle_ns` in the bench's `post.log`. A missing or unreadable record stops every script with a non-zero exit. `PLOTS=DIR` writes the plots elsewhere, and `make plot-transfer`, `plot-spectrum`, `plot-sine`, `plot-step` and `layout-plot` write one kind each. Note that inl_model holds 10 seeds at tt, so a `signoff sim` of model_inl with `--samples 0` leaves no value of the row. Plot such a run from its bench folder, with the view given:
+
+```
+python3 tools/plot_transfer.py RUN/spec/model_inl/tt --view VIEW --png model_transfer.png
+```
 
 ## Verification
 
