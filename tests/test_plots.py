@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import idac_measure as measure  # noqa: E402
 import idac_model as model  # noqa: E402
 import plot_layout  # noqa: E402
+import plot_run  # noqa: E402
 import plot_sine  # noqa: E402
 import plot_step  # noqa: E402
 import plot_transfer  # noqa: E402
@@ -254,3 +255,22 @@ def test_layout_refuses_a_bad_gds(tmp_path, damage):
     png = tmp_path / "layout.png"
     assert plot_layout.main([str(gds), str(png)]) == 1
     assert not png.exists()
+
+
+def test_view_names_the_extracted_cells(tmp_path):
+    print("a schematic row with an extracted cell in the configuration names that cell")
+    config = tmp_path / "idac.toml"
+    config.write_text('[[cell]]\nname = "unary_array"\nextracted = "build/merged/unary_array.spice"\n\n'
+                      '[[cell]]\nname = "bias_gen"\n')
+    assert plot_run.view_text("schematic", config) == "schematic with the extracted unary_array"
+    assert plot_run.view_text("extracted", config) == "extracted"
+    config.write_text('[[cell]]\nname = "bias_gen"\n')
+    assert plot_run.view_text("schematic", config) == "schematic"
+
+
+def test_view_of_a_garbled_configuration_fails(tmp_path):
+    print("a configuration that is not TOML stops the plot")
+    config = tmp_path / "idac.toml"
+    config.write_text("[[cell]\nname = \n")
+    with pytest.raises(plot_run.PlotError):
+        plot_run.view_text("schematic", config)

@@ -10,6 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plot_run  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 POWER_FIGURES = [
@@ -283,7 +286,8 @@ def write_datasheet(report, values, rows, corners, readme, sdc, plots, run):
     lines += ["", "## Results", "",
               "Each value is the worst at its corner, over the mismatch samples where the row has any, "
               "and the sample that gives it follows in parentheses. Run names the bench, view the netlist "
-              "that signoff reports for it, and sign-off the row's own result in the report.", "",
+              "that signoff reports for it with the cells that the configuration simulates from their extraction, "
+              "and sign-off the row's own result in the report.", "",
               "| Row | Limit | Run | View | " + " | ".join(corner_names) + " | Sign-off |",
               "|---|---|---|---|" + "---|" * len(corner_names) + "---|"]
     for row in rows:
@@ -338,6 +342,8 @@ def main(argv=None):
         report = read_report(args.report)
         rows, corners = read_config(args.config)
         values = read_values(folder / "spec" / "values.csv", {corner["name"] for corner in corners})
+        values = [(name, corner, sample, value, unit, plot_run.view_text(view, args.config))
+                  for name, corner, sample, value, unit, view in values]
         progress(f"{len(rows)} rows, {len(values)} values at {len(corners)} corners")
         report["power"] = read_figures(folder / "spec" / "sine" / "tt" / "post.log")
         # List the plots in the captions' order, then any others by name
@@ -348,7 +354,7 @@ def main(argv=None):
             raise DatasheetError(f"no PNG plot in {args.plots}")
         text = write_datasheet(report, values, rows, corners, read_text(args.readme, "README"),
                                read_text(args.sdc, "flow constraints"), plots, args.run)
-    except DatasheetError as error:
+    except (DatasheetError, plot_run.PlotError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
 

@@ -4,9 +4,11 @@ import csv
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "idac.toml"
 WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100
 
 
@@ -62,7 +64,26 @@ def read_values(run):
     return values
 
 
-def view_of(run, row, corner, sample, given=None):
+def view_text(view, config):
+    """A view as signoff names it, with the cells that the configuration simulates extracted.
+
+    signoff names a row's netlist "schematic" while any cell of it is a
+    schematic, although the cells with an extracted netlist are simulated
+    from it, so those cells are named as well.
+    """
+    if view != "schematic":
+        return view
+    try:
+        cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{config}: {error}") from None
+    extracted = [cell["name"] for cell in cells if cell.get("extracted")]
+    if not extracted:
+        return view
+    return "schematic with the extracted " + ", ".join(extracted)
+
+
+def view_of(run, row, corner, sample, given=None, config=None):
     """View of a row's value at a corner and sample, from values.csv unless given."""
     if given:
         return given
@@ -70,7 +91,8 @@ def view_of(run, row, corner, sample, given=None):
     views = {view for name, place, _, view in read_values(run) if name == row and place == where}
     if len(views) != 1:
         raise PlotError(f"{run}: values.csv holds no single view of row {row} at {where}; give --view")
-    return views.pop()
+    view = views.pop()
+    return view_text(view, config) if config else view
 
 
 def run_label(run, given=None):

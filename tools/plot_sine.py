@@ -43,7 +43,7 @@ def read_record(folder):
 
 def conditions(folder, args):
     run, _, corner, sample = plot_run.split_folder(folder)
-    view = plot_run.view_of(run, "sfdr", corner, sample, args.view)
+    view = plot_run.view_of(run, "sfdr", corner, sample, args.view, plot_run.CONFIG)
     return plot_run.where_text(corner, sample), f"{view} view, {plot_run.run_label(run, args.run)}"
 
 

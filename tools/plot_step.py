@@ -29,7 +29,7 @@ def plot_step(plt, folder, args):
     plot_run.check_agrees("settle_ns", settle_ns, plot_run.bench_figure(folder, "post.log", "settle_ns"),
                           AGREEMENT_NS)
     run, _, corner, sample = plot_run.split_folder(folder)
-    view = plot_run.view_of(run, "settling", corner, sample, args.view)
+    view = plot_run.view_of(run, "settling", corner, sample, args.view, plot_run.CONFIG)
     plot_run.progress(TOOL, f"settles in {settle_ns:.3f} ns to {step['band'] / step['lsb']:g} LSB")
 
     # Take times from the update that opens the latches on code 1023

@@ -64,7 +64,7 @@ def plot_transfer(plt, source, args):
     else:
         folder, count = worst_folder(source)
     run, _, corner, sample = plot_run.split_folder(folder)
-    view = plot_run.view_of(run, ROW, corner, sample, args.view)
+    view = plot_run.view_of(run, ROW, corner, sample, args.view, plot_run.CONFIG)
     parameters = folder / model.PARAMETER_FILE
     origin_corner, seed = parameter_origin(parameters)
     if origin_corner != corner:
