@@ -14,7 +14,7 @@ all: netlists cells logic stimulus hv layout extracted
 include mk/logic.mk
 include mk/layout.mk
 
-STIMULUS := $(foreach bench,function sine step glitch,$(BUILD)/benches/stim_$(bench).sp)
+STIMULUS := $(foreach bench,function sine step glitch test_mode,$(BUILD)/benches/stim_$(bench).sp)
 
 stimulus: $(STIMULUS)
 

@@ -966,3 +966,140 @@ def test_kick_error_refuses_no_update():
         m.kick_error(time, np.zeros_like(time), [], 1e-3)
     with pytest.raises(m.MeasureError):
         m.period_offset(time, np.zeros_like(time), [], 1e-3)
+
+
+# Test mode
+
+def dc_states():
+    """DC states of a DAC whose cells differ slightly, step 0 first, in V."""
+    cells = m.TEST_WEIGHTS * (1 + 0.002 * (np.arange(36) - 18)) * LSB
+    return np.concatenate(([-1023 * LSB], -1023 * LSB + 2 * cells))
+
+
+def sequence_record(folder, deltas=None, latency=24.7, steps=stimulus.TEST_STEPS, busy_fall=None,
+                     stuck=None, columns=None):
+    """A test-mode record and its DC states, with the cells off their DC reading by deltas (step: LSB).
+
+    Every level carries a common offset and a ripple at the clock frequency.
+    The cell of step stuck never reaches the output. busy_fall moves the fall
+    of TEST_BUSY to the given instant in ns.
+    """
+    states = dc_states()
+    lsb = (states[1:] - states[0]).sum() / 1023
+    write_table(folder / "states.txt", ["state", "vdiff"], [np.arange(37), states])
+    time = np.round(np.arange(0, stimulus.stop_ns("test_mode", steps) + 0.05, 0.1), 6)
+    clka = square_clock(time, 0.8)
+    enable = stimulus.TEST_EN_NS + stimulus.EDGE_NS / 2
+    edges = [edge + stimulus.EDGE_NS / 2 for edge in stimulus.test_clock_edges_ns(steps)]
+    rise = enable + latency
+    fall = busy_fall if busy_fall is not None else (edges[-1] + latency if steps == 37 else np.inf)
+    busy = np.where((time >= rise) & (time < fall), 1.2, 0.0)
+    test_en = np.where(time >= enable, 1.2, 0.0)
+    test_clk = np.zeros_like(time)
+    for edge in edges:
+        test_clk[(time >= edge) & (time < edge + stimulus.TEST_CLK_HIGH_NS)] = 1.2
+
+    # Each step reaches the output at the CLKA falling edge after its enables change
+    offset = 0.3 * LSB
+    vdiff = np.full_like(time, states[0] + offset)
+    for step, edge in enumerate(edges, start=1):
+        update = 10.8 + 10 * np.ceil((edge + latency - 10.8) / 10)
+        level = states[0] if step == 37 or step == stuck else states[step]
+        vdiff[time >= update] = level + offset + (deltas or {}).get(step, 0.0) * lsb
+    vdiff += 0.5 * LSB * np.sin(2 * np.pi * (time - 10.8) / 10)
+    ones = np.ones_like(time)
+    found = {"time": time * 1e-9, "vdiff": vdiff, "clka": clka, "vlo": ones, "vbp": 1.2 * ones,
+             "itot": 2.2e-3 * ones, "psupply": 15e-3 * ones, "avdd": 3.3 * ones, "busy": busy,
+             "test_en": test_en, "test_clk": test_clk}
+    names = columns or list(found)
+    write_table(folder / "test_mode.txt", names, [found[name] for name in names])
+
+
+def run_test_mode(folder, monkeypatch, steps=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return m.main(["test_mode"] + (["--steps", str(steps)] if steps else []))
+
+
+def test_test_mode_reads_one_known_cell_error(tmp_path, monkeypatch, capsys):
+    sequence_record(tmp_path, {33: 0.04})
+    assert run_test_mode(tmp_path, monkeypatch) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "error_lsb") == pytest.approx(0.04, abs=1e-3)
+    assert figure(out, "error_step") == 33
+    assert figure(out, "busy_latency_ns") == pytest.approx(24.7, abs=1e-6)
+    assert figure(out, "steps_read") == 37
+
+
+@pytest.mark.parametrize("first,second", [(0.03, -0.05), (-0.05, 0.03)])
+def test_test_mode_takes_the_worst_cell_in_either_order(tmp_path, monkeypatch, capsys, first, second):
+    sequence_record(tmp_path, {5: first, 20: second})
+    assert run_test_mode(tmp_path, monkeypatch) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "error_lsb") == pytest.approx(0.05, abs=1e-3)
+    assert figure(out, "error_step") == (5 if first == -0.05 else 20)
+
+
+@pytest.mark.parametrize("delta", [0.04, -0.04])
+def test_test_mode_errors_keep_their_sign(delta):
+    states = dc_states()
+    lsb = (states[1:] - states[0]).sum() / 1023
+    readings = states + 0.2 * LSB
+    readings[7] += delta * lsb
+    errors, found = m.test_mode_errors(readings, states)
+    assert found == pytest.approx(lsb, rel=1e-12)
+    assert errors[6] == pytest.approx(delta, abs=1e-9)
+    assert np.count_nonzero(np.abs(errors) > 1e-9) == 1
+
+
+def test_test_mode_reads_a_short_trial(tmp_path, monkeypatch, capsys):
+    sequence_record(tmp_path, {3: -0.02}, steps=4)
+    assert run_test_mode(tmp_path, monkeypatch, steps=4) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "error_lsb") == pytest.approx(0.02, abs=1e-3)
+    assert figure(out, "error_step") == 3
+    assert figure(out, "steps_read") == 4
+
+
+def test_test_mode_holds_the_whole_sequence_to_the_full_record(tmp_path, monkeypatch, capsys):
+    sequence_record(tmp_path, steps=4)
+    assert run_test_mode(tmp_path, monkeypatch) == 1
+    assert "error_lsb" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["stuck cell", "late fall", "early fall", "slow busy", "no busy"])
+def test_test_mode_fails_on_a_wrong_sequence(tmp_path, monkeypatch, capsys, case):
+    edges = stimulus.test_clock_edges_ns()
+    arguments = {"stuck cell": {"stuck": 34}, "late fall": {"busy_fall": edges[-1] + 24.7 + 60},
+                 "early fall": {"busy_fall": edges[20] + 24.7}, "slow busy": {"latency": 31.0},
+                 "no busy": {"latency": 5000.0}}[case]
+    sequence_record(tmp_path, **arguments)
+    assert run_test_mode(tmp_path, monkeypatch) == 1
+    assert "error_lsb" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage", ["no states", "no busy column", "garbled", "short record", "states out of order"])
+def test_test_mode_fails_on_a_missing_or_garbled_input(tmp_path, monkeypatch, capsys, damage):
+    columns = None
+    if damage == "no busy column":
+        columns = ["time", "vdiff", "clka", "vlo", "vbp", "itot", "psupply", "avdd", "test_en", "test_clk"]
+    sequence_record(tmp_path, columns=columns)
+    record = tmp_path / "test_mode.txt"
+    if damage == "no states":
+        (tmp_path / "states.txt").unlink()
+    elif damage == "garbled":
+        lines = record.read_text().splitlines()
+        lines[500] = lines[500].replace("e", "x", 1)
+        record.write_text("\n".join(lines) + "\n")
+    elif damage == "short record":
+        lines = record.read_text().splitlines()
+        record.write_text("\n".join(lines[:-200]) + "\n")
+    elif damage == "states out of order":
+        write_table(tmp_path / "states.txt", ["state", "vdiff"], [np.roll(np.arange(37), 1), dc_states()])
+    assert run_test_mode(tmp_path, monkeypatch) == 1
+    assert "error_lsb" not in capsys.readouterr().out
+
+
+def test_step_readings_refuse_a_step_too_short_to_settle():
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(m.MeasureError):
+        m.step_readings(time, np.zeros_like(time), np.array([10e-9, 50e-9, 110e-9]))

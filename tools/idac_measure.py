@@ -879,6 +879,124 @@ def main_predict(args):
     print_figure("ramp_inl_max_lsb", float(np.max(np.abs(ramp_inl(column(ramp, "vdiff"))))))
 
 
+# Test mode: four whole clock periods a reading, ending just before the next
+# step takes effect, so the update kick of every period averages out alike
+TEST_READ_PERIODS = 4
+TEST_READ_GUARD_NS = 0.5
+# TEST_BUSY falls within this of the instant that the rise predicts
+TEST_BUSY_FALL_NS = 5.0
+TEST_WEIGHTS = np.array([32] * UNARY + [1 << bit for bit in range(BINARY)], dtype=float)
+# A step whose cell reads outside this share of its weight is a missed or repeated step
+TEST_WEIGHT_SHARE = 0.5
+
+
+def test_step_updates(time, busy, clka, test_en, steps):
+    """When each step read takes effect, aligned on TEST_BUSY.
+
+    Returns (latency, updates). The latency runs from the TEST_EN edge to the
+    rise of TEST_BUSY, and every TEST_CLK edge, placed at the same CLK phase,
+    acts after the same latency. updates[k] is the CLKA falling edge at which
+    step k reaches the cells, and updates[steps] the one that ends the last.
+    """
+    check_time(time)
+    level = float(np.max(test_en)) / 2
+    if level <= 0:
+        raise MeasureError("TEST_EN never rises")
+    edge = (stimulus.TEST_EN_NS + stimulus.EDGE_NS / 2) * NS
+    rise = first_crossing(time, busy, level, edge, True)
+    latency = rise - edge
+    low, high = stimulus.TEST_LATENCY_NS
+    if not low * NS <= latency <= high * NS:
+        raise MeasureError(f"TEST_BUSY rises {latency / NS:.3g} ns after TEST_EN, outside {low:g} to {high:g} ns")
+    clock = [(instant + stimulus.EDGE_NS / 2) * NS for instant in stimulus.test_clock_edges_ns(steps)]
+
+    # Check that TEST_BUSY holds through the steps read and falls after the last
+    falls = [instant for instant in directed_edges(time, busy, level, False) if instant > rise]
+    if steps == stimulus.TEST_STEPS:
+        expected = clock[-1] + latency
+        if not falls or abs(falls[0] - expected) > TEST_BUSY_FALL_NS * NS:
+            found = f"falls at {falls[0] / NS:.4g} ns" if falls else "never falls"
+            raise MeasureError(f"TEST_BUSY {found}, where the end of step 36 puts it at {expected / NS:.4g} ns")
+    elif falls:
+        raise MeasureError(f"TEST_BUSY falls at {falls[0] / NS:.4g} ns, within the steps read")
+
+    # Find the CLKA falling edge after each change of the enables
+    openings = clock_edges(time, clka, False)
+    updates = []
+    for change in [rise] + [instant + latency for instant in clock]:
+        later = openings[openings > change]
+        if not len(later):
+            raise MeasureError(f"no CLKA falling edge after {change / NS:.4g} ns")
+        updates.append(float(later[0]))
+    return latency, np.array(updates)
+
+
+def step_readings(time, vdiff, updates):
+    """Mean output of each step over its last whole clock periods."""
+    period = stimulus.PERIOD_NS * NS
+    readings = []
+    for step, (start, end) in enumerate(zip(updates[:-1], updates[1:])):
+        stop = end - TEST_READ_GUARD_NS * NS
+        begin = stop - TEST_READ_PERIODS * period
+        if begin < start + period:
+            raise MeasureError(f"step {step} lasts {(end - start) / NS:.3g} ns, too short to settle and read")
+        readings.append(window_mean(time, vdiff, begin, stop))
+    return np.array(readings)
+
+
+def cell_steps(readings, lsb):
+    """Each cell's reading against step 0, in LSB, checked against the cell's weight."""
+    steps = (np.asarray(readings[1:], dtype=float) - readings[0]) / lsb
+    for index, (value, weight) in enumerate(zip(steps, TEST_WEIGHTS)):
+        if abs(value - weight) > TEST_WEIGHT_SHARE * weight:
+            raise MeasureError(f"step {index + 1} reads {value:.4g} LSB where its cell carries {weight:g}, "
+                               "so a step was missed or repeated")
+    return steps
+
+
+def test_mode_errors(readings, states):
+    """Cell currents read through the sequencer against the DC readings, in LSB of the DC full scale.
+
+    readings holds step 0 and the steps read after it, states the 37 DC states.
+    Returns the errors of steps 1 onward, transient minus DC, and the LSB.
+    """
+    states = np.asarray(states, dtype=float)
+    if len(states) != UNARY + BINARY + 1:
+        raise MeasureError(f"the DC reading holds {len(states)} states, not {UNARY + BINARY + 1}")
+    if not 2 <= len(readings) <= len(states):
+        raise MeasureError(f"{len(readings)} steps read, not 2 to {len(states)}")
+    lsb = (np.sum(states[1:]) - (len(states) - 1) * states[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise MeasureError("the DC cells do not add up to a positive full scale")
+    dc = cell_steps(states, lsb)
+    return cell_steps(readings, lsb) - dc[:len(readings) - 1], lsb
+
+
+def main_test_mode(args):
+    if not 2 <= args.steps <= stimulus.TEST_STEPS:
+        raise MeasureError(f"a test-mode record reads 2 to {stimulus.TEST_STEPS} steps, not {args.steps}")
+    states = read_table(_folder() / "states.txt")
+    if not np.array_equal(np.round(column(states, "state")), np.arange(UNARY + BINARY + 1)):
+        raise MeasureError("the DC states do not run from 0 to 36 in order")
+    table, time = load_whole("test_mode")
+    stop = stimulus.stop_ns("test_mode", args.steps) * NS
+    if time[-1] < stop - 0.1 * NS:
+        raise MeasureError(f"the record ends at {time[-1] / NS:.4g} ns, before {stop / NS:.4g} ns")
+    latency, updates = test_step_updates(time, column(table, "busy"), column(table, "clka"),
+                                         column(table, "test_en"), args.steps)
+    print_figure("busy_latency_ns", latency / NS)
+    readings = step_readings(time, column(table, "vdiff"), updates)
+    errors, lsb = test_mode_errors(readings, column(states, "vdiff"))
+    print_figure("dc_lsb_mv", lsb * 1e3)
+    print_figure("steps_read", len(readings))
+    index = int(np.argmax(np.abs(errors)))
+    print(f"test mode: worst cell at step {index + 1}, {errors[index]:+.4f} LSB against the DC reading")
+    print_figure("error_lsb", float(abs(errors[index])))
+    print_figure("error_step", index + 1)
+    unary = errors[:UNARY]
+    print_figure("unary_error_mean_lsb", float(np.mean(unary)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DAC measurements on bench tables")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -889,9 +1007,12 @@ def main(argv=None):
                           help="logic supply in V, which picks the stdcell Liberty of the corner")
     for name in ("sine", "step", "glitch", "dnl", "predict"):
         commands.add_parser(name)
+    test_mode = commands.add_parser("test_mode")
+    test_mode.add_argument("--steps", type=int, default=stimulus.TEST_STEPS,
+                           help="steps read from the start of the sequence, for a trial")
     args = parser.parse_args(argv)
     runs = {"function": main_function, "sine": main_sine, "step": main_step, "glitch": main_glitch,
-            "dnl": main_dnl, "predict": main_predict}
+            "dnl": main_dnl, "predict": main_predict, "test_mode": main_test_mode}
     try:
         runs[args.command](args)
     except MeasureError as error:
