@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Test mode through the whole DAC
-
-Command bench of signoff/idac.toml. It runs the whole-DAC transient of
-benches/test_mode.sp and the DC deck benches/predict.sp on the cells that
-signoff supplies, in $SIGNOFF_DIR, and compares the cell currents read through
-the test-mode sequencer with the DC readings of the same cells.
-"""
+"""Test mode through the whole DAC"""
 
 import argparse
 import os
@@ -23,7 +17,8 @@ import idac_stimulus as stimulus  # noqa: E402
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 # Lines of an ngspice log that void a run
-FAILURE = re.compile(r"^\s*(Error|ERROR)\b|error:|Timestep too small|simulation\(s\) aborted|Too many iterations")
+FAILURE = re.compile(r"^\s*(Error|ERROR)\b|error:|Timestep too small|simulation\(s\) aborted|Too many iterations"
+                     r"|is not available or has zero length")
 
 
 class BenchError(Exception):

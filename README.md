@@ -45,6 +45,8 @@ TEST_EN and TEST_CLK are synchronised to CLKD by two flip-flops each. A sequence
 
 Each reading is the settled differential output. The cell currents are (reading_k - reading_0) / (2 x 250 ohm), and the transfer curve is reconstructed as the sum of the cells that each code enables.
 
+The `test_mode` bench runs the whole sequence through the whole DAC at tt and holds every cell's current against the predict bench's DC reading of the same cell (`doc/notes/logic_test_mode.md`, section Through the whole DAC).
+
 ## Results
 
 The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from CI, `env HOME= bash .ci/run` on a clean clone of commit bdca0e1, with the unary array extracted from its layout (view "extracted") and every other cell from its schematic with estimated wire loads. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
@@ -120,6 +122,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 3.8 min | not run |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 9 s | 28 s |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 118 s | not run |
+| test_mode | command: the predict deck at DC, then the whole DAC through the 37 test-mode steps at 60 ns each | error_lsb, error_step, busy_latency_ns | not in CI yet (`doc/notes/logic_test_mode.md`) | not run |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 1.7 s | 2.8 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 16 s | 23 s |
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |

@@ -62,3 +62,41 @@ The script prints `errors` and `checks` last, where checks is the number of comp
 | `make logic-reset` | unknown_outputs | 0 |
 
 `tests/faults/logic_level_start.patch` makes the start level-sensitive. With it, the sequence restarts as soon as it ends, and the bench reports 5640 errors on the RTL alone. `tests/test_logic_bench.py` applies it to a copy and also checks that the bench and the reset test fail without a netlist, without a result line, or with a register left out of reset.
+
+## Through the whole DAC
+
+The `test_mode` bench of `signoff/idac.toml` runs the sequence through the whole DAC at tt, with every analog block in transistors and the logic through d_cosim, and compares each cell's current with the predict bench's DC reading of the same cell. It is a command bench, `tools/test_mode.py`, which runs two decks on the cells that signoff supplies for the corner, both in its own run folder:
+
+| Deck | Analysis | Table |
+|---|---|---|
+| `benches/predict.sp` | analog core at DC, the 37 states and the ramp | `states.txt` |
+| `benches/test_mode.sp` | whole DAC in transient, from the reset state | `test_mode.txt` |
+
+The stimulus comes from `tools/idac_stimulus.py`, and `make stimulus` writes it to `build/benches/stim_test_mode.sp`. CODE stays at 0 and the clock runs throughout. Both tester pins are driven through 50 ohm with 0.1 ns edges.
+
+| Event | Time |
+|---|---|
+| RST_N released | 20 ns |
+| TEST_EN rises | 32 ns |
+| TEST_CLK rising edge k, for k from 1 to 37 | 32 + 60 k ns, high for 30 ns |
+| End of the record | 2287 ns |
+
+Every tester edge lies 2 ns after a CLK falling edge, so the synchroniser takes it on a known CLKD edge and every edge sees the same latency. TEST_EN rises after the synchroniser has sampled it low once since reset, which is the earliest start. TEST_CLK is held high and low for the 30 ns minimum.
+
+`tools/idac_measure.py test_mode` reads both tables:
+
+1. The delay from the TEST_EN edge to the rise of TEST_BUSY is the latency, and it must lie between 20 and 30 ns.
+2. Step k reaches the cells at the first CLKA falling edge after TEST_CLK edge k plus the latency. TEST_BUSY must fall within 5 ns of the instant that edge 37 predicts, so a missed or extra edge fails the run.
+3. Each reading is the mean differential output over the four clock periods that end 0.5 ns before the next step takes effect, which leaves each step 19.5 ns to settle.
+4. A cell's current is its reading minus that of step 0, in LSB of the DC full scale (the 36 DC cells summed, over 1023). A cell that reads outside half of its weight, in either table, fails the run as a missed or repeated step.
+5. `error_lsb` is the worst gap between the transient and the DC reading over the 36 cells, and `error_step` is its step.
+
+The command exits non-zero when either simulation fails or logs an error, when a table is missing or garbled, or when a step cannot be read. Its row, `test_mode_cells`, holds `error_lsb` to 0.1 LSB at tt, the resolution of a whole-DAC transient, and the analysis behind that limit stands beside it in `signoff/idac.toml`.
+
+For a cheap check of the plumbing, give the command `--steps 4`. It then reads steps 0 to 3 from a 307 ns record, and TEST_BUSY must stay high to its end.
+
+| Run | Steps read | error_lsb | Step | Latency | ngspice CPU, transient and DC |
+|---|---|---|---|---|---|
+| trial, `--steps 4` | 0 to 3 | 0.0120 | 3 | 23.79 ns | 435 s and 103 s |
+
+The trial ran at tt with the extracted unary array, as `signoff sim signoff/idac.toml test_mode --corner tt` with the command changed to `python3 tools/test_mode.py --steps 4`, on a machine shared with four other simulations. Its transient cost 1.34 s of CPU for each simulated nanosecond, so the full record of 2287 ns costs about 3,100 s.
