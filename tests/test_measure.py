@@ -977,12 +977,13 @@ def dc_states():
 
 
 def sequence_record(folder, deltas=None, latency=24.7, steps=stimulus.TEST_STEPS, busy_fall=None,
-                     stuck=None, columns=None):
+                     stuck=None, lag=0, columns=None):
     """A test-mode record and its DC states, with the cells off their DC reading by deltas (step: LSB).
 
     Every level carries a common offset and a ripple at the clock frequency.
-    The cell of step stuck never reaches the output. busy_fall moves the fall
-    of TEST_BUSY to the given instant in ns.
+    The cell of step stuck never reaches the output, and each cell reaches it
+    lag steps late. busy_fall moves the fall of TEST_BUSY to the given instant
+    in ns.
     """
     states = dc_states()
     lsb = (states[1:] - states[0]).sum() / 1023
@@ -1004,7 +1005,7 @@ def sequence_record(folder, deltas=None, latency=24.7, steps=stimulus.TEST_STEPS
     vdiff = np.full_like(time, states[0] + offset)
     for step, edge in enumerate(edges, start=1):
         update = 10.8 + 10 * np.ceil((edge + latency - 10.8) / 10)
-        level = states[0] if step == 37 or step == stuck else states[step]
+        level = states[0] if step == 37 or step == stuck or step < lag else states[step - lag]
         vdiff[time >= update] = level + offset + (deltas or {}).get(step, 0.0) * lsb
     vdiff += 0.5 * LSB * np.sin(2 * np.pi * (time - 10.8) / 10)
     ones = np.ones_like(time)
@@ -1066,10 +1067,10 @@ def test_test_mode_holds_the_whole_sequence_to_the_full_record(tmp_path, monkeyp
     assert "error_lsb" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("case", ["stuck cell", "late fall", "early fall", "slow busy", "no busy"])
+@pytest.mark.parametrize("case", ["stuck cell", "one step late", "late fall", "early fall", "slow busy", "no busy"])
 def test_test_mode_fails_on_a_wrong_sequence(tmp_path, monkeypatch, capsys, case):
     edges = stimulus.test_clock_edges_ns()
-    arguments = {"stuck cell": {"stuck": 34}, "late fall": {"busy_fall": edges[-1] + 24.7 + 60},
+    arguments = {"stuck cell": {"stuck": 34}, "one step late": {"lag": 1}, "late fall": {"busy_fall": edges[-1] + 24.7 + 60},
                  "early fall": {"busy_fall": edges[20] + 24.7}, "slow busy": {"latency": 31.0},
                  "no busy": {"latency": 5000.0}}[case]
     sequence_record(tmp_path, **arguments)
