@@ -1041,12 +1041,12 @@ def test_test_mode_takes_the_worst_cell_in_either_order(tmp_path, monkeypatch, c
 
 
 @pytest.mark.parametrize("delta", [0.04, -0.04])
-def test_test_mode_errors_keep_their_sign(delta):
+def test_sequence_errors_keep_their_sign(delta):
     states = dc_states()
     lsb = (states[1:] - states[0]).sum() / 1023
     readings = states + 0.2 * LSB
     readings[7] += delta * lsb
-    errors, found = m.test_mode_errors(readings, states)
+    errors, found = m.sequence_errors(readings, states)
     assert found == pytest.approx(lsb, rel=1e-12)
     assert errors[6] == pytest.approx(delta, abs=1e-9)
     assert np.count_nonzero(np.abs(errors) > 1e-9) == 1

@@ -7,14 +7,14 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-import test_mode  # noqa: E402
+import idac_test_mode as command  # noqa: E402
 
 
 def test_inline_reads_nested_includes_and_spells_out_root(tmp_path):
     (tmp_path / "inner.sp").write_text("r1 a 0 1k\n")
     (tmp_path / "outer.sp").write_text(".include $ROOT/inner.sp\nadev a b model sim_args=[\"$ROOT/x.vvp\"]\n")
     (tmp_path / "deck.sp").write_text("* title\n.include $ROOT/outer.sp\n.end\n")
-    lines = test_mode.inline(tmp_path / "deck.sp", tmp_path, {})
+    lines = command.inline(tmp_path / "deck.sp", tmp_path, {})
     assert lines[0] == "* title"
     assert "r1 a 0 1k" in lines
     assert f'adev a b model sim_args=["{tmp_path}/x.vvp"]' in lines
@@ -25,20 +25,20 @@ def test_inline_takes_a_replacement_include(tmp_path):
     (tmp_path / "full.sp").write_text("vfull a 0 1\n")
     (tmp_path / "trial.sp").write_text("vtrial a 0 1\n")
     (tmp_path / "deck.sp").write_text("* title\n.include $ROOT/full.sp\n")
-    lines = test_mode.inline(tmp_path / "deck.sp", tmp_path, {str(tmp_path / "full.sp"): str(tmp_path / "trial.sp")})
+    lines = command.inline(tmp_path / "deck.sp", tmp_path, {str(tmp_path / "full.sp"): str(tmp_path / "trial.sp")})
     assert "vtrial a 0 1" in lines and "vfull a 0 1" not in lines
 
 
 def test_inline_refuses_a_missing_include(tmp_path):
     (tmp_path / "deck.sp").write_text("* title\n.include $ROOT/absent.sp\n")
-    with pytest.raises(test_mode.BenchError):
-        test_mode.inline(tmp_path / "deck.sp", tmp_path, {})
+    with pytest.raises(command.BenchError):
+        command.inline(tmp_path / "deck.sp", tmp_path, {})
 
 
 def test_command_fails_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert test_mode.main([]) == 1
+    assert command.main([]) == 1
     assert "not set" in capsys.readouterr().err
 
 
@@ -49,7 +49,7 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 def test_simulate_passes_a_clean_deck(tmp_path):
     deck = tmp_path / "clean.sp"
     deck.write_text("* clean\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
-    assert test_mode.simulate(deck, tmp_path, 1) >= 0
+    assert command.simulate(deck, tmp_path, 1) >= 0
 
 
 @needs_ngspice
@@ -57,5 +57,5 @@ def test_simulate_passes_a_clean_deck(tmp_path):
 def test_simulate_fails_on_an_ngspice_error(tmp_path, fault):
     deck = tmp_path / "broken.sp"
     deck.write_text(f"* broken\nv1 a 0 1\nr1 a 0 1k\n{fault}\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(test_mode.BenchError):
-        test_mode.simulate(deck, tmp_path, 1)
+    with pytest.raises(command.BenchError):
+        command.simulate(deck, tmp_path, 1)

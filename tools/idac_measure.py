@@ -890,7 +890,7 @@ TEST_WEIGHTS = np.array([32] * UNARY + [1 << bit for bit in range(BINARY)], dtyp
 TEST_WEIGHT_SHARE = 0.5
 
 
-def test_step_updates(time, busy, clka, test_en, steps):
+def sequence_updates(time, busy, clka, test_en, steps):
     """When each step read takes effect, aligned on TEST_BUSY.
 
     Returns (latency, updates). The latency runs from the TEST_EN edge to the
@@ -954,7 +954,7 @@ def cell_steps(readings, lsb):
     return steps
 
 
-def test_mode_errors(readings, states):
+def sequence_errors(readings, states):
     """Cell currents read through the sequencer against the DC readings, in LSB of the DC full scale.
 
     readings holds step 0 and the steps read after it, states the 37 DC states.
@@ -982,11 +982,11 @@ def main_test_mode(args):
     stop = stimulus.stop_ns("test_mode", args.steps) * NS
     if time[-1] < stop - 0.1 * NS:
         raise MeasureError(f"the record ends at {time[-1] / NS:.4g} ns, before {stop / NS:.4g} ns")
-    latency, updates = test_step_updates(time, column(table, "busy"), column(table, "clka"),
+    latency, updates = sequence_updates(time, column(table, "busy"), column(table, "clka"),
                                          column(table, "test_en"), args.steps)
     print_figure("busy_latency_ns", latency / NS)
     readings = step_readings(time, column(table, "vdiff"), updates)
-    errors, lsb = test_mode_errors(readings, column(states, "vdiff"))
+    errors, lsb = sequence_errors(readings, column(states, "vdiff"))
     print_figure("dc_lsb_mv", lsb * 1e3)
     print_figure("steps_read", len(readings))
     index = int(np.argmax(np.abs(errors)))

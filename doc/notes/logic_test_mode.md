@@ -65,7 +65,7 @@ The script prints `errors` and `checks` last, where checks is the number of comp
 
 ## Through the whole DAC
 
-The `test_mode` bench of `signoff/idac.toml` runs the sequence through the whole DAC at tt, with every analog block in transistors and the logic through d_cosim, and compares each cell's current with the predict bench's DC reading of the same cell. It is a command bench, `tools/test_mode.py`, which runs two decks on the cells that signoff supplies for the corner, both in its own run folder:
+The `test_mode` bench of `signoff/idac.toml` runs the sequence through the whole DAC at tt, with every analog block in transistors and the logic through d_cosim, and compares each cell's current with the predict bench's DC reading of the same cell. It is a command bench, `tools/idac_test_mode.py`, which runs two decks on the cells that signoff supplies for the corner, both in its own run folder:
 
 | Deck | Analysis | Table |
 |---|---|---|
@@ -99,4 +99,4 @@ For a cheap check of the plumbing, give the command `--steps 4`. It then reads s
 |---|---|---|---|---|---|
 | trial, `--steps 4` | 0 to 3 | 0.0120 | 3 | 23.79 ns | 435 s and 103 s |
 
-The trial ran at tt with the extracted unary array, as `signoff sim signoff/idac.toml test_mode --corner tt` with the command changed to `python3 tools/test_mode.py --steps 4`, on a machine shared with four other simulations. Its transient cost 1.34 s of CPU for each simulated nanosecond, so the full record of 2287 ns costs about 3,100 s.
+The trial ran at tt with the extracted unary array, as `signoff sim signoff/idac.toml test_mode --corner tt` with `--steps 4` added to the command, on a machine shared with four other simulations. Its transient cost 1.34 s of CPU for each simulated nanosecond, so the full record of 2287 ns costs about 3,100 s.
