@@ -45,7 +45,7 @@ TEST_EN and TEST_CLK are synchronised to CLKD by two flip-flops each. A sequence
 
 Each reading is the settled differential output. The cell currents are (reading_k - reading_0) / (2 x 250 ohm), and the transfer curve is reconstructed as the sum of the cells that each code enables.
 
-The `test_mode` bench runs the whole sequence through the whole DAC at tt and holds every cell's current against the predict bench's DC reading of the same cell (`doc/notes/logic_test_mode.md`, section Through the whole DAC).
+The `test_mode` bench runs the whole sequence through the whole DAC at tt and holds every cell's current against the predict bench's DC reading of the same cell (`doc/notes/logic_test_mode.md`, section Through the whole DAC). Its one run so far, `signoff sim signoff/idac.toml test_mode --corner tt` with the extracted unary array, read every cell within 0.0159 LSB of its DC reading against the project's limit of 0.1 LSB. It has not yet run in CI.
 
 ## Results
 
@@ -122,13 +122,13 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 3.8 min | not run |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 9 s | 28 s |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 118 s | not run |
-| test_mode | command: the predict deck at DC, then the whole DAC through the 37 test-mode steps at 60 ns each | error_lsb, error_step, busy_latency_ns | not in CI yet (`doc/notes/logic_test_mode.md`) | not run |
+| test_mode | command: the predict deck at DC, then the whole DAC through the 37 test-mode steps at 60 ns each | error_lsb, error_step, busy_latency_ns | 52 min, outside CI | not run |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 1.7 s | 2.8 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 16 s | 23 s |
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 80 s | none |
 
-The CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
+The CPU times are from CI on bdca0e1, which took 54.5 minutes of wall time and 203 CPU-minutes on this machine's eight cores, with the step bench at 202 s of CPU at tt in the same run. The test_mode bench came after that run, and its time is from its one `signoff sim` run at tt on this machine, shared with up to four other simulations. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an estimate from the d_cosim toggle count and the kit's typical Liberty energies, printed apart as `logic_power_mw`.
 
 Four faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these three, and all run in CI. The fourth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 

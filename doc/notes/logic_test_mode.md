@@ -98,5 +98,8 @@ For a cheap check of the plumbing, give the command `--steps 4`. It then reads s
 | Run | Steps read | error_lsb | Step | Latency | ngspice CPU, transient and DC |
 |---|---|---|---|---|---|
 | trial, `--steps 4` | 0 to 3 | 0.0120 | 3 | 23.79 ns | 435 s and 103 s |
+| full sequence | 0 to 36 | 0.0159 | 9 | 23.79 ns | 3,111 s and 100 s |
 
-The trial ran at tt with the extracted unary array, as `signoff sim signoff/idac.toml test_mode --corner tt` with `--steps 4` added to the command, on a machine shared with four other simulations. Its transient cost 1.34 s of CPU for each simulated nanosecond, so the full record of 2287 ns costs about 3,100 s.
+Both ran at tt with the extracted unary array and every other cell from its schematic, as `signoff sim signoff/idac.toml test_mode --corner tt` (run folders `/tmp/testmode/trial4` and `/tmp/testmode/full`), the trial with `--steps 4` added to the command. The machine was shared with up to four other simulations. The full transient cost 1.36 s of CPU for each simulated nanosecond (45,769 accepted time points), and the row is met with 0.0159 LSB against 0.1.
+
+Every cell of the full run reads low by about the same amount, 0.0145 LSB on average over the unary cells with a spread of 0.0018 LSB, and the binary cells by 0.0143 LSB whatever their weight. The gap therefore lies in the step 0 reading, not in the cells. Step 0 is read 80 to 120 ns into the record, while VLO is still settling from its idle level (it moves 4.4 mV over the record), and the output baseline moves with it by about 0.015 LSB, most of it over the first 600 ns.

@@ -41,3 +41,7 @@ The plan holds each row on the extracted array to at most 1.2 times its schemati
 The step pair ran on the merged netlist without the 132 AVDD strap resistors and before the Metal3 tracks were lengthened; both add no nodes that switch. Magic's flat netlist, 1,348 MOS instances, cost 1.5 to 25 times the schematic's CPU in an earlier trial (the design review's R33).
 
 Startup misses the 1.2 budget in one of its three pairs, and the pairs spread by more than the difference, because the machine was shared with CI. The extracted array couples the 31 drain nodes N0 to N30 to one another through their parallel Metal3 tracks, 465 capacitors and 0.99 pF in all, which the schematic does not have. A trial that moved those couplings to AVDD ran startup in 14.2 s against 14.1 s for the schematic run after it; it was not kept, since it drops a coupling that the layout draws. The budget stays open (`extracted_cpu` in signoff/pending).
+
+## Test mode bench
+
+The `test_mode` bench came after the CI run on bdca0e1. Its one full run at tt (`signoff sim signoff/idac.toml test_mode --corner tt`, extracted unary array) took 3,111 s of ngspice CPU for the transient of 2,287 ns, 1.36 s for each simulated nanosecond, and 100 s for its predict deck, on this machine shared with up to four other simulations. That adds about 54 CPU-minutes to the sign-off, and the bench comes first in `signoff/idac.toml` so that CI starts it before the sines.
