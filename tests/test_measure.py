@@ -991,7 +991,7 @@ def sequence_record(folder, deltas=None, latency=24.7, steps=stimulus.TEST_STEPS
     time = np.round(np.arange(0, stimulus.stop_ns("test_mode", steps) + 0.05, 0.1), 6)
     clka = square_clock(time, 0.8)
     enable = stimulus.TEST_EN_NS + stimulus.EDGE_NS / 2
-    edges = [edge + stimulus.EDGE_NS / 2 for edge in stimulus.test_clock_edges_ns(steps)]
+    edges = [edge + stimulus.EDGE_NS / 2 for edge in stimulus.tester_clock_edges_ns(steps)]
     rise = enable + latency
     fall = busy_fall if busy_fall is not None else (edges[-1] + latency if steps == 37 else np.inf)
     busy = np.where((time >= rise) & (time < fall), 1.2, 0.0)
@@ -1069,7 +1069,7 @@ def test_test_mode_holds_the_whole_sequence_to_the_full_record(tmp_path, monkeyp
 
 @pytest.mark.parametrize("case", ["stuck cell", "one step late", "late fall", "early fall", "slow busy", "no busy"])
 def test_test_mode_fails_on_a_wrong_sequence(tmp_path, monkeypatch, capsys, case):
-    edges = stimulus.test_clock_edges_ns()
+    edges = stimulus.tester_clock_edges_ns()
     arguments = {"stuck cell": {"stuck": 34}, "one step late": {"lag": 1}, "late fall": {"busy_fall": edges[-1] + 24.7 + 60},
                  "early fall": {"busy_fall": edges[20] + 24.7}, "slow busy": {"latency": 31.0},
                  "no busy": {"latency": 5000.0}}[case]

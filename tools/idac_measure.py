@@ -908,7 +908,7 @@ def sequence_updates(time, busy, clka, test_en, steps):
     low, high = stimulus.TEST_LATENCY_NS
     if not low * NS <= latency <= high * NS:
         raise MeasureError(f"TEST_BUSY rises {latency / NS:.3g} ns after TEST_EN, outside {low:g} to {high:g} ns")
-    clock = [(instant + stimulus.EDGE_NS / 2) * NS for instant in stimulus.test_clock_edges_ns(steps)]
+    clock = [(instant + stimulus.EDGE_NS / 2) * NS for instant in stimulus.tester_clock_edges_ns(steps)]
 
     # Check that TEST_BUSY holds through the steps read and falls after the last
     falls = [instant for instant in directed_edges(time, busy, level, False) if instant > rise]

@@ -72,22 +72,22 @@ def clocked_ns(bench):
 
 def stop_ns(bench, steps=TEST_STEPS):
     if bench == "test_mode":
-        return test_clock_edges_ns(steps)[-1] + TEST_LATENCY_NS[1] + TEST_TAIL_NS
+        return tester_clock_edges_ns(steps)[-1] + TEST_LATENCY_NS[1] + TEST_TAIL_NS
     return clocked_ns(bench) + STATIC_TAIL_NS.get(bench, 0.0)
 
 
-def test_clock_edges_ns(steps=TEST_STEPS):
+def tester_clock_edges_ns(steps=TEST_STEPS):
     """Rising TEST_CLK edges of a sequence read over its first steps: edge k ends step k - 1."""
     if not 1 <= steps <= TEST_STEPS:
         raise ValueError(f"a test sequence has 1 to {TEST_STEPS} steps, not {steps}")
     return [TEST_EN_NS + k * TEST_STEP_NS for k in range(1, steps + 1)]
 
 
-def test_pin_sources(steps):
+def tester_pin_sources(steps):
     level = "{vdd_logic}"
     enable = [(0, 0), (TEST_EN_NS, 0), (TEST_EN_NS + EDGE_NS, level)]
     clock = [(0, 0)]
-    for edge in test_clock_edges_ns(steps):
+    for edge in tester_clock_edges_ns(steps):
         fall = edge + TEST_CLK_HIGH_NS
         clock += [(edge, 0), (edge + EDGE_NS, level), (fall, level), (fall + EDGE_NS, 0)]
     return [
@@ -138,7 +138,7 @@ def deck(bench, steps=TEST_STEPS):
         f"rrst RSTS RST_N {SOURCE_OHMS}",
     ]
     if bench == "test_mode":
-        lines += test_pin_sources(steps)
+        lines += tester_pin_sources(steps)
     else:
         lines += ["vtesten TEST_EN 0 0", "vtestclk TEST_CLK 0 0"]
     lines += ["", "* Code bits, launched after each CLK edge"]
