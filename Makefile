@@ -17,7 +17,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/plots.mk
 
-STIMULUS := $(foreach bench,function sine step glitch,$(BUILD)/benches/stim_$(bench).sp)
+STIMULUS := $(foreach bench,function sine step glitch test_mode,$(BUILD)/benches/stim_$(bench).sp)
 
 stimulus: $(STIMULUS)
 
