@@ -96,11 +96,11 @@ def plot_transfer(plt, source, args):
     inl_axes.set_xlim(0, measure.CODES - 1)
     for axes in (curve, dnl_axes, inl_axes):
         axes.grid(True, linewidth=0.3)
-    chosen = "" if count is None else f", the worst of the {count} values of {ROW}"
+    chosen = "" if count is None else f", worst of {count} seeds"
     seed_text = "no mismatch" if seed == "none" else f"mismatch seed {seed}"
     plot_run.title(curve, f"Transfer, DNL and INL of the model at {plot_run.where_text(corner, sample)}: "
                           f"INL {abs(inl[worst]):.3f} LSB",
-                   f"real-number model over all {measure.CODES} codes, endpoint line, {seed_text}{chosen}",
+                   f"model over all {measure.CODES} codes, endpoint line, {seed_text}{chosen}",
                    f"characterised on the {view} view, {plot_run.run_label(run, args.run)}")
     figure.tight_layout()
     return figure

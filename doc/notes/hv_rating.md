@@ -33,7 +33,7 @@ In clock_shifter, the falling CLK on the 10 um pull-down MN1 pulled node a 0.26 
 
 ### Attempt 3: cell latch keeper
 
-The keeper stack of each cell latch had its data device (gate QB) at AVDD and its clock device (gate KG) at the output. While the latch held a low output, the node between them floated, and the operating point left it at 0.28 V at tt. Each falling KG then pushed it to -0.26 V, so the data device saw 3.56 V from AVDD. With the clock device at AVDD, that node is driven to AVDD through the conducting clock device whenever the latch holds, and while the latch is open a rising KG can lift it only towards AVDD. Every other terminal of the keeper sits at VLOL or above, so a node a little above AVDD stays well within the rating. The write stack keeps its order, because moving its clock device to the rail let its inner node share charge with the output (`doc/notes/latch_clock_feedthrough.md`).
+The keeper stack of cell_latch now has its clock device at AVDD (`doc/notes/latch_keeper_order.md`).
 
 ## Cost
 The figures of the step bench that moved, before attempt 2 (CI on bdca0e1) and with attempt 3 built (runs `/tmp/hv/runs/step_tt_Y`, `step_slow_cold_Y` and `step_fast_hot_Y`, schematic with the extracted unary array):
@@ -53,4 +53,4 @@ The clock_path bench (`signoff sim benches/long.toml clock_path --corner CORNER 
 
 At tt and fast_hot the clock shifter's cross-coupled PMOS sets the figure. Node a still dips 0.13 V below AVSS with the keepers while b stands 70 mV above AVDD, because the 1 um keeper cannot sink the whole charge of MN1's falling gate in time. At slow_cold it is the Vgs of MNPU2 in the driver of binary cell 0, whose source is the node between the two series PMOS of the NOR pull-up (mn_pu). That node floats while the upper PMOS is off, as the toggle latch's did, and has had no attempt.
 
-Below these, the toggle lines T and TB and the driver nodes overshoot by 40 to 70 mV at every edge (3.37 V at tt before attempt 2, pairs of T against the latch outputs). That is the edge overshoot described above. Even with every floating node removed, the figure would stay above the corner's AVDD by that much, so the three rows stay in `signoff/pending` with these figures.
+Below these, the toggle lines T and TB and the driver nodes overshoot by 40 to 70 mV at every edge (3.37 V at tt before attempt 2, pairs of T against the latch outputs). That is the edge overshoot described above. Even with every floating node removed, the figure would stay above the corner's AVDD by that much, so the three rows carry these three records as `out_of_reach` in `signoff/idac.toml`, and signoff prints them as unmet with their figures.

@@ -99,7 +99,9 @@ For a cheap check of the plumbing, give the command `--steps 4`. It then reads s
 |---|---|---|---|---|---|
 | trial, `--steps 4` | 0 to 3 | 0.0120 | 3 | 23.79 ns | 435 s and 103 s |
 | full sequence | 0 to 36 | 0.0159 | 9 | 23.79 ns | 3,111 s and 100 s |
+| trial, `--steps 4`, pass-gate toggle flip-flop and latch keeper of the hv rating's attempts 2 and 3 | 0 to 3 | 0.0119 | 3 | 23.79 ns | 442 s and 107 s |
+| full sequence, CI on da9c751 | 0 to 36 | 0.0158 | 9 | 23.79 ns | 3,157 s and 113 s |
 
-Both ran at tt with the extracted unary array and every other cell from its schematic, as `signoff sim signoff/idac.toml test_mode --corner tt` (run folders `/tmp/testmode/trial4` and `/tmp/testmode/full`), the trial with `--steps 4` added to the command. The machine was shared with up to four other simulations. The full transient cost 1.36 s of CPU for each simulated nanosecond (45,769 accepted time points), and the row is met with 0.0159 LSB against 0.1.
+All ran at tt with the extracted unary array and every other cell from its schematic. The first three ran as `signoff sim signoff/idac.toml test_mode --corner tt` (run folders `/tmp/testmode/trial4`, `/tmp/testmode/full` and `/tmp/hv/runs/tm_trial2`), the trials with `--steps 4` added to the command, and the last in `signoff run` in CI. The machine was shared with up to four other simulations. The full transient cost 1.36 s of CPU for each simulated nanosecond (45,769 accepted time points), and the row is met with 0.0159 LSB against 0.1.
 
 Every cell of the full run reads low by about the same amount, 0.0145 LSB on average over the unary cells with a spread of 0.0018 LSB, and the binary cells by 0.0143 LSB whatever their weight. The gap therefore lies in the step 0 reading, not in the cells. Step 0 is read 80 to 120 ns into the record, while VLO is still settling from its idle level (it moves 4.4 mV over the record), and the output baseline moves with it by about 0.015 LSB, most of it over the first 600 ns.
