@@ -165,3 +165,14 @@ def test_plots_follow_the_captions(tmp_path):
     assert listed == ["model_transfer.png", "sine_spectrum_tt.png", "step_tt.png", "step_fast_hot.png",
                       "unary_array_layout.png", "other.png"]
     assert "![Full-scale step at tt, with the 0.5 LSB settling band](plots/step_tt.png)" in out.read_text()
+
+
+def test_model_rows_name_the_model(tmp_path):
+    print("the agreement row's view names the model beside the netlist it is compared with")
+    build = copy_case(tmp_path)
+    with open(build / "spec" / "values.csv", "a") as values:
+        values.write("model_agreement,tt,0.0003,LSB,schematic\n")
+    code, out = write(build, tmp_path)
+    assert code == 0
+    view = results(out.read_text())["Model against extracted transistors"][3]
+    assert view.startswith("model against the schematic")

@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import plot_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+# Rows whose figure comes from the real-number model
+MODEL_VIEWS = {"model_inl": "model, characterised on the ", "agree": "model against the "}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 POWER_FIGURES = [
     ("avdd_power_mw", "AVDD", "analog supply, transistors"),
@@ -295,6 +297,8 @@ def write_datasheet(report, values, rows, corners, readme, sdc, plots, run):
         found = worst_by_corner(row, values)
         bench = row.get("figure", "").split(".")[0]
         views = ", ".join(sorted({view for _, _, _, view in found.values()}))
+        if bench in MODEL_VIEWS:
+            views = MODEL_VIEWS[bench] + views
         cells = []
         for corner in corner_names:
             if corner not in found:
