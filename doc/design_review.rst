@@ -232,7 +232,7 @@ R28 to R35 come from a reading of the repaired circuit and the drawn array. Figu
      - serious
      - The latch's write NMOS and keeper PMOS take a local inverter of CLKA, and the write clock PMOS is narrower. The step bench prints a bound on every hv device's terminal voltage, and three project rows hold it within the corner's AVDD. Hold is read from both latch inputs.
      - ``step`` at every corner, ``cell_path`` at fast_hot
-     - Run, partly met. The latch output now rises 89 mV above AVDD in ``cell_path`` at fast_hot, against 192 mV. The step bench reads every terminal pair of every hv device, generated from the netlists by ``tools/hv_stress.py``. It read 3.82, 3.64 and 3.93 V at tt, slow_cold and fast_hot, set by floating stack nodes in the toggle latch of ``clock_tree`` and by the cross-coupled PMOS of ``clock_shifter``. A pass-gate toggle flip-flop, keepers in the shifter and the cell latch's keeper clock device at AVDD took it to 3.44, 3.25 and 3.80 V (``doc/notes/hv_rating.md``). The three rows are recorded out of reach in ``signoff/idac.toml``, because every rail-to-rail stage overshoots its rail at its input's edge, and signoff prints them as unmet.
+     - Run, partly met. The latch output now rises 89 mV above AVDD in ``cell_path`` at fast_hot, against 192 mV. The step bench reads every terminal pair of every hv device, generated from the netlists by ``tools/hv_stress.py``. It read 3.82, 3.64 and 3.93 V at tt, slow_cold and fast_hot, set by floating stack nodes in the toggle latch of ``clock_tree`` and by the cross-coupled PMOS of ``clock_shifter``. A pass-gate toggle flip-flop, keepers in the shifter and the cell latch's keeper clock device at AVDD took it to 3.44, 3.25 and 3.80 V (``doc/notes/hv_rating.md``). The three rows stay in ``signoff/pending`` and carry their three records as ``out_of_reach`` in ``signoff/idac.toml``, because every rail-to-rail stage overshoots its rail at its input's edge.
    * - R32
      - The d_cosim bridges ran at 1.2 V at every corner, because the subcircuit's default won over the corner's parameter.
      - serious

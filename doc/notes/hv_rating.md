@@ -53,4 +53,4 @@ The clock_path bench (`signoff sim benches/long.toml clock_path --corner CORNER 
 
 At tt and fast_hot the clock shifter's cross-coupled PMOS sets the figure. Node a still dips 0.13 V below AVSS with the keepers while b stands 70 mV above AVDD, because the 1 um keeper cannot sink the whole charge of MN1's falling gate in time. At slow_cold it is the Vgs of MNPU2 in the driver of binary cell 0, whose source is the node between the two series PMOS of the NOR pull-up (mn_pu). That node floats while the upper PMOS is off, as the toggle latch's did, and has had no attempt.
 
-Below these, the toggle lines T and TB and the driver nodes overshoot by 40 to 70 mV at every edge (3.37 V at tt before attempt 2, pairs of T against the latch outputs). That is the edge overshoot described above. Even with every floating node removed, the figure would stay above the corner's AVDD by that much, so the three rows carry these three records as `out_of_reach` in `signoff/idac.toml`, and signoff prints them as unmet with their figures.
+Below these, the toggle lines T and TB and the driver nodes overshoot by 40 to 70 mV at every edge (3.37 V at tt before attempt 2, pairs of T against the latch outputs). That is the edge overshoot described above. Even with every floating node removed, the figure would stay above the corner's AVDD by that much, so the three rows stay in `signoff/pending` with these figures and carry the three records as `out_of_reach` in `signoff/idac.toml`.
