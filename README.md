@@ -51,6 +51,8 @@ The `test_mode` bench runs the whole sequence through the whole DAC at tt and ho
 
 The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from CI, `env HOME= bash .ci/run` on a clean clone of commit da9c751, with the unary array extracted from its layout (view "extracted") and every other cell from its schematic with estimated wire loads. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the pins, operating conditions, CODE timing at the CLK pin, every row at each corner with its worst seed, view and run, power by supply and the plots. `tools/datasheet.py` writes it from the report of a sign-off run (`python3 tools/datasheet.py --report build/signoff/idac/report.json`), after `make plots RUN=build/signoff/idac` has drawn the plots from the same run. The present one comes from CI on commit 3d19561, whose figures equal those of da9c751 below.
+
 | Figure | Limit | Corner | Seed | View | Value |
 |---|---|---|---|---|---|
 | function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | extracted | 0.058, 0.065, 0.071 LSB |
