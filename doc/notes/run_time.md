@@ -2,7 +2,11 @@
 
 The plan budgets a whole-DAC transient at 2 s of CPU for each simulated nanosecond at tt and at slow_cold, the sine at 45 minutes a corner, a dnl run at 1 minute and a predict run at 3, and the whole sign-off at about 220 CPU-minutes. CI must end within 100 minutes of wall time on eight cores. Machines here differ in speed by about two, so every wall time below stands beside the step bench's CPU at tt on the same machine.
 
-## CI on commit bdca0e1
+## CI on commit da9c751
+
+`env HOME= bash .ci/run` on a clean clone took 77.0 minutes of wall time on this machine's eight cores (01:38:55 to 02:55:53). The step bench took 250 s of ngspice analysis time at tt. The ngspice runs that print `rusage all` add up to 233 CPU-minutes, of which the test_mode transient is 53 minutes and the three sines 37 to 41 minutes each. The test_mode bench starts first and runs alone for its last half hour, so it sets the wall time. The faults took 437 s after every row. A second run on 3d19561 gave the same 131 values.
+
+## CI on commit bdca0e1 (superseded)
 
 CI on a clean clone (`env HOME= bash .ci/run`) took 54.5 minutes of wall time and 203 minutes of CPU on this machine's eight cores, and ended green with idac OPEN and unary_array PASS. Every row simulated the extracted unary array. The step bench at tt took 202 s of ngspice analysis time in that run, and the three sines 2,461, 2,516 and 2,288 s at tt, slow_cold and fast_hot.
 
