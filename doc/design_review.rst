@@ -192,7 +192,7 @@ R18 to R27 come from a review of the whole circuit once it converted at every co
      - serious
      - cell_path, clock_path and low_rail_kick use the tree as built.
      - ``cell_path``, ``clock_path``, ``low_rail_kick``
-     - Run. R4 to R6 and R20 above are restated from the reruns. CLK to CLKA takes 1.028 ns at slow_cold against the 1.0 ns budget (``clock_path_delay``).
+     - Run. R4 to R6 and R20 above are restated from the reruns. CLK to CLKA took 1.028 ns at slow_cold against the 1.0 ns budget, and 0.942 ns since the clock shifter was resized (``doc/notes/clock_shifter_speed.md``). clock_path runs in CI as project row ``clock_path_delay``.
 
 Fourth reading
 --------------

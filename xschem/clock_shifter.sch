@@ -13,7 +13,7 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=AVDD}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MIP
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -23,10 +23,10 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {input inverter P: 2x the N, twice the data shifter} 240 50 0 0 0.2 0.2 {}
+T {input inverter P: 2x the N, sharp inb into the 20u pull-down} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MIN
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -36,10 +36,10 @@ C {lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 640 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {input inverter N: twice the data shifter, for the clock} 660 50 0 0 0.2 0.2 {}
+T {input inverter N: 4u, inb rises within 0.06 ns of CLK falling} 660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MN1
 l=0.45u
-w=10u
+w=20u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -49,10 +49,10 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=AVSS}
-T {pull-down: 0.37 V overdrive at slow_cold, 3x the keeper} 1080 50 0 0 0.2 0.2 {}
+T {pull-down: 20u for 0.37 V overdrive at slow_cold, CLK to CLKA 0.94 ns} 1080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 0 0 0 {name=MN2
 l=0.45u
-w=10u
+w=20u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -89,7 +89,7 @@ C {lab_pin.sym} 640 230 0 1 {name=l23 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 640 260 0 1 {name=l24 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 260 0 0 {name=MA1
 l=0.4u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -99,10 +99,10 @@ C {lab_pin.sym} 1060 290 0 1 {name=l25 sig_type=std_logic lab=a_assist}
 C {lab_pin.sym} 1020 260 0 0 {name=l26 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1060 230 0 1 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1060 260 0 1 {name=l28 sig_type=std_logic lab=AVDD}
-T {assist stack: 2x keeper current, off two gates later} 1080 310 0 0 0.2 0.2 {}
+T {assist stack: 8u, fast rising a at slow_cold, off two gates later} 1080 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 260 0 0 {name=MA2
 l=0.4u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1480 230 0 1 {name=l31 sig_type=std_logic lab=a_assist}
 C {lab_pin.sym} 1480 260 0 1 {name=l32 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 520 0 0 {name=MB1
 l=0.4u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -126,7 +126,7 @@ C {lab_pin.sym} 220 490 0 1 {name=l35 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 520 0 1 {name=l36 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 520 0 0 {name=MB2
 l=0.4u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1480 490 0 1 {name=l45 sig_type=std_logic lab=a_late}
 C {lab_pin.sym} 1440 520 0 0 {name=l46 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 550 0 1 {name=l47 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1480 520 0 1 {name=l48 sig_type=std_logic lab=AVSS}
-T {assist delay N: 0.5u, drives one assist gate} 1500 570 0 0 0.2 0.2 {}
+T {assist delay N: 0.5u, the assist may stay on late} 1500 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 780 0 0 {name=MDBP
 l=0.4u
 w=1u
@@ -211,7 +211,7 @@ C {lab_pin.sym} 1480 750 0 1 {name=l61 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1440 780 0 0 {name=l62 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1480 810 0 1 {name=l63 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1480 780 0 1 {name=l64 sig_type=std_logic lab=AVSS}
-T {output N: falling output 0.75 ns at slow_cold} 1500 830 0 0 0.2 0.2 {}
+T {output N: falling output 0.63 ns after CLK at slow_cold} 1500 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1040 0 0 {name=MO2P
 l=0.4u
 w=6u
@@ -238,7 +238,7 @@ C {lab_pin.sym} 640 1070 0 1 {name=l71 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 640 1040 0 1 {name=l72 sig_type=std_logic lab=AVSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1040 0 0 {name=MKA
 l=0.45u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -248,10 +248,10 @@ C {lab_pin.sym} 1060 1010 0 1 {name=l73 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1020 1040 0 0 {name=l74 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1060 1070 0 1 {name=l75 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1060 1040 0 1 {name=l76 sig_type=std_logic lab=AVSS}
-T {low-side keeper 1u: holds node a at AVSS until b has fallen, because the falling CLK on MN1 would otherwise pull the floating a 0.26 V below AVSS} 1080 1090 0 0 0.2 0.2 {}
+T {low-side keeper 4u: holds node a at AVSS until b has fallen, because the falling CLK on MN1 would otherwise pull the floating a below AVSS, and 4u keeps the 20u pull-down from widening the swing of a and b} 1080 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1040 0 0 {name=MKB
 l=0.45u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -156,6 +156,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 9 s | 28 s |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 118 s | not run |
 | test_mode | command: the predict deck at DC, then the whole DAC through the 37 test-mode steps at 60 ns each | error_lsb, error_step, busy_latency_ns | 54 min | not run |
+| clock_path | clock buffer, shifter and tree at 100 MHz, with the clock inputs of 36 latches and the toggle inputs of 36 drivers | clk_to_clka_ns, clock_shifter_delay_ns, clka_pair_skew_ps, toggle_skew_ps | 1 min | 1 min |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 1.6 s | 2.3 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 15 s | 23 s |
 | model_inl | command: the analog core at DC for the 37 states, shifted states and full scale, a step in transient, then the model over 1024 codes | inl_max_lsb, settling_constant_ns, cpu_s | 14 to 16 s | not run |
@@ -163,7 +164,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 80 s | none |
 
-The CPU times are from CI on da9c751, which took 77 minutes of wall time on this machine's eight cores, with the step bench at 250 s of CPU at tt in the same run. The test_mode bench alone took 54 minutes, so it runs first and sets the wall time. model_inl and agree give their commands' own `cpu_s`, and their results are in `doc/model.md`. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an OpenSTA estimate from the d_cosim record and the kit's typical Liberty, printed apart as `logic_power_mw` (`doc/notes/logic_power_opensta.md`). OpenSTA gives about 1.7 times what the project's earlier estimate gave on the same activity, 0.41 against 0.24 mW on the sine.
+The CPU times are from CI on da9c751, which took 77 minutes of wall time on this machine's eight cores, with the step bench at 250 s of CPU at tt in the same run. The test_mode bench alone took 54 minutes, so it runs first and sets the wall time. model_inl and agree give their commands' own `cpu_s`, and their results are in `doc/model.md`. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, clock_path, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an OpenSTA estimate from the d_cosim record and the kit's typical Liberty, printed apart as `logic_power_mw` (`doc/notes/logic_power_opensta.md`). OpenSTA gives about 1.7 times what the project's earlier estimate gave on the same activity, 0.41 against 0.24 mW on the sine.
 
 Five faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. The source of binary cell 4 drawn at twice its width must fail `inl_model`, through the model characterised on that schematic. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these four, and all run in CI. The fifth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
 

@@ -21,7 +21,8 @@ Each attempt was run as `signoff sim signoff/idac.toml step --corner CORNER --ou
 | before | 3.817, clock_tree toggle latch, Vds AVDD to msa_kp | 3.635, toggle latch, Vgd mmb_dp to sb | 3.926, clock_shifter MP1, Vgd a to b |
 | 1, cell latch with a local CLKA inverter (`doc/notes/latch_clock_feedthrough.md`) | 3.817 | 3.635 | 3.926 |
 | 2, pass-gate toggle flip-flop in clock_tree, low-side keepers in clock_shifter | 3.574, cell latch MAKP1, Vds AVDD to ma_kp | 3.511, cell latch MAKP1 | 3.803, clock_shifter MP1 |
-| 3, keeper stack of cell_latch with its clock device at AVDD (built) | 3.444, clock_shifter MP1, Vgd a to b | 3.246, cell_driver MNPU2 of cell 31, Vgs | 3.803, clock_shifter MP1 |
+| 3, keeper stack of cell_latch with its clock device at AVDD | 3.444, clock_shifter MP1, Vgd a to b | 3.246, cell_driver MNPU2 of cell 31, Vgs | 3.803, clock_shifter MP1 |
+| 4, clock shifter sized for the clock path delay, low-side keepers at 4u (`doc/notes/clock_shifter_speed.md`, built) | 3.436, clock_shifter MB2, Vgb b_late to AVDD | not run | 3.800, clock_shifter MB2 |
 
 Attempt 1 cut the cell latch's own output overshoot but left the figure, which the toggle latch of clock_tree and the clock shifter set.
 
@@ -51,6 +52,6 @@ The clock_path bench (`signoff sim benches/long.toml clock_path --corner CORNER 
 
 ## What remains
 
-At tt and fast_hot the clock shifter's cross-coupled PMOS sets the figure. Node a still dips 0.13 V below AVSS with the keepers while b stands 70 mV above AVDD, because the 1 um keeper cannot sink the whole charge of MN1's falling gate in time. At slow_cold it is the Vgs of MNPU2 in the driver of binary cell 0, whose source is the node between the two series PMOS of the NOR pull-up (mn_pu). That node floats while the upper PMOS is off, as the toggle latch's did, and has had no attempt.
+At tt and fast_hot the clock shifter's cross-coupled PMOS sets the figure. Node a still dips 0.13 V below AVSS with the keepers while b stands 70 mV above AVDD, because the 1 um keeper cannot sink the whole charge of MN1's falling gate in time. Attempt 4 made the keepers 4 um, and since then the gate of the assist device MB2 against its n-well sets the figure at tt and fast_hot, where b_late dips below AVSS. At slow_cold it is the Vgs of MNPU2 in the driver of binary cell 0, whose source is the node between the two series PMOS of the NOR pull-up (mn_pu). That node floats while the upper PMOS is off, as the toggle latch's did, and has had no attempt.
 
 Below these, the toggle lines T and TB and the driver nodes overshoot by 40 to 70 mV at every edge (3.37 V at tt before attempt 2, pairs of T against the latch outputs). That is the edge overshoot described above. Even with every floating node removed, the figure would stay above the corner's AVDD by that much, so the three rows stay in `signoff/pending` with these figures and carry the three records as `out_of_reach` in `signoff/idac.toml`.
