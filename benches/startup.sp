@@ -1,5 +1,8 @@
 bias_gen start-up in both supply orders
 
+* KLU factors the two arrays' extracted capacitance about twice as fast as SPARSE
+.option klu
+
 * analog supply, ramped from 0 in 1 us
 vramp avddsrc 0 pwl(0 0 100n 0 1.1u {vdd})
 rsupply avddsrc avdd 0.5

@@ -83,6 +83,16 @@ def test_capacitors_renamed_and_summed(tmp_path):
     assert caps[("B", "G")] == pytest.approx(0.25e-15)
 
 
+def test_capacitors_of_zero_dropped(tmp_path):
+    # Magic writes a zero capacitor, and two more that cancel on one pair
+    magic = MAGIC.replace("C1 G X/D2 1.5f\n", "C1 G X/D2 1.5f\nC2 A B 0\nC3 B X/D2 0.5f\nC4 X/D2 B -0.5f\n")
+    text = run(tmp_path, magic=magic)
+    caps = {tuple(l.split()[1:3]) for l in text.splitlines() if l.startswith("Cw")}
+    assert ("A", "B") not in caps and ("B", "N1") not in caps
+    assert ("G", "N1") in caps
+    assert "5 capacitors, 2 net pairs of zero capacitance dropped" in text
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("X1 S1 G D2 w sg13_hv_pmos ad=5p pd=6u as=7p ps=8u w=1.5u l=1u\n", "", "XM1: 1 fingers"),  # finger lost
     ("XXM2 B G X/D2 A sub dev1\n", "", "XM2"),                                  # device not drawn

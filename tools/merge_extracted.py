@@ -8,7 +8,7 @@ instance for each schematic device, under the schematic's name and nets and
 with its w, l and ng, whose junction areas and perimeters are the sums over
 the fingers that Magic drew in that instance. Every capacitor that Magic
 wrote is kept, with its nets renamed to the schematic's and those between
-the same two nets summed; Magic's substrate is the global ground. Devices that share all their nets (the four
+the same two nets summed, except where that sum is exactly zero; Magic's substrate is the global ground. Devices that share all their nets (the four
 quarter sources of a unary cell) share their fingers' areas evenly, since no
 simulation can tell them apart. pre_layout=0 leaves the overlap and fringe
 capacitance that the extraction holds out of the device model.
@@ -244,13 +244,16 @@ def merge(magic_path, schematic_path, out_path, straps_path=None):
             summed[tuple(sorted(nets))] += number(value)
     if not summed:
         raise ValueError(f"{magic_path}: no capacitors")
-    for index, (pair, farad) in enumerate(sorted(summed.items())):
+    # Drop the pairs that sum to exactly zero, which Magic writes as 0
+    nonzero = sorted((pair, farad) for pair, farad in summed.items() if farad != 0.0)
+    for index, (pair, farad) in enumerate(nonzero):
         out.append(f"Cw{index} {pair[0]} {pair[1]} {farad:.6g}")
-    kept = len(summed)
+    kept, zero = len(nonzero), len(summed) - len(nonzero)
+    out.insert(3, f"* {kept} capacitors, {zero} net pairs of zero capacitance dropped")
     out.append(f".ends {cell}")
     with open(out_path, "w") as handle:
         handle.write("\n".join(out) + "\n")
-    return count, len(drawn), dummies, kept, len(segments)
+    return count, len(drawn), dummies, kept, zero, len(segments)
 
 
 def main(argv):
@@ -267,7 +270,7 @@ def main(argv):
     except (OSError, ValueError) as error:
         sys.exit(f"merge_extracted: {error}")
     print("merge_extracted: wrote {}: {} fingers into {} devices, {} dummies dropped, "
-          "{} capacitors, {} strap resistors".format(args[2], *counts))
+          "{} capacitors, {} of zero dropped, {} strap resistors".format(args[2], *counts))
 
 
 if __name__ == "__main__":

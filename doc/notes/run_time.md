@@ -33,18 +33,19 @@ Each of these ran with six to eight other simulations on the machine's eight cor
 
 ## The extracted array against the schematic
 
-The plan holds each row on the extracted array to at most 1.2 times its schematic run's CPU, measured side by side on one machine. Both runs below started within a minute of each other, with a CI run of eight simulations on the same eight cores, on the working tree after commit e20572e.
+The plan holds each row on the extracted array to at most 1.2 times its schematic run's CPU, measured side by side on one machine. Each pair below ran at the same time, with `signoff sim signoff/idac.toml BENCH --corner tt --samples 0` and the same command with `--schematic`, on the working tree after commit 0cbabf7, with two to eight other simulations on the machine's eight cores. The array's netlist holds the 132 AVDD strap resistors and 865 capacitors.
 
-| Run | Command | ngspice analysis CPU | Ratio |
+| Bench | Extracted | Schematic | Ratio |
 |---|---|---|---|
-| step at tt, extracted array | `signoff sim signoff/idac.toml step --corner tt` | 209.2 s | 1.02 |
-| step at tt, schematic array | `signoff sim signoff/idac.toml step --corner tt --schematic` | 205.3 s | 1 |
-| bias_loop at tt, extracted and schematic | the same commands with `bias_loop` (its deck now prints rusage) | 1.59 s and 1.66 s | 0.96 |
-| startup at tt, extracted and schematic, three pairs | the same commands with `startup` | 15.0 and 11.7 s; 18.0 and 15.3 s; 17.5 and 14.8 s | 1.28, 1.18, 1.19 |
+| step, ngspice analysis CPU | 207.5 s | 196.3 s | 1.06 |
+| bias_loop, ngspice analysis CPU | 1.55 s | 1.37 s | 1.13 |
+| startup, ngspice analysis CPU, three pairs | 11.27, 10.49 and 10.44 s | 11.07, 9.40 and 9.73 s | 1.02, 1.12 and 1.07 |
+| dnl, user time of its deck run three times by hand | 8.09 to 8.67 s | 7.56 to 8.58 s | 1.07, the least of each |
+| predict, wall time of the deck | 106 s | 92 s | 1.15 |
 
-The step pair ran on the merged netlist without the 132 AVDD strap resistors and before the Metal3 tracks were lengthened; both add no nodes that switch. Magic's flat netlist, 1,348 MOS instances, cost 1.5 to 25 times the schematic's CPU in an earlier trial (the design review's R33).
+The whole-DAC rows (sine, function, glitch, test_mode) are the kind of run that step is, and model_inl and agree are DC decks and a short step like dnl and predict. None of these was measured as a pair.
 
-Startup misses the 1.2 budget in one of its three pairs, and the pairs spread by more than the difference, because the machine was shared with CI. The extracted array couples the 31 drain nodes N0 to N30 to one another through their parallel Metal3 tracks, 465 capacitors and 0.99 pF in all, which the schematic does not have. A trial that moved those couplings to AVDD ran startup in 14.2 s against 14.1 s for the schematic run after it; it was not kept, since it drops a coupling that the layout draws. The budget stays open (`extracted_cpu` in signoff/pending).
+Startup had cost 1.56 times its schematic run (18.7 s against 11.9 s), in two runs one after the other with the strap resistors and before these changes, and 1.18 to 1.28 times before the straps. Its circuit holds only the bias and both arrays, so the array's capacitors take a large share of each iteration: without them the same deck ran in 14.3 s. Two changes brought it within the budget. The deck now uses KLU, which runs the extracted pair in 12.7 s against 11.2 s for the schematic with the same start-up figures. The merge drops the 58 net pairs whose capacitors sum to exactly zero, which Magic writes as 0.
 
 ## Test mode bench
 
