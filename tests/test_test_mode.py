@@ -59,3 +59,19 @@ def test_simulate_fails_on_an_ngspice_error(tmp_path, fault):
     deck.write_text(f"* broken\nv1 a 0 1\nr1 a 0 1k\n{fault}\n.control\nop\n.endc\n.end\n")
     with pytest.raises(command.BenchError):
         command.simulate(deck, tmp_path, 1)
+
+
+
+# The d_cosim shim of the whole-DAC decks, given a logic image that is not there
+COSIM_SHIM = "/usr/local/lib/ngspice/ivlng.so"
+
+
+@needs_ngspice
+def test_simulate_fails_when_the_logic_image_is_missing(tmp_path):
+    deck = tmp_path / "cosim.sp"
+    deck.write_text("* missing logic\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)\nabridge [a] [da] bin\n"
+                    ".model bin adc_bridge (in_low=0.5 in_high=0.5)\nacos [da] [db] logic\n"
+                    f".model logic d_cosim simulation=\"{COSIM_SHIM}\" sim_args=[\"nosuchimage\"]\n"
+                    ".control\ntran 0.1n 20n\n.endc\n.end\n")
+    with pytest.raises(command.BenchError):
+        command.simulate(deck, tmp_path, 1)

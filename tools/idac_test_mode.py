@@ -18,7 +18,7 @@ import idac_stimulus as stimulus  # noqa: E402
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 # Lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|error:|Timestep too small|simulation\(s\) aborted|Too many iterations"
-                     r"|is not available or has zero length")
+                     r"|is not available or has zero length|Unable to open input file|mismatched XSPICE/co-simulator")
 
 
 class BenchError(Exception):
