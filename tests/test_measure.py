@@ -1148,4 +1148,4 @@ def test_test_mode_fails_on_a_missing_or_garbled_input(tmp_path, monkeypatch, ca
 def test_step_readings_refuse_a_step_too_short_to_settle():
     time = np.linspace(0, 200e-9, 2001)
     with pytest.raises(m.MeasureError):
-        m.step_readings(time, np.zeros_like(time), np.array([10e-9, 50e-9, 110e-9]))
+        m.step_readings(time, np.zeros_like(time), np.array([10e-9, 35e-9, 95e-9]))

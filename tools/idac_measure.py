@@ -908,9 +908,9 @@ def main_predict(args):
     print_figure("ramp_inl_max_lsb", float(np.max(np.abs(ramp_inl(column(ramp, "vdiff"))))))
 
 
-# Test mode: four whole clock periods a reading, ending just before the next
+# Test mode: two whole clock periods a reading, ending just before the next
 # step takes effect, so the update kick of every period averages out alike
-TEST_READ_PERIODS = 4
+TEST_READ_PERIODS = 2
 TEST_READ_GUARD_NS = 0.5
 # TEST_BUSY falls within this of the instant that the rise predicts
 TEST_BUSY_FALL_NS = 5.0

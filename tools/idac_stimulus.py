@@ -27,10 +27,11 @@ STATIC_TAIL_NS = {"step": 80.0}
 # TEST_EN rises once the synchroniser has sampled it low after reset, and every
 # tester edge falls 2 ns after a CLK falling edge, so it lies at least 3.5 ns
 # from every CLKD rising edge at every corner and each edge is taken on a known
-# CLKD edge. TEST_CLK is high and low for 30 ns each, three CLKD periods.
+# CLKD edge. TEST_CLK is high and low for 20 ns each, two CLKD periods, the
+# shortest level that the synchroniser still takes on a clean sample.
 TEST_EN_NS = 32.0
-TEST_STEP_NS = 60.0
-TEST_CLK_HIGH_NS = 30.0
+TEST_STEP_NS = 40.0
+TEST_CLK_HIGH_NS = 20.0
 TEST_STEPS = 37
 TEST_LATENCY_NS = (20.0, 30.0)
 TEST_TAIL_NS = 5.0

@@ -45,7 +45,7 @@ TEST_EN and TEST_CLK are synchronised to CLKD by two flip-flops each. A sequence
 
 Each reading is the settled differential output. The cell currents are (reading_k - reading_0) / (2 x 250 ohm), and the transfer curve is reconstructed as the sum of the cells that each code enables.
 
-The `test_mode` bench runs the whole sequence through the whole DAC at tt and holds every cell's current against the predict bench's DC reading of the same cell (`doc/notes/logic_test_mode.md`, section Through the whole DAC). Its one run so far, `signoff sim signoff/idac.toml test_mode --corner tt` with the extracted unary array, read every cell within 0.0159 LSB of its DC reading against the project's limit of 0.1 LSB. It has not yet run in CI.
+The `test_mode` bench runs the whole sequence through the whole DAC at tt and holds every cell's current against the predict bench's DC reading of the same cell (`doc/notes/logic_test_mode.md`, section Through the whole DAC). With the tester's 40 ns steps, a run of `signoff sim signoff/idac.toml test_mode --corner tt` with the extracted unary array read every cell within 0.0177 LSB of its DC reading, against the project's limit of 0.1 LSB.
 
 ## Results
 
@@ -155,7 +155,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | glitch | whole DAC, code 511 to 512, then full scale held | impulse_pvs, hold_area_pvs | 3.9 min | not run |
 | dnl | analog core at DC, codes 0, 1023 and the carry pairs | carry_max_lsb, full_scale_ma, stack_margin_min_v | 9 s | 28 s |
 | predict | analog core at DC, 37 test-mode states and all 1024 codes | error_lsb | 118 s | not run |
-| test_mode | command: the predict deck at DC, then the whole DAC through the 37 test-mode steps at 60 ns each | error_lsb, error_step, busy_latency_ns | 54 min | not run |
+| test_mode | command: the predict deck at DC, then the whole DAC through the 37 test-mode steps at 40 ns each | error_lsb, error_step, busy_latency_ns | 54 min | not run |
 | clock_path | clock buffer, shifter and tree at 100 MHz, with the clock inputs of 36 latches and the toggle inputs of 36 drivers | clk_to_clka_ns, clock_shifter_delay_ns, clka_pair_skew_ps, toggle_skew_ps | 1 min | 1 min |
 | bias_loop | bias_gen with the gate line of all 36 cells, loop broken at the replica drain | phase_margin_deg | 1.6 s | 2.3 s |
 | startup | bias_gen, low_rail and both arrays, AVDD ramped in 1 us, both supply orders | settle_us | 15 s | 23 s |

@@ -21,7 +21,7 @@ A sequence runs as follows:
 
 TEST_EN and TEST_CLK are asynchronous to CLKD. Each passes through two flops on the rising edge of CLKD, and edges are detected after the second flop. A pin edge that is first sampled on CLKD rising edge n acts on edge n + 2, where TEST_BUSY and the enables change together. The latency from a tester edge to the new enables is therefore 20 to 30 ns.
 
-Keep TEST_CLK high and low for at least 30 ns each so that every edge is seen. A TEST_CLK edge that is synchronised in the same cycle as TEST_EN, or earlier, is not counted, so the safest tester waits for TEST_BUSY before its first TEST_CLK edge. Align each reading on TEST_BUSY and count steps from its rising edge.
+Keep TEST_CLK high and low for at least 20 ns each, two CLKD periods, so that the synchroniser takes a clean sample of every level even when a pin edge lands on a CLKD edge. A TEST_CLK edge that is synchronised in the same cycle as TEST_EN, or earlier, is not counted, so the safest tester waits for TEST_BUSY before its first TEST_CLK edge. Align each reading on TEST_BUSY and count steps from its rising edge.
 
 ## Special cases
 
@@ -78,16 +78,16 @@ The stimulus comes from `tools/idac_stimulus.py`, and `make stimulus` writes it 
 |---|---|
 | RST_N released | 20 ns |
 | TEST_EN rises | 32 ns |
-| TEST_CLK rising edge k, for k from 1 to 37 | 32 + 60 k ns, high for 30 ns |
-| End of the record | 2287 ns |
+| TEST_CLK rising edge k, for k from 1 to 37 | 32 + 40 k ns, high for 20 ns |
+| End of the record | 1547 ns |
 
-Every tester edge lies 2 ns after a CLK falling edge, so the synchroniser takes it on a known CLKD edge and every edge sees the same latency. TEST_EN rises after the synchroniser has sampled it low once since reset, which is the earliest start. TEST_CLK is held high and low for the 30 ns minimum.
+Every tester edge lies 2 ns after a CLK falling edge, so the synchroniser takes it on a known CLKD edge and every edge sees the same latency. TEST_EN rises after the synchroniser has sampled it low once since reset, which is the earliest start. TEST_CLK is held high and low for the 20 ns minimum.
 
 `tools/idac_measure.py test_mode` reads both tables:
 
 1. The delay from the TEST_EN edge to the rise of TEST_BUSY is the latency, and it must lie between 20 and 30 ns.
 2. Step k reaches the cells at the first CLKA falling edge after TEST_CLK edge k plus the latency. TEST_BUSY must fall within 5 ns of the instant that edge 37 predicts, so a missed or extra edge fails the run.
-3. Each reading is the mean differential output over the four clock periods that end 0.5 ns before the next step takes effect, which leaves each step 19.5 ns to settle.
+3. Each reading is the mean differential output over the two clock periods that end 0.5 ns before the next step takes effect, which leaves each step 19.5 ns to settle.
 4. A cell's current is its reading minus that of step 0, in LSB of the DC full scale (the 36 DC cells summed, over 1023). A cell that reads outside half of its weight, in either table, fails the run as a missed or repeated step.
 5. `error_lsb` is the worst gap between the transient and the DC reading over the 36 cells, and `error_step` is its step.
 

@@ -50,3 +50,5 @@ Startup had cost 1.56 times its schematic run (18.7 s against 11.9 s), in two ru
 ## Test mode bench
 
 The `test_mode` bench came after the CI run on bdca0e1. Its one full run at tt (`signoff sim signoff/idac.toml test_mode --corner tt`, extracted unary array) took 3,111 s of ngspice CPU for the transient of 2,287 ns, 1.36 s for each simulated nanosecond, and 100 s for its predict deck, on this machine shared with up to four other simulations. That adds about 54 CPU-minutes to the sign-off, and the bench comes first in `signoff/idac.toml` so that CI starts it before the sines.
+
+Each step then lasted 60 ns, so the record was the longest of the sign-off and set CI's wall time (77 minutes on da9c751). The steps are now 40 ns, TEST_CLK high and low for 20 ns each, which still leaves each step 19.5 ns to settle before its two-period reading. The same command on the working tree after commit e4c02a2 took 2,253 s of ngspice CPU for the transient of 1,547 ns and 104 s for the predict deck, with up to eight other simulations on the machine, and read error_lsb 0.0177 against 0.0158 with 60 ns steps.
