@@ -133,6 +133,12 @@ def test_garbled_values_fail(tmp_path, damage):
     assert_fails(*write(build, tmp_path))
 
 
+def test_missing_cells_netlist_of_a_schematic_row_fails(tmp_path):
+    build = copy_case(tmp_path)
+    (build / "spec" / "glitch" / "tt" / "cells.spice").unlink()
+    assert_fails(*write(build, tmp_path))
+
+
 def test_missing_values_fail(tmp_path):
     build = copy_case(tmp_path)
     (build / "spec" / "values.csv").unlink()

@@ -268,6 +268,16 @@ def test_view_names_the_extracted_cells(tmp_path):
     assert plot_run.view_text("schematic", config) == "schematic"
 
 
+def test_view_names_only_the_extracted_cells_that_the_run_holds(tmp_path):
+    print("a run whose cells netlist lacks the extracted cell names no extracted cell")
+    config = tmp_path / "idac.toml"
+    config.write_text('[[cell]]\nname = "unary_array"\nextracted = "build/merged/unary_array.spice"\n')
+    holding = "* cells\n.SUBCKT unary_array AVDD VBP\n.ends\n.subckt bias_gen IREF VBP\n.ends\n"
+    lacking = "* cells\n.subckt bias_gen IREF VBP\n.ends\n* unary_array is drawn\n.subckt unary_array_dummy A\n.ends\n"
+    assert plot_run.view_text("schematic", config, holding) == "schematic with the extracted unary_array"
+    assert plot_run.view_text("schematic", config, lacking) == "schematic"
+
+
 def test_view_of_a_garbled_configuration_fails(tmp_path):
     print("a configuration that is not TOML stops the plot")
     config = tmp_path / "idac.toml"

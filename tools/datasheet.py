@@ -329,6 +329,14 @@ def write_datasheet(report, values, rows, corners, readme, sdc, plots, run):
     return "\n".join(lines).rstrip() + "\n"
 
 
+def run_cells(folder, bench, corner, sample):
+    """The cells netlist that signoff wrote for a row's run, which names the cells it simulates."""
+    if not bench:
+        return None
+    place = corner if sample is None else f"{corner}_sample_{sample}"
+    return read_text(folder / "spec" / bench / place / "cells.spice", "cells netlist of the run")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet from a sign-off report")
     parser.add_argument("--report", default=str(ROOT / "build/signoff/idac/report.json"))
@@ -346,7 +354,10 @@ def main(argv=None):
         report = read_report(args.report)
         rows, corners = read_config(args.config)
         values = read_values(folder / "spec" / "values.csv", {corner["name"] for corner in corners})
-        values = [(name, corner, sample, value, unit, plot_run.view_text(view, args.config))
+        benches = {row["name"]: row.get("figure", "").split(".")[0] for row in rows}
+        values = [(name, corner, sample, value, unit,
+                   plot_run.view_text(view, args.config,
+                                      run_cells(folder, benches.get(name), corner, sample) if view == "schematic" else None))
                   for name, corner, sample, value, unit, view in values]
         progress(f"{len(rows)} rows, {len(values)} values at {len(corners)} corners")
         report["power"] = read_figures(folder / "spec" / "sine" / "tt" / "post.log")

@@ -64,12 +64,13 @@ def read_values(run):
     return values
 
 
-def view_text(view, config):
+def view_text(view, config, netlist=None):
     """A view as signoff names it, with the cells that the configuration simulates extracted.
 
     signoff names a row's netlist "schematic" while any cell of it is a
     schematic, although the cells with an extracted netlist are simulated
-    from it, so those cells are named as well.
+    from it, so those cells are named as well. Given the cells netlist of the
+    row's run, only the extracted cells that it holds are named.
     """
     if view != "schematic":
         return view
@@ -78,6 +79,9 @@ def view_text(view, config):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PlotError(f"{config}: {error}") from None
     extracted = [cell["name"] for cell in cells if cell.get("extracted")]
+    if netlist is not None:
+        text = netlist.lower()
+        extracted = [name for name in extracted if re.search(rf"^\.subckt\s+{re.escape(name.lower())}\b", text, re.M)]
     if not extracted:
         return view
     return "schematic with the extracted " + ", ".join(extracted)

@@ -2,7 +2,13 @@
 
 The plan budgets a whole-DAC transient at 2 s of CPU for each simulated nanosecond at tt and at slow_cold, the sine at 45 minutes a corner, a dnl run at 1 minute and a predict run at 3, and the whole sign-off at about 220 CPU-minutes. CI must end within 100 minutes of wall time on eight cores. Machines here differ in speed by about two, so every wall time below stands beside the step bench's CPU at tt on the same machine.
 
-## CI on commit da9c751
+## CI on commit f83d1ea
+
+`env HOME= bash .ci/run` on a clean clone took 67.6 minutes of wall time on this machine's eight cores (07:54:33 to 09:02:11), and ended with idac OPEN and unary_array PASS. The step bench took 212 s of ngspice analysis time at tt. The three sines took 2,634, 2,774 and 2,563 s at tt, slow_cold and fast_hot, of which 83 % is the device load, and the test_mode transient 2,458 s. signoff's spec group took 3,340 s and its planted faults 493 s after it. signoff starts the benches in the order of their rows, the locked rows first, so test_mode began 12 minutes after the sines and ended last.
+
+CI's aim of 30 minutes is out of reach with these records. No run can end before its longest ngspice run, and a sine record of 1.41 us is 43 to 46 minutes of one thread at about 1.9 s of CPU for each simulated nanosecond in CI. The faults then add the function bench at tt. The attempts so far are KLU and trtol 7 in the whole-DAC decks (`doc/notes/whole_dac_run_time.md`), KLU in the clock_path and startup decks, and the test_mode steps at 40 ns, which took that bench from 53 to 41 CPU-minutes in CI.
+
+## CI on commit da9c751 (superseded)
 
 `env HOME= bash .ci/run` on a clean clone took 77.0 minutes of wall time on this machine's eight cores (01:38:55 to 02:55:53). The step bench took 250 s of ngspice analysis time at tt. The ngspice runs that print `rusage all` add up to 233 CPU-minutes, of which the test_mode transient is 53 minutes and the three sines 37 to 41 minutes each. The test_mode bench starts first and runs alone for its last half hour, so it sets the wall time. The faults took 437 s after every row. A second run on 3d19561 gave the same 131 values.
 
