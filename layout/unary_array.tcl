@@ -118,8 +118,12 @@ proc site {x y} {
             rect via1 [expr {$xs - 0.13}] [expr {$y - 0.70}] [expr {$xs + 0.13}] [expr {$y - 0.40}]
         }
     }
-    rect metal2 [expr {$x - $::strap_half}] [expr {$y - 0.14}] [expr {$x + $::strap_half}] [expr {$y + 1.35}]
-    rect metal2 [expr {$x - $::strap_half}] [expr {$y - 1.75}] [expr {$x + $::strap_half}] [expr {$y - 0.36}]
+    # The straps are wider than 0.39 um and run side by side, so rule M2.e
+    # keeps them 0.25 um apart (0.24 um at least): the source strap's lower
+    # edge clears its Via1 by 0.035 um and the drain strap's upper edge its
+    # Via1 by 0.015 um.
+    rect metal2 [expr {$x - $::strap_half}] [expr {$y - 0.135}] [expr {$x + $::strap_half}] [expr {$y + 1.35}]
+    rect metal2 [expr {$x - $::strap_half}] [expr {$y - 1.75}] [expr {$x + $::strap_half}] [expr {$y - 0.385}]
 
     # Stack the AVDD feed from TopMetal2 to the source strap
     lassign $::stack x1 y1 x2 y2
@@ -330,8 +334,9 @@ foreach cell $cells {
             rect via1 [expr {$xs - 0.13}] [expr {$y - 1.9}] [expr {$xs + 0.13}] [expr {$y - 0.3}]
         }
     }
-    rect metal2 [expr {$x - 2.0}] [expr {$y + 0.1}] [expr {$x + 2.0}] [expr {$y + 2.6}]
-    rect metal2 [expr {$x - 2.0}] [expr {$y - 2.6}] [expr {$x + 2.0}] [expr {$y - 0.12}]
+    # Wide straps side by side: rule M2.e keeps them 0.25 um apart
+    rect metal2 [expr {$x - 2.0}] [expr {$y + 0.11}] [expr {$x + 2.0}] [expr {$y + 2.6}]
+    rect metal2 [expr {$x - 2.0}] [expr {$y - 2.6}] [expr {$x + 2.0}] [expr {$y - 0.14}]
 
     # Join the two drain tracks and drop to the cascode source on Metal5
     set y_line [line_y $cell]

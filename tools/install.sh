@@ -9,7 +9,7 @@ if ! command -v make >/dev/null || ! command -v rsync >/dev/null; then
 fi
 
 echo "install: Python packages"
-python3 -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+python3 -m pip install -q --disable-pip-version-check pytest numpy matplotlib klayout
 
 echo "install: checking the tools and the PDK"
 for tool in ngspice xschem yosys iverilog magic sta signoff; do

@@ -167,7 +167,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 
 The CPU times are from CI on f83d1ea, which took 68 minutes of wall time on this machine's eight cores, with the step bench at 212 s of CPU at tt in the same run. The clock_path times are from `signoff sim` runs outside CI. The sines and the test_mode bench are the longest runs, and the planted faults take another 8 minutes after every row. model_inl and agree give their commands' own `cpu_s`, and their results are in `doc/model.md`. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, clock_path, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an OpenSTA estimate from the d_cosim record and the kit's typical Liberty, printed apart as `logic_power_mw` (`doc/notes/logic_power_opensta.md`). OpenSTA gives about 1.7 times what the project's earlier estimate gave on the same activity, 0.41 against 0.24 mW on the sine.
 
-Five faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. The source of binary cell 4 drawn at twice its width must fail `inl_model`, through the model characterised on that schematic. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these four, and all run in CI. The fifth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`.
+Six faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. The source of binary cell 4 drawn at twice its width must fail `inl_model`, through the model characterised on that schematic. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these four, and all run in CI. The fifth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`. The sixth, every Metal2 strap pair of the array drawn 0.22 um apart, must give 159 places of rule M2.e in `tools/wide_space.py`, and `tests/test_wide_space.py` applies it in `make test`.
 
 Run a block bench of `benches/blocks/` with `make long-cell_path` (or `long-clock_path`, `long-low_rail_kick`, `long-shifter_delay`, `long-bias_cell`, `long-logic_cosim`), at another corner with `CORNER=slow_cold`. The design review is in `doc/design_review.rst`, and each design failure met on the way has a note in `doc/notes/`.
 
@@ -175,9 +175,13 @@ Run a block bench of `benches/blocks/` with `make long-cell_path` (or `long-cloc
 
 The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`, a Magic Tcl script with its own placement table and straps, and `make layout` writes it to `build/layout/`. Each cell's four quarter sources sit at mirror images about the array centre, in the order of the hierarchical symmetrical switching sequence of "Realization of 12-b, 80 MHz Sample/s CMOS Current Steering D/A Converter with Gradient Error Compensation", section 4. The script stops unless every cell's centroid is the array centre. A ring of dummy devices closes the array, and AVDD comes from one TopMetal2 star point. The worst strap path to a quarter is 0.113 ohm, from the strap geometry at the kit's nominal sheet resistance, and the script writes every quarter's feed to `layout/unary_array_feed.sp`. The replica source of bias_gen sits beside the array at the star point, because bias_gen draws it as one device, and the binary sources are not yet in the array's spare site (`doc/notes/unary_array_layout.md` gives the reasons and the carry error that a gradient then causes).
 
-`make extracted` extracts the array with Magic, capacitance only, and merges each device's fingers back into the schematic's named devices, with the drawn AVDD straps as resistors (`tools/merge_extracted.py`). Every row of `signoff/idac.toml` simulates that netlist in place of the array's schematic. `signoff/unary_array.toml` holds the drawn array to zero DRC errors, an LVS match and its DNL row at every corner, with the other cells of the analog core from their schematics.
+`make extracted` extracts the array with Magic, capacitance only, and merges each device's fingers back into the schematic's named devices, with the drawn AVDD straps as resistors (`tools/merge_extracted.py`). Every row of `signoff/idac.toml` simulates that netlist in place of the array's schematic. `signoff/unary_array.toml` holds the drawn array to zero DRC errors, an LVS match and its DNL row at every corner, with the other cells of the analog core from their schematics. The wide-metal spacing rules are held by `tools/wide_space.py` in `make test`, because signoff's drc does not show them (see "Known issues").
 
 ![Unary array layout](doc/plots/unary_array_layout.png)
+
+## Known issues
+
+- signoff's drc does not show the wide-metal spacing rules M1.e, M1.f and M2.e to M5.f between two lines that are both wide. It runs the kit's KLayout deck, which checks them as a separation between a metal and its own wide part with shielding on, and the wide part's own edges shield every pair. `tools/wide_space.py` runs the ten rules with shielding off on the kit's rule values, and `tests/test_wide_space.py` holds the drawn array to no place in `make test`. Each strap pair of the array is 0.25 um apart, against the 0.24 um of M2.e, and the check finds no place on any of the ten rules (`doc/notes/unary_array_layout.md`, section Wide-metal spacing).
 
 ## Layout of the tree
 

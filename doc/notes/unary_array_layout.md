@@ -6,7 +6,7 @@ The 31-cell unary source-and-cascode array is drawn by `layout/unary_array.tcl`,
 
 ## Floorplan
 
-Each cell is drawn as its four quarter sources XMQk_0 to XMQk_3 (sg13_hv_pmos w=12u l=3u ng=8) and its cascode XMCk. The quarters fill a grid of 4 columns of 30.5 um by 32 rows of 4.4 um, centred on the origin of the cell. Every quarter site carries a source strap and a drain strap on Metal2 and a via stack from the source strap up to TopMetal2.
+Each cell is drawn as its four quarter sources XMQk_0 to XMQk_3 (sg13_hv_pmos w=12u l=3u ng=8) and its cascode XMCk. The quarters fill a grid of 4 columns of 30.5 um by 32 rows of 4.4 um, centred on the origin of the cell. Every quarter site carries a source strap and a drain strap on Metal2 and a via stack from the source strap up to TopMetal2. The two straps, 1.49 and 1.365 um high, run side by side over 27.5 um, and each cascode's two straps, about 2.5 um high, over 4 um; both pairs are 0.25 um apart, against the 0.24 um that rule M2.e asks beside a Metal2 line wider than 0.39 um over a run of more than 1 um.
 
 A ring of dummy devices closes the grid: one row of quarter-sized dummies above and below it, and a two-finger dummy at each end of every row. Every dummy is covered by Metal1 tied to the well ties, so its gate, source and drain sit at AVDD. An n-well tie ring runs around the whole cell, and a tie strip runs in every gap between rows, which keeps each device within the 20 um of the latch-up rule and gives every quarter the same surroundings.
 
@@ -42,7 +42,7 @@ Until that is drawn, the carry error from a gradient is bounded here by arithmet
 
 ### Metal3 drain tracks
 
-Each cell's two drain tracks run on Metal3 over its two columns, and every track now runs on to the top row of the grid. Before, a track stopped at its cell's upper quarter, so each lower quarter lay under 15 or 16 tracks and the upper ones under 1 to 16, and the metal over a cell's upper and lower quarters differed in a way that the common centroid does not cancel. Now every quarter site lies under the same 16 track positions: the spare place's track, in the outer columns, ties to the spare sites' drain straps, which sit at AVDD. The longer tracks add capacitance to the drain nodes N0 to N30, which after the change extract at 108 to 136 fF each (`make extracted`, build/merged/unary_array.spice); these nodes sit between a source and its cascode and carry no signal swing.
+Each cell's two drain tracks run on Metal3 over its two columns, and every track now runs on to the top row of the grid. Before, a track stopped at its cell's upper quarter, so each lower quarter lay under 15 or 16 tracks and the upper ones under 1 to 16, and the metal over a cell's upper and lower quarters differed in a way that the common centroid does not cancel. Now every quarter site lies under the same 16 track positions: the spare place's track, in the outer columns, ties to the spare sites' drain straps, which sit at AVDD. The longer tracks add capacitance to the drain nodes N0 to N30, which extract at 105 to 132 fF each (`make extracted`, build/merged/unary_array.spice); these nodes sit between a source and its cascode and carry no signal swing.
 
 The replica source of bias_gen sits beside the array, at the AVDD star point above it, and not in a site of the grid. bias_gen draws its replica as one 10-finger device (MR1), which neither splits into four quadrants nor fits an 8-finger quarter site, and a device of another block inside this cell would fail this cell's LVS. To place the replica in the grid, bias_gen's schematic would have to draw it as quarter-like parts of whole units.
 
@@ -79,12 +79,17 @@ Magic's resistance extraction (`parasitics = "rc"` on the cell) was tried with `
 
 | Check | Command | Run | Result |
 |---|---|---|---|
-| whole configuration | `signoff run signoff/unary_array.toml` on the working tree after commit e20572e, with the extended tracks, the centroid check and the merged extraction | `build/signoff/unary_array/report.json` of that run | SIGNOFF PASS: zero DRC errors in the kit's KLayout deck; LVS matches, 155 devices and 34 ports; pex accepts the merged netlist; dnl_major_carries 0.234 LSB worst (tt, sample 6) and 0.257 LSB over the three corners (slow_cold, sample 6), 10 seeds each; `shifted_lower_vias` caught by LVS |
+| whole configuration | `signoff run signoff/unary_array.toml` on the working tree after commit e20572e, with the extended tracks, the centroid check and the merged extraction | `build/signoff/unary_array/report.json` of that run | SIGNOFF PASS: zero DRC errors in the kit's KLayout deck (which does not report wide-metal spacing between two wide lines, see below); LVS matches, 155 devices and 34 ports; pex accepts the merged netlist; dnl_major_carries 0.234 LSB worst (tt, sample 6) and 0.257 LSB over the three corners (slow_cold, sample 6), 10 seeds each; `shifted_lower_vias` caught by LVS |
+| wide-metal spacing, rules M1.e, M1.f and M2.e to M5.f | `python3 tools/wide_space.py build/layout/unary_array.gds`, and `tests/test_wide_space.py` in `make test` on a drawing of its own | the drawing with the straps 0.25 um apart | no place on any of the ten rules; the planted `narrow_strap_gap.patch` gives 159 places of M2.e |
 | earlier runs (superseded) | `signoff run signoff/unary_array.toml --only drc,lvs` and the whole run, before the dnl bench | logs in `/tmp/runs/layout/` of an earlier session, not kept | DRC and LVS passed, spec open for want of the dnl bench |
 
-Capacitance extraction (`make extracted`, before the tracks were lengthened) gives about 4.2 pF of wiring in all. VBP carries 1.69 pF, 1.49 pF of it to AVDD, VBC 94 fF, each drain node 108 to 136 fF (after the change) and each output 3.6 to 4.4 fF. The schematic's wire estimates were 200 fF on each of VBP and VBC and 10 fF on each output; the VBP and VBC estimates stood for the gate lines over the array, which the layout now draws, so none of them moved to the level above.
+Capacitance extraction (`make extracted` on the drawing with the straps 0.25 um apart) gives capacitors of 4.4 pF in all in the merged netlist. VBP carries 1.69 pF, 1.49 pF of it to AVDD, VBC 94 fF, each drain node 105 to 132 fF and each output 3.5 to 4.2 fF. The schematic's wire estimates were 200 fF on each of VBP and VBC and 10 fF on each output; the VBP and VBC estimates stood for the gate lines over the array, which the layout now draws, so none of them moved to the level above.
 
 The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each cell's lower quarters on row 16 - d instead of 15 - d, a slip in the mirror of the placement. LVS then finds 68 layout devices against 62 after merging and five more nets in the layout.
+
+### Wide-metal spacing
+
+signoff's drc runs the kit's KLayout deck, which checks rules M1.e, M1.f, Mn.e and Mn.f (as read in its files `5_16_metal1.drc` and `5_17_metaln.drc`) as a separation between a metal and its own wide part with KLayout's shielding on. The wide part's edges lie on the metal's own edges and shield every pair, so the deck reports no space between two lines that are both wide. On the drawing with every strap pair 0.22 um apart, the kit's `run_drc.py` with every table but density reported no violation, where the same separation with shielding off finds the 159 places; on two Metal2 boxes 2.5 um high, 0.22 um apart over 4 um, the deck's construct gives nothing with shielding on and the place with it off, and beside a line 0.3 um wide it gives the place either way. `tools/wide_space.py` runs those ten rules with shielding off, on the values of the kit's rule file (`sg13g2_tech_default.json`), and counts each place once. `tests/test_wide_space.py` runs it on drawn cases of known answer and on the array drawn in a copy, which must show no place, and it applies `tests/faults/narrow_strap_gap.patch`, a deliberate test bug that draws every strap pair 0.22 um apart, which must show 159 places of M2.e, one at each of the 128 sites and 31 cascodes.
 
 ## Failures met
 
@@ -97,6 +102,7 @@ The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each 
 | the first merged netlist gave the quarter sources zero source area, so the model fell back to its own estimates | a flattened extraction lumps each net's diffusion onto one device, here a dropped dummy | the extraction keeps the device cells as subcircuits, so each finger keeps its own areas |
 | DRC V1.c and V1.c1 at the VBP and VBC gate-bar vias | a Via1 area of Magic's 0.2 um minimum leaves only 5 nm of Metal1 around the cut | Via1 areas of 0.4 um there |
 | DRC LU.a at 120 places | the centre of the grid lay more than 20 um from the tie ring | a tie strip in every row gap, joined to the side rings |
+| rule M2.e at 159 places, not shown by signoff's drc | the source and drain straps of each site and of each cascode were 0.22 um apart, the kit's deck does not report a space between two wide lines (see "Wide-metal spacing") | the straps 0.25 um apart, and `tools/wide_space.py` in `make test` |
 | resistance extraction did not finish | `extresist` on the whole flattened array ran for 40 minutes without writing a netlist | extraction stays at `"c"`, and the AVDD feed comes from the strap geometry |
 | DRC TV1.d at 3,368 places | Magic's TopVia1 contact area gives less than the 0.42 um of TopMetal1 that the rule asks | TopVia1 drawn inset by 0.42 um inside a TopMetal1 pad |
 
