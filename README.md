@@ -49,31 +49,31 @@ The `test_mode` bench runs the whole sequence through the whole DAC at tt and ho
 
 ## Results
 
-The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from CI, `env HOME= bash .ci/run` on a clean clone of commit f83d1ea, with the unary array extracted from its layout (view "extracted") and every other cell from its schematic with estimated wire loads. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
+The limits are the specification's and are held in `signoff/idac.limits.toml`. Every figure below is from CI, `env HOME= bash .ci/run` on a clean clone of commit df8d764, with the unary array extracted from its layout (view "extracted") and every other cell from its schematic with estimated wire loads. Rows not met yet, and parts not built yet, are listed in `signoff/pending`. Where a row runs with the mismatch seeds, the value is the worst sample and the seed column names it.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the pins, operating conditions, CODE timing at the CLK pin, every row at each corner with its worst seed, view and run, power by supply and the plots. `tools/datasheet.py` writes it from the report of a sign-off run (`python3 tools/datasheet.py --report build/signoff/idac/report.json`), after `make plots RUN=build/signoff/idac` has drawn the plots from the same run. The present one and its plots come from the same CI run on commit f83d1ea as the table below.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the pins, operating conditions, CODE timing at the CLK pin, every row at each corner with its worst seed, view and run, power by supply and the plots. `tools/datasheet.py` writes it from the report of a sign-off run (`python3 tools/datasheet.py --report build/signoff/idac/report.json`), after `make plots RUN=build/signoff/idac` has drawn the plots from the same run. The present one and its plots come from the same CI run on commit df8d764 as the table below.
 
 | Figure | Limit | Corner | Seed | View | Value |
 |---|---|---|---|---|---|
-| function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | extracted | 0.061, 0.065, 0.073 LSB |
+| function, worst settled code error against the endpoint line | at most 0.5 LSB | tt, slow_cold, fast_hot | none | extracted | 0.061, 0.065, 0.072 LSB |
 | hold margin of the enables, from the later latch closing edge, both latch inputs | at least 0.5 ns | tt, slow_cold, fast_hot | none | extracted | 0.807, 1.040, 0.592 ns |
 | setup margin, with the Liberty clock-to-enable delay | at least 1.0 ns | tt, slow_cold, fast_hot | none | extracted | 3.86, 3.45, 3.98 ns |
 | CLK to CLKA through the clock buffer, shifter and tree | at most 1.0 ns | tt, slow_cold, fast_hot | none | schematic | 0.714, 0.942, 0.659 ns |
-| full-scale step settling, from the start of the transition, against the period's end | at most 8 ns | tt, slow_cold, fast_hot | none | extracted | 5.17, 3.40, 5.67 ns |
-| the same, against the static level of code 1023 | none | tt, slow_cold, fast_hot | none | extracted | 5.84, 5.47, 5.88 ns |
+| full-scale step settling, from the start of the transition, against the period's end | at most 8 ns | tt, slow_cold, fast_hot | none | extracted | 5.16, 3.39, 5.67 ns |
+| the same, against the static level of code 1023 | none | tt, slow_cold, fast_hot | none | extracted | 5.83, 5.46, 5.87 ns |
 | latency from the CLK edge to mid-step | none | tt, slow_cold, fast_hot | none | extracted | 1.83, 2.19, 1.74 ns |
-| output error 4 ns after an update that holds its code, against its static level | at most 0.1 LSB | tt, slow_cold, fast_hot | none | extracted | 0.514, 0.545, 0.464 LSB (unmet) |
+| output error 4 ns after an update that holds its code, against its static level | at most 0.1 LSB | tt, slow_cold, fast_hot | none | extracted | 0.512, 0.543, 0.462 LSB (unmet) |
 | VLO kick at the step | none | tt, slow_cold, fast_hot | none | extracted | 24.1, 22.4, 24.8 mV |
 | least margin beyond Vdsat of any ON device over the step | at least 0.1 V | tt, slow_cold, fast_hot | none | extracted | 0.117, 0.164, 0.053 V (unmet at fast_hot, a unary switch at its gate crossing) |
 | worst terminal voltage of any thin-oxide device | at most 1.2 V | tt, slow_cold, fast_hot | none | extracted | 0.520, 0.544, 0.708 V |
 | worst terminal voltage of any hv device | at most AVDD | tt, slow_cold, fast_hot | none | extracted | 3.44, 3.24, 3.80 V (unmet and out of reach, clock shifter and driver, `doc/notes/hv_rating.md`) |
 | VLO movement before the first clock edge (reset state) | at most 1 mV | tt, slow_cold, fast_hot | none | extracted | 0.003, 0.002, 0.003 mV |
-| SFDR of the period means, 13 cycles in 128 samples | at least 60 dBc (66 stretch at tt) | tt, slow_cold, fast_hot | none | extracted | 71.39, 71.45, 71.32 dBc |
+| SFDR of the period means, 13 cycles in 128 samples | at least 60 dBc (66 stretch at tt) | tt, slow_cold, fast_hot | none | extracted | 71.38, 71.45, 71.31 dBc |
 | SFDR of the settled levels | none | tt, slow_cold, fast_hot | none | extracted | 70.14, 70.15, 70.14 dBc |
 | total supply power, full-scale sine, with the logic estimate | at most 18 mW | tt | none | extracted | 14.54 mW (AVDD 14.05 mW, VDD 0.09 mW, logic estimate 0.41 mW) |
 | VLO drift over the sine record | at most 1 mV | tt, slow_cold, fast_hot | none | extracted | 3.89, 4.33, 1.27 mV (unmet) |
-| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | none | extracted | 0.846 pV*s |
-| area of an update that holds full scale | none | tt | none | extracted | 5.40 pV*s |
+| mid-scale glitch impulse (stretch) | below 1 pV*s | tt | none | extracted | 0.849 pV*s |
+| area of an update that holds full scale | none | tt | none | extracted | 5.38 pV*s |
 | DNL at the 31 major carries | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds | extracted | 0.329 LSB worst (slow_cold, seed 3) |
 | DNL at the 31 major carries, drawn array's own configuration (`signoff/unary_array.toml`) | at most 0.5 LSB | tt, slow_cold, fast_hot | 10 seeds | extracted | 0.329 LSB worst (slow_cold, seed 3) |
 | full-scale current, code 1023 against code 0 | 2.005 to 2.087 mA | tt, slow_cold, fast_hot | none | extracted | 2.041, 2.041, 2.041 mA |
@@ -83,7 +83,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the pins, operating c
 | model against the transistors at codes 32k-1 and 32k | at most 0.2 LSB | tt, slow_cold, fast_hot | none | model, extracted | 0.00028, 0.00031, 0.00016 LSB |
 | cell currents through the test-mode sequencer in the whole DAC, against the DC reading | at most 0.1 LSB | tt | none | extracted | 0.018 LSB (step 15) |
 | bias loop phase margin | at least 60 deg | tt, slow_cold, fast_hot | none | extracted | 76.3, 71.3, 80.2 deg |
-| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | none | extracted | 3.35, 3.58, 3.63 us |
+| bias start-up, both supply orders | at most 20 us | tt, slow_cold, fast_hot | none | extracted | 3.35, 3.58, 3.65 us |
 | logic bench, mismatches against the model | 0 | none | none | RTL and netlist | 0 in 54,458 cycles |
 | unknown outputs after reset | 0 | none | none | netlist | 0 |
 | flow routing violations, setup and hold slack | 0, at least 0 ns | slow and fast Liberty | none | routed netlist | 0, 1.39 ns, 0.11 ns |
@@ -165,7 +165,7 @@ Each whole-DAC record starts from the reset state: RST_N low, the toggle stage o
 | logic, reset | Icarus, RTL and netlist against a reference model; netlist after reset | errors, checks; unknown_outputs | 3 s | none |
 | flow | the kit's stock OpenROAD flow on idac_digital | route_violations, setup_slack_ns, hold_slack_ns | 80 s | none |
 
-The CPU times are from CI on f83d1ea, which took 68 minutes of wall time on this machine's eight cores, with the step bench at 212 s of CPU at tt in the same run. The clock_path times are from `signoff sim` runs outside CI. The sines and the test_mode bench are the longest runs, and the planted faults take another 8 minutes after every row. model_inl and agree give their commands' own `cpu_s`, and their results are in `doc/model.md`. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, clock_path, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an OpenSTA estimate from the d_cosim record and the kit's typical Liberty, printed apart as `logic_power_mw` (`doc/notes/logic_power_opensta.md`). OpenSTA gives about 1.7 times what the project's earlier estimate gave on the same activity, 0.41 against 0.24 mW on the sine.
+The CPU times are from CI on f83d1ea, which took 68 minutes of wall time on this machine's eight cores, with the step bench at 212 s of CPU at tt in the same run. CI on df8d764 took 99.7 minutes of wall time on eight cores, with the step bench at 279 s of CPU at tt, 1.32 times its figure on f83d1ea, and the sines at 3,673, 3,856 and 3,544 s (`doc/notes/run_time.md`). The clock_path times are from `signoff sim` runs outside CI. The sines and the test_mode bench are the longest runs, and the planted faults take another 8 minutes after every row. model_inl and agree give their commands' own `cpu_s`, and their results are in `doc/model.md`. They are ngspice's own analysis times from `rusage all` where a deck prints it (sine, function, step, glitch, bias_loop, startup), and the run's wall time from its log files for dnl, predict, clock_path, the logic and the flow, with up to eight runs sharing the machine. How they add up, and how they compare with the plan's budgets, is in `doc/notes/run_time.md`. The whole-DAC decks run at reltol 1e-3 with trtol 7, where XSPICE would set 1 (`doc/notes/whole_dac_run_time.md`). The logic power in `power_mw` is an OpenSTA estimate from the d_cosim record and the kit's typical Liberty, printed apart as `logic_power_mw` (`doc/notes/logic_power_opensta.md`). OpenSTA gives about 1.7 times what the project's earlier estimate gave on the same activity, 0.41 against 0.24 mW on the sine.
 
 Six faults are planted from `tests/faults/`, each a patch applied to a copy of the project. A level-sensitive start of the test sequence must fail the logic bench. Two binary enables swapped in `idac_core` must fail `function_typical`. The source of binary cell 4 drawn at twice its width must fail `inl_model`, through the model characterised on that schematic. Drain vias of the unary array's lower quarters shifted by one row must fail the LVS of `signoff/unary_array.toml`. signoff applies these four, and all run in CI. The fifth, lower quarters placed one row too low, must stop the layout script on its centroid check, and `tests/test_layout.py` applies it in `make test`. The sixth, every Metal2 strap pair of the array drawn 0.22 um apart, must give 159 places of rule M2.e in `tools/wide_space.py`, and `tests/test_wide_space.py` applies it in `make test`.
 

@@ -2,7 +2,11 @@
 
 The plan budgets a whole-DAC transient at 2 s of CPU for each simulated nanosecond at tt and at slow_cold, the sine at 45 minutes a corner, a dnl run at 1 minute and a predict run at 3, and the whole sign-off at about 220 CPU-minutes. CI must end within 100 minutes of wall time on eight cores. Machines here differ in speed by about two, so every wall time below stands beside the step bench's CPU at tt on the same machine.
 
-## CI on commit f83d1ea
+## CI on commit df8d764
+
+`env HOME= bash .ci/run` on a clean clone took 99.7 minutes (5,980 s) of wall time on eight cores, and ended with idac OPEN on the same six rows as on f83d1ea and unary_array PASS. The step bench took 279 s of ngspice analysis time at tt, 1.32 times its 212 s on f83d1ea, so this machine ran about a third slower; the commit changed only the unary array's Metal2 straps, which moved its extracted capacitance from 4.50 to 4.39 pF. The three sines took 3,673, 3,856 and 3,544 s at tt, slow_cold and fast_hot, the function bench 649, 680 and 612 s, the glitch bench 358 s and the test_mode transient 3,624 s. signoff's spec group took 4,943 s and its planted faults 755 s after it. The run fits the 100-minute budget by 0.3 minutes on this machine.
+
+## CI on commit f83d1ea (superseded)
 
 `env HOME= bash .ci/run` on a clean clone took 67.6 minutes of wall time on this machine's eight cores (07:54:33 to 09:02:11), and ended with idac OPEN and unary_array PASS. The step bench took 212 s of ngspice analysis time at tt. The three sines took 2,634, 2,774 and 2,563 s at tt, slow_cold and fast_hot, of which 83 % is the device load, and the test_mode transient 2,458 s. signoff's spec group took 3,340 s and its planted faults 493 s after it. signoff starts the benches in the order of their rows, the locked rows first, so test_mode began 12 minutes after the sines and ended last.
 

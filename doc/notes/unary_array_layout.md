@@ -79,13 +79,13 @@ Magic's resistance extraction (`parasitics = "rc"` on the cell) was tried with `
 
 | Check | Command | Run | Result |
 |---|---|---|---|
-| whole configuration | `signoff run signoff/unary_array.toml` on the working tree after commit e20572e, with the extended tracks, the centroid check and the merged extraction | `build/signoff/unary_array/report.json` of that run | SIGNOFF PASS: zero DRC errors in the kit's KLayout deck (which does not report wide-metal spacing between two wide lines, see below); LVS matches, 155 devices and 34 ports; pex accepts the merged netlist; dnl_major_carries 0.234 LSB worst (tt, sample 6) and 0.257 LSB over the three corners (slow_cold, sample 6), 10 seeds each; `shifted_lower_vias` caught by LVS |
+| whole configuration | `signoff run signoff/unary_array.toml` in CI (`env HOME= bash .ci/run`) on a clean clone of commit df8d764, with the straps 0.25 um apart | `build/signoff/unary_array/report.json` of that run | SIGNOFF PASS: no violation in the kit's KLayout deck (which does not report wide-metal spacing between two wide lines, see below); LVS matches, 155 devices and 34 ports; pex accepts the merged netlist, 4,388 fF and 132 resistors of wiring; dnl_major_carries 0.295 LSB worst (tt, sample 3) and 0.329 LSB over the three corners (slow_cold, sample 3), 10 seeds each; `shifted_lower_vias` caught by LVS |
 | wide-metal spacing, rules M1.e, M1.f and M2.e to M5.f | `python3 tools/wide_space.py build/layout/unary_array.gds`, and `tests/test_wide_space.py` in `make test` on a drawing of its own | the drawing with the straps 0.25 um apart | no place on any of the ten rules; the planted `narrow_strap_gap.patch` gives 159 places of M2.e |
 | earlier runs (superseded) | `signoff run signoff/unary_array.toml --only drc,lvs` and the whole run, before the dnl bench | logs in `/tmp/runs/layout/` of an earlier session, not kept | DRC and LVS passed, spec open for want of the dnl bench |
 
 Capacitance extraction (`make extracted` on the drawing with the straps 0.25 um apart) gives capacitors of 4.4 pF in all in the merged netlist. VBP carries 1.69 pF, 1.49 pF of it to AVDD, VBC 94 fF, each drain node 105 to 132 fF and each output 3.5 to 4.2 fF. The schematic's wire estimates were 200 fF on each of VBP and VBC and 10 fF on each output; the VBP and VBC estimates stood for the gate lines over the array, which the layout now draws, so none of them moved to the level above.
 
-The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each cell's lower quarters on row 16 - d instead of 15 - d, a slip in the mirror of the placement. LVS then finds 68 layout devices against 62 after merging and five more nets in the layout.
+The fault `tests/faults/shifted_lower_vias.patch` places the drain vias of each cell's lower quarters on row 16 - d instead of 15 - d, a slip in the mirror of the placement. LVS then finds 66 layout devices against 62, parallel ones counted as one, and 68 nets against 65 (CI on df8d764).
 
 ### Wide-metal spacing
 
